@@ -1,0 +1,76 @@
+.subckt replica WLEN PREB SAE VDD VSS
+
+* REPLICA WORDLINE
+* The gate and driver are a copy of one row of the decoder, with its two predecode inputs tied high.
+XMGN1 selb WLEN n1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMGN2 n1 VDD n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMGN3 n2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMGP1 selb WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMGP2 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMGP3 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+
+XMD1N d1 selb VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XMD1P d1 selb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMD2N d2 d1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMD2P d2 d1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMD3N rwl d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMD3P rwl d2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+
+XMWLD VSS rwl VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=28  $ the 28 access gates of a row beyond the replica cells
+CRWL rwl VSS 11.5f                                        $ wordline wire, as estimated for a row of the array
+
+* REPLICA CELLS
+* Four cells hold 0 on the bitline side: access device, then the two-device pull-down stack with its gates
+* at VDD. Devices and junctions are those of the bitcell's read path.
+XMA1 rbl rwl rq1 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+XMN21 rq1 VDD rx1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.114p ad=0.204p ps=1.36u pd=2.56u
+XMN11 rx1 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+CQ1 rq1 VSS 0.8f
+CX1 rx1 VSS 0.26f
+XMA2 rbl rwl rq2 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+XMN22 rq2 VDD rx2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.114p ad=0.204p ps=1.36u pd=2.56u
+XMN12 rx2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+CQ2 rq2 VSS 0.8f
+CX2 rx2 VSS 0.26f
+XMA3 rbl rwl rq3 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+XMN23 rq3 VDD rx3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.114p ad=0.204p ps=1.36u pd=2.56u
+XMN13 rx3 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+CQ3 rq3 VSS 0.8f
+CX3 rx3 VSS 0.26f
+XMA4 rbl rwl rq4 VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u
+XMN24 rq4 VDD rx4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.114p ad=0.204p ps=1.36u pd=2.56u
+XMN14 rx4 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+CQ4 rq4 VSS 0.8f
+CX4 rx4 VSS 0.26f
+
+* REPLICA BITLINE
+* The other 12 cells of the column are off access devices, lumped into one with their junctions summed.
+XMBLD rbl VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=12 as=0.816p ad=0.456p ps=12.96u pd=6.96u
+CRBL rbl VSS 9.6f                                         $ bitline wire, as estimated for a column of the array
+XMPB rbl PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u        $ same as a column's precharge
+XMEQ rbl PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ a column's equalizer, whose far side is the precharged BLB
+
+* COLUMN MUX AND DATA LINE
+* The transmission gate is held on and is k = 4 times as wide as a column's, so that the replica bitline and
+* data line fall k times as fast as a real pair with the same capacitances. Its extra junctions stand in for
+* three of the 15 unselected gates on the data line (the rest are lumped into one off pair) and add about
+* 3 fF to the replica bitline, which makes SAE slightly late.
+XMTN rbl VDD rdl VSS sg13_lv_nmos w=3.2u l=0.13u
+XMTP rbl VSS rdl VDD sg13_lv_pmos w=3.2u l=0.13u
+XMTNO rdl VSS VDD VSS sg13_lv_nmos w=9.6u l=0.13u ng=12 as=3.264p ad=3.264p ps=27.36u pd=27.36u
+XMTPO rdl VDD VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=12 as=3.264p ad=3.264p ps=27.36u pd=27.36u
+XMPD rdl PREB VDD VDD sg13_lv_pmos w=1.0u l=0.13u        $ same as the data line's precharge
+XMEQD rdl PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u       $ the data-line equalizer
+XMWD rdl VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u         $ the write driver's enable device, off in reads
+XMSA VSS rdl VSS VSS sg13_lv_nmos w=2.0u l=0.15u         $ one input of the sense amplifier
+CRDL rdl VSS 11.5f                                        $ data-line wire across 16 columns at 3.6 um, estimated
+
+* DETECTOR
+XMI1N det rbl VSS VSS sg13_lv_nmos w=0.2u l=0.13u        $ weak pull-down, trips above mid-rail
+XMI1P det rbl VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMI2N saeb det VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMI2P saeb det VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMI3N SAE saeb VSS VSS sg13_lv_nmos w=1.0u l=0.13u       $ sense amplifier, control and wire, about 12 fF
+XMI3P SAE saeb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+
+.ends replica

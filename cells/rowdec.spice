@@ -1,0 +1,71 @@
+* PREDECODE GATE
+.subckt rowdec_predecode A B LINE VDD VSS
+XMN1 lineb A n1 VSS sg13_lv_nmos w=0.6u l=0.13u    $ series pair, drives the 2.4 um line driver
+XMN2 n1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP1 lineb A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMP2 lineb B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMIN LINE lineb VSS VSS sg13_lv_nmos w=0.8u l=0.13u  $ four NAND3 inputs and the line wire, about 14 fF, within 50 ps at tt
+XMIP LINE lineb VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+CLINE LINE VSS 8f                                     $ line wire along 16 rows, estimated
+.ends rowdec_predecode
+
+* ROW GATE AND WORDLINE DRIVER
+.subckt rowdec_row A B EN WL VDD VSS
+XMN1 selb EN n1 VSS sg13_lv_nmos w=0.6u l=0.13u   $ enable on top, it arrives last
+XMN2 n1 B n2 VSS sg13_lv_nmos w=0.6u l=0.13u      $ three in series at three times the unit
+XMN3 n2 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMP1 selb EN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMP2 selb B VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMP3 selb A VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+
+XMD1N d1 selb VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ taper of about 3 a stage up to the wordline
+XMD1P d1 selb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMD2N d2 d1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMD2P d2 d1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMD3N WL d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u    $ 32 access gates and 11.5 fF of wire, about 25 fF
+XMD3P WL d2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+.ends rowdec_row
+
+.subckt rowdec RAQ0 RAQ1 RAQ2 RAQ3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+
+* ADDRESS COMPLEMENTS
+XMC0N raqb0 RAQ0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ drives two NAND2 inputs
+XMC0P raqb0 RAQ0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMC1N raqb1 RAQ1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMC1P raqb1 RAQ1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMC2N raqb2 RAQ2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMC2P raqb2 RAQ2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMC3N raqb3 RAQ3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMC3P raqb3 RAQ3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+
+* PREDECODE
+XPA0 raqb1 raqb0 pa0 VDD VSS rowdec_predecode
+XPA1 raqb1 RAQ0 pa1 VDD VSS rowdec_predecode
+XPA2 RAQ1 raqb0 pa2 VDD VSS rowdec_predecode
+XPA3 RAQ1 RAQ0 pa3 VDD VSS rowdec_predecode
+XPB0 raqb3 raqb2 pb0 VDD VSS rowdec_predecode
+XPB1 raqb3 RAQ2 pb1 VDD VSS rowdec_predecode
+XPB2 RAQ3 raqb2 pb2 VDD VSS rowdec_predecode
+XPB3 RAQ3 RAQ2 pb3 VDD VSS rowdec_predecode
+
+* ROWS
+XROW0 pa0 pb0 WLEN WL0 VDD VSS rowdec_row
+XROW1 pa1 pb0 WLEN WL1 VDD VSS rowdec_row
+XROW2 pa2 pb0 WLEN WL2 VDD VSS rowdec_row
+XROW3 pa3 pb0 WLEN WL3 VDD VSS rowdec_row
+XROW4 pa0 pb1 WLEN WL4 VDD VSS rowdec_row
+XROW5 pa1 pb1 WLEN WL5 VDD VSS rowdec_row
+XROW6 pa2 pb1 WLEN WL6 VDD VSS rowdec_row
+XROW7 pa3 pb1 WLEN WL7 VDD VSS rowdec_row
+XROW8 pa0 pb2 WLEN WL8 VDD VSS rowdec_row
+XROW9 pa1 pb2 WLEN WL9 VDD VSS rowdec_row
+XROW10 pa2 pb2 WLEN WL10 VDD VSS rowdec_row
+XROW11 pa3 pb2 WLEN WL11 VDD VSS rowdec_row
+XROW12 pa0 pb3 WLEN WL12 VDD VSS rowdec_row
+XROW13 pa1 pb3 WLEN WL13 VDD VSS rowdec_row
+XROW14 pa2 pb3 WLEN WL14 VDD VSS rowdec_row
+XROW15 pa3 pb3 WLEN WL15 VDD VSS rowdec_row
+
+CWLEN WLEN VSS 8f  $ enable wire along 16 rows, estimated
+
+.ends rowdec

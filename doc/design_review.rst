@@ -1,0 +1,144 @@
+Design review findings
+======================
+
+The plan of the macro was reviewed twice before and during the first cut.
+Each finding below was worked as a concrete failing case. The table keeps the
+fix we carry and the run that shows it, so a later change can be checked
+against the same case. Severity follows the review (serious findings can lose
+data or hide a fault, minor ones weaken a measurement).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A write pulse taken from the read replica ends before the low node has
+       risen through the two series PMOS at fs.
+     - serious
+     - Writes end on a delay chain of their own in ctrl, sized against the
+       flip time at fs. The read replica never ends a write.
+     - write_time bench, ``write_pulse_delivered`` and ``write_pulse_margin``
+       at every corner. The macro bench prints ``write_q_at_close_mv``, the
+       written cell's q - qb when its wordline closes
+       (``written_at_wordline_close``).
+   * - R2
+     - SAE fired in writes, so DOUT followed DIN.
+     - serious
+     - The StrongARM clock is SAE gated by WEQ inside sense_amp. The ungated
+       SAE still closes the read's wordline.
+     - macro bench, ``dout_changes_in_writes`` must be 0
+       (``dout_holds_in_writes``).
+   * - R3
+     - Two reads pass with a dead sense amplifier because DOUT already holds
+       the value.
+     - serious
+     - The inverse pass reads in falling order, DOUT starts opposite to the
+       first read, and a read counts only with exactly one DOUT edge in its
+       own cycle in the right direction.
+     - macro bench ``good_reads`` (32 of 32), and
+       ``test_read_without_its_own_edge_is_not_good`` in
+       tests/test_macro_measure.py.
+   * - R4
+     - Wordline and column opened on the old address.
+     - serious
+     - WLEN follows a dummy flop of the same kind as the address flops and a
+       copy of the predecoder. The column decoder is gated by WLEN.
+     - macro bench ``disturbed_cells`` over all 256 cells
+       (``no_disturbed_cells``) and ``wl_unselected_max_pct``
+       (``unselected_wordlines_low``), every corner.
+   * - R5
+     - Bitlines left low after a write, or floating with the clock held high.
+     - serious
+     - The access pulse ends on its own end condition, whatever the clock
+       level, and precharge is on whenever no pulse is open.
+     - macro bench holds the clock high for 35 ns after the write of row 10,
+       column 5 and prints ``idle_bl_min_pct`` (``precharge_with_clock_high``).
+   * - R6
+     - strike.held reached 20 without any strike acting, because the PMOS
+       stack's middle node started at 0 V.
+     - serious
+     - Each strike case starts from an operating point with the off stack's
+       middle nodes preset to their worst levels, and prints its storage-node
+       excursion.
+     - strike bench at every corner, and the planted fault
+       tests/faults/strike_tied_middle.patch, which must drop ``strike.held``
+       below 20.
+   * - R7
+     - The standby budget left out gate tunnelling of the on pull-down stack.
+     - serious
+     - The budget counts gate current. The pull-down gate area is sized
+       against it.
+     - standby bench at ff prints ``i_ua`` and the gate current of one on
+       pull-down.
+   * - R8
+     - With both bitlines at vdd the write margin has no flip point.
+     - minor
+     - The stored-1 side's bitline is driven to 0 through the write driver and
+       mux devices.
+     - margins bench ``wm_mv``, 200 runs, every corner.
+   * - R9
+     - A standby figure from i(VDD) alone misses the bitline leakage.
+     - minor
+     - ``i_ua`` is the VDD current plus the bitline currents.
+     - standby bench at ff.
+   * - R10
+     - The whole signoff run did not fit its time aim.
+     - serious
+     - No fault aims at a macro row, the offset bench holds the sense
+       amplifier alone, each mismatch sample is one short run.
+     - README, bench minutes from the full signoff run.
+   * - R11
+     - Drawn blocks would get no DRC or LVS under kind models.
+     - serious
+     - bitcell and array16 each get a configuration of kind analog.
+     - not built yet, listed in signoff/pending.
+   * - R12
+     - The model's sigma covered threshold mismatch only.
+     - minor
+     - Sensitivities to all four mismatch terms, held within 20% of the
+       200-run sigma.
+     - not built yet, listed in signoff/pending.
+   * - R13
+     - The critical-charge bench could test only the easy polarity.
+     - minor
+     - ``qcrit_fc`` is the least of q and qb in both states.
+     - qcrit bench at ss.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Every diagonal access has row equal to column, so a CAQ flop fed from
+       RA, or a full swap of RA and CA, passes every read and the final
+       comparison.
+     - serious
+     - The macro bench also writes row 5, column 10 and row 10, column 5 with
+       data opposite to their start state, then reads both.
+     - macro bench ``apart_reads`` (``rows_apart_from_columns``, 2 of 2) and
+       ``disturbed_cells``.
+   * - S2
+     - SAE restored precharge and ended its own pulse before a slow latch had
+       decided.
+     - serious
+     - sense_amp raises SADONE once the StrongARM has resolved. ctrl keeps
+       PREB high in a read until SADONE, so SAE can only fall after the
+       decision.
+     - sa_offset bench with the macro's SAE width and precharge order, the
+       decision read from DOUT, 200 runs at ss.
