@@ -201,7 +201,8 @@ def measure(waves, cells, vdd, accesses=None):
         if access.high_ns > pattern.PERIOD_NS / 2:
             lines = [waves[f"v(x1.bl{c})"] for c in range(pattern.COLUMNS)]
             lines += [waves[f"v(x1.blb{c})"] for c in range(pattern.COLUMNS)]
-            idle_start = edge + pattern.PERIOD_NS / 2 * 1e-9
+            # an access may take its whole period, so idle starts one period after the edge
+            idle_start = edge + pattern.PERIOD_NS * 1e-9
             idle_stop = edge + access.high_ns * 1e-9
             lowest = min(float(window(time, w, idle_start, idle_stop).min()) for w in lines)
             idle_bl = lowest if idle_bl is None else min(idle_bl, lowest)

@@ -59,8 +59,9 @@ First review
      - serious
      - The access pulse ends on its own end condition, whatever the clock
        level, and precharge is on whenever no pulse is open.
-     - macro bench holds the clock high for 35 ns after the write of row 10,
-       column 5 and prints ``idle_bl_min_pct`` (``precharge_with_clock_high``).
+     - macro bench holds the clock high for 40 ns at the write of row 10,
+       column 5 and prints ``idle_bl_min_pct``, the lowest bitline from one
+       period after the edge until the clock falls (``precharge_with_clock_high``).
    * - R6
      - strike.held reached 20 without any strike acting, because the PMOS
        stack's middle node started at 0 V.

@@ -79,7 +79,7 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
     waves["v(x1.wl7)"] = np.where((time > edges[0] + 1 * NS) & (time < edges[0] + 2 * NS), glitch, 0)
     held = [edge for access, edge in zip(accesses, edges) if access.high_ns > pattern.PERIOD_NS / 2]
     if held:
-        dipped = (time > held[0] + 8 * NS) & (time < held[0] + 9 * NS)
+        dipped = (time > held[0] + 15 * NS) & (time < held[0] + 16 * NS)
         waves["v(x1.bl3)"] = np.where(dipped, dip, VDD)
     return waves
 
@@ -136,6 +136,16 @@ def test_swapped_data_lines_give_a_negative_split():
     waves = synthetic(accesses)
     waves["v(x1.dl)"], waves["v(x1.dlb)"] = waves["v(x1.dlb)"], waves["v(x1.dl)"]
     assert measure.measure(waves, cells_for(accesses), VDD, accesses)["bl_split_mv"] < -50
+
+
+def test_bitlines_still_restoring_within_the_period_are_not_idle():
+    accesses = short_schedule(high_ns=30)
+    waves = synthetic(accesses)
+    edge = pattern.edge_times_ns(accesses)[1] * NS
+    late = (waves["time"] > edge + 6 * NS) & (waves["time"] < edge + 8 * NS)
+    waves["v(x1.blb5)"] = np.where(late, 0.0, waves["v(x1.blb5)"])
+    figures = measure.measure(waves, cells_for(accesses), VDD, accesses)
+    assert figures["idle_bl_min_pct"] == pytest.approx(100 * 1.1 / 1.2, rel=0.01)
 
 
 def test_disturbed_cell_and_dout_in_write_are_counted():
