@@ -61,7 +61,7 @@ Every figure below comes from one full `signoff run signoff/sram256.toml` of thi
 | storage-node critical charge (stretch) | at least 2 fC | 4.96 fC | ss |
 | read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.6 mV | worst at ff |
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 994 mV the right way when its wordline closes, no unselected wordline above 1.4% of vdd, and the write pulse at least 4.8 times the shortest pulse that writes (sf). With the clock held high after a write, every bitline stayed above 99.99% of vdd from one period after the edge; that figure was taken again from the same run's waveforms after the measurement window was corrected (doc/notes/macro-idle-window.md), and the run itself printed -3.1% at fs from the earlier window.
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 994 mV the right way when its wordline closes, no unselected wordline above 1.4% of vdd, and the write pulse at least 4.8 times the shortest pulse that writes (sf). With the clock held high after a write, every bitline stayed above 99.99% of vdd from one period after the edge. The first full run printed -3.1% at fs from a window that began inside the write (doc/notes/macro-idle-window.md); the figure here is from the CI run of the corrected bench (`.ci/run` on a clean clone, 2026-12-22, schematic), which reproduced every other figure of the table exactly and took 25 minutes of wall time and 170 CPU minutes.
 
 Energy is the one binding row missed. At tt a write takes 1.94 pJ and a read 1.72 pJ; the control's flops and write timer and the restore of half-selected bitlines take most of it (doc/notes/macro-energy.md).
 
