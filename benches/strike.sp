@@ -51,10 +51,10 @@ VGP gp 0 pulse({vdd} 0 0.5n 20p 20p 1n 100n)
 .param rsw9={strike==9 ? 1 : 1e12}
 .param rsw10={strike==10 ? 1 : 1e12}
 
-XSP1 sp1d gp sp1s vdd sg13_lv_pmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSP1 sp1d gp sp1s vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
 RSP1D sp1d xdut.xp {rsw1}
 RSP1S sp1s vdd {rsw1}
-XSP2 sp2d gp sp2s vdd sg13_lv_pmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSP2 sp2d gp sp2s vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
 RSP2D sp2d xdut.q {rsw2}
 RSP2S sp2s xdut.xp {rsw2}
 XSN2 sn2d gn sn2s 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as={tiny} ad={tiny} ps=1n pd=1n
@@ -63,13 +63,13 @@ RSN2S sn2s xdut.xn {rsw3}
 XSN1 sn1d gn sn1s 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as={tiny} ad={tiny} ps=1n pd=1n
 RSN1D sn1d xdut.xn {rsw4}
 RSN1S sn1s 0 {rsw4}
-XSA sad gn sas 0 sg13_lv_nmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSA sad gn sas 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
 RSAD sad bl {rsw5}
 RSAS sas xdut.q {rsw5}
-XSP1B sp1bd gp sp1bs vdd sg13_lv_pmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSP1B sp1bd gp sp1bs vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
 RSP1BD sp1bd xdut.xpb {rsw6}
 RSP1BS sp1bs vdd {rsw6}
-XSP2B sp2bd gp sp2bs vdd sg13_lv_pmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSP2B sp2bd gp sp2bs vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
 RSP2BD sp2bd xdut.qb {rsw7}
 RSP2BS sp2bs xdut.xpb {rsw7}
 XSN2B sn2bd gn sn2bs 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as={tiny} ad={tiny} ps=1n pd=1n
@@ -78,7 +78,7 @@ RSN2BS sn2bs xdut.xnb {rsw8}
 XSN1B sn1bd gn sn1bs 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as={tiny} ad={tiny} ps=1n pd=1n
 RSN1BD sn1bd xdut.xnb {rsw9}
 RSN1BS sn1bs 0 {rsw9}
-XSAB sabd gn sabs 0 sg13_lv_nmos w=0.15u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+XSAB sabd gn sabs 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
 RSABD sabd blb {rsw10}
 RSABS sabs xdut.qb {rsw10}
 

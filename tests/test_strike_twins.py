@@ -1,0 +1,63 @@
+import os
+import re
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+SIZE_KEYS = ("w", "l", "ng")
+
+
+def devices(text, prefix):
+    """Model and w, l, ng of every MOS instance whose name starts with prefix, keyed by the rest."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("$")[0].split()
+        if len(parts) < 6 or not parts[0].upper().startswith(prefix):
+            continue
+        model = parts[5]
+        if not model.startswith("sg13_lv_"):
+            continue
+        sizes = dict(re.findall(r"(\w+)=(\S+)", " ".join(parts[6:])))
+        found[parts[0].upper()[len(prefix):]] = (model,) + tuple(sizes.get(key, "1") for key in SIZE_KEYS)
+    return found
+
+
+def twin_differences(cell_text, bench_text):
+    cell = devices(cell_text, "X")
+    twins = devices(bench_text, "XS")
+    differences = [name for name in cell if twins.get(name) != cell[name]]
+    differences += [name for name in twins if name not in cell]
+    return sorted(differences)
+
+
+def read(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read()
+
+
+def test_every_twin_has_the_size_of_its_device():
+    cell = read("cells/bitcell.spice")
+    assert len(devices(cell, "X")) == 10
+    assert twin_differences(cell, read("benches/strike.sp")) == []
+
+
+CELL = """
+XN1  xn  qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.2p $ stack
+XA   BL  WL q   VSS sg13_lv_nmos w=0.2u l=0.13u
+"""
+
+
+@pytest.mark.parametrize("bench, wrong", [
+    ("XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u ng=2\nXSA a g b 0 sg13_lv_nmos w=0.15u l=0.13u", ["A"]),
+    ("XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u\nXSA a g b 0 sg13_lv_nmos w=0.2u l=0.13u", ["N1"]),
+    ("XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.26u ng=2\nXSA a g b 0 sg13_lv_nmos w=0.2u l=0.13u", ["N1"]),
+    ("XSN1 a g b 0 sg13_lv_pmos w=0.6u l=0.13u ng=2\nXSA a g b 0 sg13_lv_nmos w=0.2u l=0.13u", ["N1"]),
+    ("XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u ng=2", ["A"]),
+])
+def test_a_twin_off_its_device_is_found(bench, wrong):
+    assert twin_differences(CELL, bench) == wrong
+
+
+def test_matching_twins_pass():
+    bench = "XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as=1e-16\nXSA a g b 0 sg13_lv_nmos w=0.2u l=0.13u"
+    assert twin_differences(CELL, bench) == []
