@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim
+.PHONY: test signoff deck lock sim strike-bitline-low
 
 # tests of the project's own measurement code and generated files
 test:
@@ -27,3 +27,14 @@ lock:
 # one bench at one corner while designing: make sim BENCH=macro CORNER=tt
 sim:
 	signoff sim signoff/sram256.toml $(BENCH) --corner $(CORNER)
+
+# strike cases while a write holds BL of the column at 0 V, for the datasheet;
+# a held count under 20 is the expected result and gates nothing
+strike-bitline-low:
+	@mkdir -p build/strike_bitline_low
+	@for corner in tt fs; do \
+	  log=build/strike_bitline_low/$$corner.txt; \
+	  signoff sim signoff/sram256.toml strike --corner $$corner --at bl_low=1 > $$log 2>&1; \
+	  grep -q 'held=' $$log || { cat $$log; echo "strike-bitline-low: no figure at $$corner" >&2; exit 1; }; \
+	  grep '^strike ' $$log | tr ',' '\n'; \
+	done

@@ -41,6 +41,13 @@ VBLB13 blb13 0 {vdd}
 VBLB14 blb14 0 {vdd}
 VBLB15 blb15 0 {vdd}
 
+* ON PULL-DOWN GATE CURRENT
+* A kit device of a pull-down's size on a source of its own, biased as the on
+* device next to VSS (gate at vdd, drain and source at 0). The array's own
+* devices can't be probed once it is extracted, which renames them.
+VGPD gpd 0 {vdd}
+XGPD 0 gpd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=2
+
 * WORDLINES
 * Held low through about the on resistance of a wordline driver.
 RWL0 wl0 0 1k
@@ -194,7 +201,7 @@ RWL15 wl15 0 1k
 
 .save i(vdd) i(vbl0) i(vbl1) i(vbl2) i(vbl3) i(vbl4) i(vbl5) i(vbl6) i(vbl7) i(vbl8) i(vbl9) i(vbl10) i(vbl11) i(vbl12) i(vbl13) i(vbl14) i(vbl15)
 + i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14) i(vblb15)
-+ @n.xarray.xr0c0.xn1b.nsg13_lv_nmos[ige]
++ i(vgpd)
 
 .control
 tran 1n 200n
@@ -217,12 +224,11 @@ let iarray = iarray - i(vbl12) - i(vblb12)
 let iarray = iarray - i(vbl13) - i(vblb13)
 let iarray = iarray - i(vbl14) - i(vblb14)
 let iarray = iarray - i(vbl15) - i(vblb15)
-let igate = @n.xarray.xr0c0.xn1b.nsg13_lv_nmos[ige]
+let igate = -i(vgpd)
 linearize iarray igate
 let i_ua = 1e6*mean(iarray[100,200])
 echo "i_ua = $&i_ua"
 
-* XN1B of a cell storing 1 is an on pull-down
 let ig_pd_na = 1e9*mean(igate[100,200])
 echo "ig_pd_na = $&ig_pd_na"
 .endc

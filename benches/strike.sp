@@ -1,6 +1,6 @@
 bitcell strike: each device struck on for 1 ns, in either state, column precharged
 
-.param strike=1 state=1
+.param strike=1 state=1 bl_low=0
 
 * COLUMN
 * XDUT and 15 more cells on the same bitlines. The bitline wire is 16 cell
@@ -30,8 +30,16 @@ CBLB blb 0 9.6f
 VDD vdd 0 {vdd}
 RWL wl 0 1k
 RWL1 wl1 0 1k
-XPRE bl 0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+XPRE bl pgate vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 XPREB blb 0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+
+* BITLINE HELD LOW
+* With bl_low=1 the column is being written through another row: BL's
+* precharge is off and the write driver's two series devices hold it at 0.
+VPG pgate 0 {bl_low*vdd}
+VWD wgate 0 {bl_low*vdd}
+XWEN bl wgate wmid 0 sg13_lv_nmos w=1.0u l=0.13u
+XWD wmid wgate 0 0 sg13_lv_nmos w=1.0u l=0.13u
 
 * STRIKE DEVICES
 * One twin a device, each the size of the device it crosses. A twin's junctions
