@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim strike-bitline-low
+.PHONY: test signoff deck lock sim strike-bitline-low crossings
 
 # tests of the project's own measurement code and generated files
 test:
@@ -38,3 +38,24 @@ strike-bitline-low:
 	  grep -q 'held=' $$log || { cat $$log; echo "strike-bitline-low: no figure at $$corner" >&2; exit 1; }; \
 	  grep '^strike ' $$log | tr ',' '\n'; \
 	done
+
+# the range crossings that the five corners don't hold, recorded in doc/crossings.md;
+# run outside CI, for example make -j3 crossings JOBS=2
+JOBS ?= 2
+CROSSING_BENCHES := margins sa_offset strike qcrit standby write_time node_cap macro
+CROSSING_ss_hot_low := --corner ss --at temp=125 --at vdd=1.0
+CROSSING_ff_hot_low := --corner ff --at temp=125 --at vdd=1.0
+CROSSING_ff_cold_high := --corner ff --at temp=-40 --at vdd=1.32
+CROSSING_tt_low := --corner tt --at vdd=1.0
+CROSSING_tt_high := --corner tt --at vdd=1.32
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high tt_low tt_high
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: deck
+	@mkdir -p build/crossings
+	@signoff sim signoff/sram256.toml $(CROSSING_BENCHES) $(CROSSING_$*) --samples 200 -j $(JOBS) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/$*.log
+	@echo "== crossing $*: $$(tail -1 build/crossings/$*.log)"
+	@grep -E 'missed|error|Error' build/crossings/$*.log || true
