@@ -1,0 +1,160 @@
+import argparse
+import re
+import sys
+from itertools import combinations
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS (layer, datatype) of the kit's layer table
+ACTIVE = (1, 0)
+GATE_POLY = (5, 0)
+CONTACT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+NWELL = (31, 0)
+METAL1_TEXT = [(8, 25), (8, 2)]
+METAL2_TEXT = [(10, 25), (10, 2)]
+
+
+def load(path, cell_name):
+    if not Path(path).is_file():
+        sys.exit(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        sys.exit(f"can't read {path}: {error}")
+    if cell_name:
+        top = layout.cell(cell_name)
+        if top is None:
+            sys.exit(f"no cell {cell_name} in {path}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            sys.exit(f"{path} has {len(tops)} top cells, name one")
+        top = tops[0]
+    top.flatten(True)
+    return layout, top
+
+
+def extract(layout, top):
+    """Gate shapes of each MOS device by (type, gate net, source and drain nets), and net names."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def polygons(layer, name):
+        return l2n.make_polygon_layer(layout.layer(*layer), name)
+
+    def derived(region, name):
+        l2n.register(region, name)
+        return region
+
+    active = polygons(ACTIVE, "active")
+    poly = polygons(GATE_POLY, "poly")
+    psd = polygons(PSD, "psd")
+    nwell = polygons(NWELL, "nwell")
+    contact = polygons(CONTACT, "contact")
+    metal1 = polygons(METAL1, "metal1")
+    via1 = polygons(VIA1, "via1")
+    metal2 = polygons(METAL2, "metal2")
+
+    # n+ is wherever pSD is not, as in the kit's own LVS deck
+    gate = active & poly
+    n_gate = derived(gate - psd - nwell, "n_gate")
+    p_gate = derived(gate & psd & nwell, "p_gate")
+    n_diffusion = derived(active - psd - nwell - poly, "n_diffusion")
+    p_diffusion = derived((active & psd & nwell) - poly, "p_diffusion")
+
+    # DEVICES
+    for kind, diffusion, channel in (("NMOS", n_diffusion, n_gate), ("PMOS", p_diffusion, p_gate)):
+        extractor = db.DeviceExtractorMOS3Transistor(kind)
+        l2n.extract_devices(extractor, {"SD": diffusion, "G": channel, "P": poly})
+        errors = [error.message for error in extractor.each_error()]
+        if errors:
+            sys.exit(f"{kind} extraction failed: " + "; ".join(errors))
+
+    # CONNECTIVITY
+    for layer in (poly, n_diffusion, p_diffusion, contact, metal1, via1, metal2):
+        l2n.connect(layer)
+    for lower, upper in ((poly, contact), (n_diffusion, contact), (p_diffusion, contact),
+                         (contact, metal1), (metal1, via1), (via1, metal2)):
+        l2n.connect(lower, upper)
+    for metal, texts in ((metal1, METAL1_TEXT), (metal2, METAL2_TEXT)):
+        for layer in texts:
+            l2n.connect(metal, l2n.make_text_layer(layout.layer(*layer), "text_%d_%d" % layer))
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    gates = {}
+    for net in circuit.each_net():
+        for terminal in net.each_terminal():
+            if terminal.terminal_def().name == "G":
+                shapes = db.Region()
+                for region in l2n.shapes_of_terminal(terminal).values():
+                    shapes += region
+                gates[terminal.device().id()] = shapes
+
+    # Parallel fingers have the same type, gate and ends, so they are one device.
+    devices = {}
+    names = {}
+    for device in circuit.each_device():
+        nets = {}
+        for terminal in device.device_class().terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            nets[terminal.name] = net.cluster_id
+            names[net.cluster_id] = re.sub(r"\W", "_", net.name) or f"net{net.cluster_id}"
+        key = (device.device_class().name, nets["G"], frozenset((nets["S"], nets["D"])))
+        devices.setdefault(key, db.Region()).insert(gates[device.id()])
+    return devices, names
+
+
+def distance(first, second):
+    """Least distance between the edges of two sets of polygons (0 where they share one), in database units."""
+    return min(min(a.euclidian_distance(b.p1), a.euclidian_distance(b.p2),
+                   b.euclidian_distance(a.p1), b.euclidian_distance(a.p2))
+               for a in first.edges() for b in second.edges())
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Least distance between the two devices of each MOS stack.")
+    parser.add_argument("gds")
+    parser.add_argument("cell", nargs="?", help="top cell (default: the only one)")
+    arguments = parser.parse_args()
+
+    layout, top = load(arguments.gds, arguments.cell)
+    devices, names = extract(layout, top)
+    if not devices:
+        sys.exit(f"no MOS devices in {top.name}")
+    active = db.Region(top.begin_shapes_rec(layout.layer(*ACTIVE))).merged()
+
+    # STACKS
+    by_gate = {}
+    for kind, gate, ends in devices:
+        by_gate.setdefault((kind, gate), []).append((kind, gate, ends))
+    figures = {}
+    for (_, gate), keys in by_gate.items():
+        for first, second in combinations(keys, 2):
+            shared = first[2] & second[2]
+            if not shared:
+                continue
+            name = "_".join(names[net] for net in [gate, *sorted(shared)])
+            label = name
+            count = 1
+            while label in figures:
+                count += 1
+                label = f"{name}_{count}"
+            apart = distance(active.interacting(devices[first]), active.interacting(devices[second]))
+            figures[label] = apart * layout.dbu
+    if not figures:
+        sys.exit(f"no stack in {top.name}: no two devices of one type share a gate and a source or drain")
+
+    for label in sorted(figures):
+        print(f"{label}_um = {figures[label]:.3f}")
+    print(f"stacks = {len(figures)}")
+    print(f"separation_um = {min(figures.values()):.3f}")
+
+
+if __name__ == "__main__":
+    main()
