@@ -14,9 +14,12 @@ METAL1 = (8, 0)
 PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
 METAL1_TEXT = [(8, 25), (8, 2)]
 METAL2_TEXT = [(10, 25), (10, 2)]
+METAL3_TEXT = [(30, 25), (30, 2)]
 
 
 def load(path, cell_name):
@@ -59,6 +62,8 @@ def extract(layout, top):
     metal1 = polygons(METAL1, "metal1")
     via1 = polygons(VIA1, "via1")
     metal2 = polygons(METAL2, "metal2")
+    via2 = polygons(VIA2, "via2")
+    metal3 = polygons(METAL3, "metal3")
 
     # n+ is wherever pSD is not, as in the kit's own LVS deck
     gate = active & poly
@@ -76,12 +81,12 @@ def extract(layout, top):
             sys.exit(f"{kind} extraction failed: " + "; ".join(errors))
 
     # CONNECTIVITY
-    for layer in (poly, n_diffusion, p_diffusion, contact, metal1, via1, metal2):
+    for layer in (poly, n_diffusion, p_diffusion, contact, metal1, via1, metal2, via2, metal3):
         l2n.connect(layer)
     for lower, upper in ((poly, contact), (n_diffusion, contact), (p_diffusion, contact),
-                         (contact, metal1), (metal1, via1), (via1, metal2)):
+                         (contact, metal1), (metal1, via1), (via1, metal2), (metal2, via2), (via2, metal3)):
         l2n.connect(lower, upper)
-    for metal, texts in ((metal1, METAL1_TEXT), (metal2, METAL2_TEXT)):
+    for metal, texts in ((metal1, METAL1_TEXT), (metal2, METAL2_TEXT), (metal3, METAL3_TEXT)):
         for layer in texts:
             l2n.connect(metal, l2n.make_text_layer(layout.layer(*layer), "text_%d_%d" % layer))
     l2n.extract_netlist()
