@@ -16,6 +16,8 @@ METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
 
 
@@ -150,7 +152,13 @@ def test_nmos_and_pmos_on_one_gate_and_output(tmp_path):
     drawing = Drawing()
     stack(drawing, 0, 1.1, "g", "xn", ends=("q", None))
     stack(drawing, 3, 1.3, None, "xp", ends=(None, "vdd"), kind="p")
-    drawing.box(METAL1, 0.32, -0.65, 3.57, -0.45)
+
+    # gates joined on metal3, outputs on metal2
+    for x in (0.32, 3.32):
+        for layer in (VIA1, VIA2):
+            drawing.box(layer, x + 0.05, -0.58, x + 0.21, -0.42)
+        drawing.box(METAL2, x, -0.65, x + 0.25, -0.35)
+    drawing.box(METAL3, 0.32, -0.65, 3.57, -0.45)
     for left in (0.05, 3.05):
         drawing.box(VIA1, left + 0.05, 0.17, left + 0.21, 0.33)
     drawing.box(METAL2, 0.05, 0.1, 3.3, 0.4)
