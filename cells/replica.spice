@@ -47,8 +47,8 @@ CX4 rx4 VSS 0.26f
 * The other 12 cells of the column are off access devices, lumped into one with their junctions summed.
 XMBLD rbl VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=12 as=0.816p ad=0.456p ps=12.96u pd=6.96u
 CRBL rbl VSS 9.6f                                         $ bitline wire, as estimated for a column of the array
-XMPB rbl PREB VDD VDD sg13_lv_pmos w=0.6u l=0.13u        $ same as a column's precharge
-XMEQ rbl PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ a column's equalizer, whose far side is the precharged BLB
+XMPB rbl PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ same as a column's precharge
+XMEQ rbl PREB VDD VDD sg13_lv_pmos w=0.15u l=0.13u       $ a column's equalizer, whose far side is the precharged BLB
 
 * COLUMN MUX AND DATA LINE
 * The transmission gate is held on and is k = 4 times as wide as a column's, so that the replica bitline and
