@@ -24,15 +24,4 @@ XN2B qb  q  xnb VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.114p ad=0.204p ps=1.36
 XN1B xnb q  VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ as XN2B, its gate area sets standby gate current
 XAB  BLB WL qb  VSS sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.038p ps=1.08u pd=0.58u $ leaks less than 0.15 um (narrow-width effect)
 
-* WIRE LOAD
-* Estimated at 0.2 fF/um until the cell is drawn: 4 um of poly and metal1 on
-* each storage node, which reaches four gates in separate active regions, and
-* 1.3 um of metal1 on each middle node.
-CQ   q   VSS 0.8f
-CQB  qb  VSS 0.8f
-CXP  xp  VSS 0.26f
-CXN  xn  VSS 0.26f
-CXPB xpb VSS 0.26f
-CXNB xnb VSS 0.26f
-
 .ends bitcell
