@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim
+.PHONY: test signoff deck lock sim layout
 
 # tests of the project's own measurement code and generated files
 test:
@@ -27,3 +27,10 @@ lock:
 # one bench at one corner while designing: make sim BENCH=macro CORNER=tt
 sim:
 	signoff sim signoff/sram256.toml $(BENCH) --corner $(CORNER)
+
+# the drawn cell and array, rebuilt from their scripts every time
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/bitcell.py build/gds/bitcell.gds
+	$(LAYOUT_PYTHON) layout/array16.py build/gds/array16.gds

@@ -123,15 +123,17 @@ def draw(layout):
     bit.contact(X_P1, 0.0)
 
     # WELL AND P IMPLANT
-    # The implant is notched at the well ties.
+    # The implant is notched at the well ties, deep enough that the hole two
+    # mirrored notches leave in the array meets the least enclosed area.
     well_left = X_N1 + 0.15 + 0.31
     bit.box(NWELL, well_left, -0.46, WIDTH - well_left, h + 0.46, both=False)
     implant_left = X_P2 - 0.075 - 0.30
     notch_left = X_P1 - 0.235
     notch_right = X_P1 + 0.235
-    bit.box(PSD, implant_left, 0.18, WIDTH - implant_left, h - 0.18, both=False)
-    bit.box(PSD, implant_left, -0.33, notch_left, 0.18)
-    bit.box(PSD, notch_right, -0.33, WIDTH - implant_left, 0.18)
+    notch_top = 0.5
+    bit.box(PSD, implant_left, notch_top, WIDTH - implant_left, h - notch_top, both=False)
+    bit.box(PSD, implant_left, -0.33, notch_left, notch_top)
+    bit.box(PSD, notch_right, -0.33, WIDTH - implant_left, notch_top)
 
     # WORDLINE GATE
     bit.box(GATPOLY, xs - 0.28, 0.22, X_WL - 0.15, 0.35)
