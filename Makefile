@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim strike-bitline-low crossings
+.PHONY: test signoff deck lock sim layout strike-bitline-low crossings
 
 # tests of the project's own measurement code and generated files
 test:
@@ -59,3 +59,10 @@ crossing-%: deck
 	  echo "exit status $$?" >> build/crossings/$*.log
 	@echo "== crossing $*: $$(tail -1 build/crossings/$*.log)"
 	@grep -E 'missed|error|Error' build/crossings/$*.log || true
+
+# the drawn cell and array, rebuilt from their scripts every time
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/bitcell.py build/gds/bitcell.gds
+	$(LAYOUT_PYTHON) layout/array16.py build/gds/array16.gds
