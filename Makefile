@@ -8,11 +8,21 @@ CORNER ?= tt
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the main job: every configuration signed off, whole
-signoff: deck
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+# the main job: every configuration signed off, whole; the short drawn-block runs go
+# beside sram256, whose macro runs leave cores idle, each in its own build folder
+SHELL := /bin/bash
+MACRO_JOBS ?= 6
+
+signoff: deck layout
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=1; [ $$name = sram256 ] && jobs=$(MACRO_JOBS); \
+	  signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # the macro bench's deck comes from its pattern

@@ -3,8 +3,8 @@ bitcell strike: each device struck on for 1 ns, in either state, column precharg
 .param strike=1 state=1 bl_low=0
 
 * COLUMN
-* XDUT and 15 more cells on the same bitlines. The bitline wire is 16 cell
-* segments of 3.0 um at 0.2 fF/um, lumped.
+* XDUT and 15 more cells on the same bitlines; each drawn cell carries its own
+* segment of bitline wire.
 XDUT bl blb wl vdd 0 bitcell
 XC1  bl blb wl1 vdd 0 bitcell
 XC2  bl blb wl1 vdd 0 bitcell
@@ -21,8 +21,6 @@ XC12 bl blb wl1 vdd 0 bitcell
 XC13 bl blb wl1 vdd 0 bitcell
 XC14 bl blb wl1 vdd 0 bitcell
 XC15 bl blb wl1 vdd 0 bitcell
-CBL bl 0 9.6f
-CBLB blb 0 9.6f
 
 * SUPPLY, WORDLINES AND PRECHARGE
 * The precharge devices are wider than a column's 0.6 um, which is the harder

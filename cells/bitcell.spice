@@ -2,13 +2,13 @@
 
 .subckt bitcell BL BLB WL VDD VSS
 
-* Junctions follow the intended layout, with the two devices of each stack in
-* separate active regions at least 1 um apart. Each pull-down is folded into two
-* 0.3 um fingers with the middle node in its shared centre diffusion
-* (0.3 x 0.38 um), so a middle node is two such diffusions joined by a short
-* metal1 wire. Other diffusions are contacted ends of w x 0.34 um, except the
-* bitline contact, which is shared with the mirrored neighbour row
-* (0.2 x 0.19 um a cell).
+* Drawn in layout/bitcell.py, whose extracted netlist the benches simulate;
+* this netlist is the LVS reference. The junction values are the estimate
+* made before the cell was drawn and are not compared by LVS. In the drawn
+* cell each pull-down is two 0.3 um fingers with the middle node in the
+* shared centre diffusion, the two devices of every stack sit in separate
+* active regions at least 1 um apart, and the access device shares its q
+* diffusion with N2.
 
 * Q SIDE
 XP1  xp  qb VDD VDD sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long: a third of the leakage at 0.13 um
