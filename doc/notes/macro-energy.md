@@ -52,6 +52,18 @@ Every figure is the macro bench at tt (1.2 V, 27 C, schematic), `signoff sim sig
 | first cut | | 1.94 pJ | 1.72 pJ | 4.82 (sf) |
 | 1 | all of the fix above | 1.245 pJ | 1.266 pJ | 2.37 (sf) |
 
+## Corners of attempt 1
+
+Each row is one run of `signoff sim signoff/sram256.toml macro --corner C` and one of `signoff sim signoff/sram256.toml write_time --corner C`, on the schematic. Every corner read 32 of 32 and both reads with row and column apart, with no disturbed cell and no DOUT edge in a write.
+
+| corner | read access | split at SAE | energy, write / read | written cell at close | highest unselected wordline | lowest idle bitline | delivered / shortest pulse | pulse ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.56 ns | 235 mV | 1.245 / 1.266 pJ | 1164 mV | 0.72% | 100% | 1.00 / 0.287 ns | 3.49 |
+| ss | 3.42 ns | 205 mV | 0.840 / 0.855 pJ | 977 mV | 0.57% | 100% | 1.55 / 0.573 ns | 2.70 |
+| ff | 1.14 ns | 236 mV | 1.644 / 1.663 pJ | 1262 mV | 1.01% | 99.99% | 0.89 / 0.225 ns | 3.94 |
+| sf | 2.61 ns | 191 mV | 0.853 / 0.860 pJ | 958 mV | 0.81% | 100% | 1.19 / 0.502 ns | 2.37 |
+| fs | 2.37 ns | 203 mV | 0.877 / 0.891 pJ | 978 mV | 0.68% | 99.99% | 1.75 / 0.379 ns | 4.62 |
+
 ## What remains
 
 The plan's budget of 1.0 pJ is not met. Blocks outside the control take about 0.8 pJ of a read by themselves: the bitline and data-line restore 0.35, the replica 0.18, the sense amplifier and DOUT 0.14, the row decoder 0.09 and the column mux 0.03. With WLEN's own load (about 0.08 pJ) and the PREB load, the floor of this architecture is near 1.1 pJ a read on the schematic. The extracted array will add bitline capacitance to the largest of these.
