@@ -122,10 +122,49 @@ def distance(first, second):
                for a in first.edges() for b in second.edges())
 
 
+def netlist_stacks(path, cell_name):
+    """Stacks of a SPICE subcircuit as (type, gate net, shared nets), parallel fingers merged."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        sys.exit(f"can't read netlist {path}: {error.strerror}")
+    lines = text.replace("\n+", " ").splitlines()
+    body = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell_name.lower():
+            body = []
+        elif body is not None and words[0].lower() == ".ends":
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        sys.exit(f"no subcircuit {cell_name} in netlist {path}")
+    devices = set()
+    for words in body:
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        model = words[5].lower()
+        kind = "NMOS" if "nmos" in model else "PMOS" if "pmos" in model else None
+        if kind:
+            drain, gate, source = (word.lower() for word in words[1:4])
+            devices.add((kind, gate, frozenset((drain, source))))
+    stacks = set()
+    for first, second in combinations(sorted(devices, key=repr), 2):
+        shared = first[2] & second[2]
+        if first[:2] == second[:2] and shared:
+            stacks.add((first[0], first[1], shared))
+    return stacks
+
+
 def main():
     parser = argparse.ArgumentParser(description="Least distance between the two devices of each MOS stack.")
     parser.add_argument("gds")
     parser.add_argument("cell", nargs="?", help="top cell (default: the only one)")
+    parser.add_argument("--netlist", help="SPICE netlist of the cell, whose stacks the GDS must show")
     arguments = parser.parse_args()
 
     layout, top = load(arguments.gds, arguments.cell)
@@ -139,11 +178,13 @@ def main():
     for kind, gate, ends in devices:
         by_gate.setdefault((kind, gate), []).append((kind, gate, ends))
     figures = {}
-    for (_, gate), keys in by_gate.items():
+    found = set()
+    for (kind, gate), keys in by_gate.items():
         for first, second in combinations(keys, 2):
             shared = first[2] & second[2]
             if not shared:
                 continue
+            found.add((kind, names[gate].lower(), frozenset(names[net].lower() for net in shared)))
             name = "_".join(names[net] for net in [gate, *sorted(shared)])
             label = name
             count = 1
@@ -154,6 +195,14 @@ def main():
             figures[label] = apart * layout.dbu
     if not figures:
         sys.exit(f"no stack in {top.name}: no two devices of one type share a gate and a source or drain")
+
+    # The stacks measured here must be those of the netlist that the other benches simulate.
+    if arguments.netlist:
+        expected = netlist_stacks(arguments.netlist, top.name)
+        if found != expected:
+            def show(stacks):
+                return ", ".join(sorted(f"{k} {g}/{'+'.join(sorted(n))}" for k, g, n in stacks)) or "none"
+            sys.exit(f"stacks differ from the netlist: GDS {show(found)}; netlist {show(expected)}")
 
     for label in sorted(figures):
         print(f"{label}_um = {figures[label]:.3f}")

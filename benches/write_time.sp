@@ -16,8 +16,8 @@ XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 + colmux
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
-Cdl dl 0 11.5f
-Cdlb dlb 0 11.5f
+Cdl dl 0 25.6f
+Cdlb dlb 0 25.6f
 XA0 bl0 blb0 wl0 vdd 0 bitcell
 XA1 bl0 blb0 wl1 vdd 0 bitcell
 XA2 bl0 blb0 wl2 vdd 0 bitcell
@@ -61,8 +61,8 @@ XPWDS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 
 XMUXS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
 + s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
 + s_blb12 s_blb13 s_blb14 s_blb15 s_low s_low s_low s_low s_wlen s_dl s_dlb vdd 0 colmux
-Cdls s_dl 0 11.5f
-Cdlbs s_dlb 0 11.5f
+Cdls s_dl 0 25.6f
+Cdlbs s_dlb 0 25.6f
 XB0 s_bl0 s_blb0 s_wl0 vdd 0 bitcell
 XB1 s_bl0 s_blb0 s_wl1 vdd 0 bitcell
 XB2 s_bl0 s_blb0 s_wl2 vdd 0 bitcell

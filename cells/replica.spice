@@ -17,7 +17,7 @@ XMD3N rwl d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMD3P rwl d2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 
 XMWLD VSS rwl VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=28  $ the 28 access gates of a row beyond the replica cells
-CRWL rwl VSS 11.5f                                        $ wordline wire, as estimated for a row of the array
+CRWL rwl VSS 37.5f                                        $ wordline wire of a drawn row, as extracted
 
 * REPLICA CELLS
 * Four cells hold 0 on the bitline side: access device, then the two-device pull-down stack with its gates
@@ -46,7 +46,7 @@ CX4 rx4 VSS 0.26f
 * REPLICA BITLINE
 * The other 12 cells of the column are off access devices, lumped into one with their junctions summed.
 XMBLD rbl VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=12 as=0.816p ad=0.456p ps=12.96u pd=6.96u
-CRBL rbl VSS 9.6f                                         $ bitline wire, as estimated for a column of the array
+CRBL rbl VSS 7.9f                                         $ bitline wire of a drawn column, as extracted
 XMPB rbl PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ same as a column's precharge
 XMEQ rbl PREB VDD VDD sg13_lv_pmos w=0.15u l=0.13u       $ a column's equalizer, whose far side is the precharged BLB
 
@@ -63,7 +63,7 @@ XMPD rdl PREB VDD VDD sg13_lv_pmos w=1.0u l=0.13u        $ same as the data line
 XMEQD rdl PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u       $ the data-line equalizer
 XMWD rdl VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u         $ the write driver's enable device, off in reads
 XMSA VSS rdl VSS VSS sg13_lv_nmos w=2.0u l=0.15u         $ one input of the sense amplifier
-CRDL rdl VSS 11.5f                                        $ data-line wire across 16 columns at 3.6 um, estimated
+CRDL rdl VSS 25.6f                                        $ data-line wire across 16 drawn columns of 8.01 um, estimated
 
 * DETECTOR
 XMI1N det rbl VSS VSS sg13_lv_nmos w=0.2u l=0.13u        $ weak pull-down, trips above mid-rail

@@ -21,7 +21,7 @@ XMUX BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 
 XSA DL DLB SAE WEQ DOUT SADONE VDD VSS sense_amp
 
 * DATA-LINE WIRE
-* Estimated across 16 columns of 3.6 um at 0.2 fF/um until the macro is drawn.
-CDL DL VSS 11.5f
-CDLB DLB VSS 11.5f
+* Estimated at 0.2 fF/um across the 16 drawn columns of 8.01 um, until the macro is drawn.
+CDL DL VSS 25.6f
+CDLB DLB VSS 25.6f
 .ends sram256

@@ -215,3 +215,56 @@ def test_no_devices(tmp_path):
     drawing.box(METAL1, 0, 0, 2, 0.3)
     drawing.box(GATE_POLY, 0, 1, 2, 1.2)
     fails(drawing.save(tmp_path / "wires.gds"), "no MOS devices")
+
+
+# AGAINST THE NETLIST
+
+def merged_stack(tmp_path):
+    drawing = Drawing()
+    drawing.box(ACTIVE, 0, 0, 1.6, 0.5)
+    for left in (0.38, 1.08):
+        drawing.box(GATE_POLY, left, -0.8, left + 0.14, 0.7)
+    drawing.box(GATE_POLY, 0.3, -0.8, 1.22, -0.2)
+    drawing.pad("g", 0.32, -0.65)
+    drawing.pad("s", 0.05, 0.1)
+    drawing.pad("m", 0.67, 0.1)
+    drawing.pad("d", 1.3, 0.1)
+    return drawing.save(tmp_path / "merged.gds")
+
+
+def netlist(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other a\nX9 a g a a sg13_lv_pmos w=1u l=1u\n.ends\n"
+                    f".subckt TOP s d g\n{body}\n.ends TOP\n")
+    return str(path)
+
+
+def test_stacks_that_match_the_netlist(tmp_path):
+    gds = merged_stack(tmp_path)
+    spice = netlist(tmp_path, "X0 m G s 0 sg13_lv_nmos w=0.5u l=0.14u\nX1 d g\n+ m 0 sg13_lv_nmos w=0.5u l=0.14u")
+    assert figures(gds, "--netlist", spice)["separation_um"] == 0
+
+
+@pytest.mark.parametrize("body", [
+    "X0 m g s 0 sg13_lv_nmos w=0.5u l=0.14u\nX1 d g x 0 sg13_lv_nmos w=0.5u l=0.14u",
+    "X0 m g s 0 sg13_lv_pmos w=0.5u l=0.14u\nX1 d g m 0 sg13_lv_pmos w=0.5u l=0.14u",
+    "X0 m g s 0 sg13_lv_nmos w=0.5u l=0.14u\nX1 d h m 0 sg13_lv_nmos w=0.5u l=0.14u",
+])
+def test_stacks_that_differ_from_the_netlist(tmp_path, body):
+    result = run(merged_stack(tmp_path), "--netlist", netlist(tmp_path, body))
+    assert result.returncode != 0
+    assert "differ from the netlist" in result.stderr
+
+
+def test_netlist_without_the_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other a\n.ends\n")
+    result = run(merged_stack(tmp_path), "--netlist", str(path))
+    assert result.returncode != 0
+    assert "no subcircuit TOP" in result.stderr
+
+
+def test_missing_netlist(tmp_path):
+    result = run(merged_stack(tmp_path), "--netlist", str(tmp_path / "none.spice"))
+    assert result.returncode != 0
+    assert "can't read netlist" in result.stderr
