@@ -1,7 +1,8 @@
 Design review findings
 ======================
 
-The plan of the macro was reviewed twice before and during the first cut.
+The plan of the macro was reviewed twice before and during the first cut, the
+first cut once as built, and the plan for the drawn core once more.
 Each finding below was worked as a concrete failing case. The table keeps the
 fix we carry and the run that shows it, so a later change can be checked
 against the same case. Severity follows the review (serious findings can lose
@@ -69,9 +70,9 @@ First review
      - Each strike case starts from an operating point with the off stack's
        middle nodes preset to their worst levels, and prints its storage-node
        excursion.
-     - strike bench at every corner, and the planted fault
-       tests/faults/strike_tied_middle.patch, which must drop ``strike.held``
-       below 20.
+     - strike bench at every corner, and the planted layout fault
+       tests/faults/middle_node_bridge.patch (signoff/bitcell.toml), a metal1
+       strap that shorts xn to q, which must drop ``strike.held`` below 20.
    * - R7
      - The standby budget left out gate tunnelling of the on pull-down stack.
      - serious
@@ -100,7 +101,8 @@ First review
      - Drawn blocks would get no DRC or LVS under kind models.
      - serious
      - bitcell and array16 each get a configuration of kind analog.
-     - not built yet, listed in signoff/pending.
+     - ``signoff run`` on signoff/bitcell.toml and signoff/array16.toml:
+       drc, lvs, pex and the block's own row (strike, standby).
    * - R12
      - The model's sigma covered threshold mismatch only.
      - minor
@@ -143,3 +145,102 @@ Second review
        decision.
      - sa_offset bench with the macro's SAE width and precharge order, the
        decision read from DOUT, 200 runs at ss.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The strike twins of the access devices (0.15 um) and of the PMOS
+       (0.13 um long) were smaller than the devices they cross (0.2/0.13 and
+       0.15/0.3 um), so the hardest strike was 25% weak.
+     - serious
+     - Every twin in benches/strike.sp has its device's model, w, l and ng.
+     - tests/test_strike_twins.py fails when a twin and its device differ;
+       strike at every corner in signoff/bitcell.toml and signoff/sram256.toml
+       on the extracted cell.
+   * - L2
+     - 1.94 pJ a write and 1.72 pJ a read at tt against 1.5 pJ, with the
+       drawn array still to add bitline capacitance.
+     - serious
+     - Input latches in place of ten flops, a write timer of three dynamic
+       stages with no through-current, lighter control gates and precharge
+       (doc/notes/macro-energy.md).
+     - energy row at tt on the extracted array (signoff/sram256.toml).
+   * - L3
+     - A struck access device on the stored-1 side writes its cell while a
+       write in another row holds that bitline at 0 V.
+     - serious
+     - None in the circuit. The datasheet states the window, and the write
+       pulse is kept near twice the shortest pulse that writes (L4).
+     - ``make strike-bitline-low`` (strike with BL held low through a write
+       driver, tt and fs), recorded in doc/strike_bitline_low.md. Gates
+       nothing.
+   * - L4
+     - The write pulse was 4.8 to 7.5 times the shortest pulse that writes.
+     - minor
+     - The timer's two long devices set the pulse near twice the shortest at
+       sf, where the ratio is least.
+     - write_time ``pulse_ratio`` at every corner
+       (``write_pulse_delivered`` and the stretch row ``write_pulse_margin``),
+       and the planted circuit fault tests/faults/write_timer_short_nmos.patch.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A fault patched into a drawn block's schematic never reaches a
+       simulation once the block has its layout key.
+     - serious
+     - The cell's faults are slips in layout/bitcell.py, rebuilt by
+       ``make layout``. The circuit fault is in ctrl, which stays schematic.
+     - faults check of signoff/bitcell.toml (stack_in_one_active,
+       middle_node_bridge) and of signoff/sram256.toml (write_timer_short_nmos).
+   * - P2
+     - The standby bench probed a device of the array by its schematic name,
+       which extraction renumbers, so the run gave no value.
+     - serious
+     - The gate current comes from a kit device of the pull-down's size on a
+       source of its own in the same deck.
+     - standby at ff on the extracted array (signoff/array16.toml and
+       signoff/sram256.toml).
+   * - P3
+     - Nothing showed that the two devices of a stack are apart. A stack in
+       one active region passes DRC, LVS and every strike case.
+     - serious
+     - benches/stack_separation.py finds the four stacks in the GDS, checks
+       them against the netlist that the other benches simulate, and prints
+       the least distance between their active regions.
+     - rows ``stack_separation`` (at least 1 um) and ``stacks_found`` in
+       signoff/bitcell.toml; tests/test_stack_separation.py; the planted
+       fault tests/faults/stack_in_one_active.patch.
+   * - P4
+     - The corners never run ff at 1.0 V and 125 C, where the read margin is
+       least and an access strike acts as a read.
+     - serious
+     - The crossings include ff at 1.0 V and 125 C.
+     - ``make crossings``, recorded in doc/crossings.md.
+   * - P5
+     - CI's wall time would pass its aim with the extracted macro and two
+       more configurations.
+     - serious
+     - The extracted macro was timed at tt before the layout keys landed, and
+       ``make signoff`` runs the two short configurations beside sram256.
+     - README, simulation cost and CI wall time.
