@@ -190,8 +190,8 @@ def measure(waves, cells, vdd, accesses=None):
             close = crossings(time, wordline, half, edge, end, -1)
             if not close:
                 raise MeasurementError(f"no wordline close in the write at {start * 1e9:.1f} ns")
-            q = waves[f"v(x1.xarr.xr{access.row}c{access.column}.q)"]
-            qb = waves[f"v(x1.xarr.xr{access.row}c{access.column}.qb)"]
+            q = waves[f"v({pattern.cell_node(access.row, access.column, 'q')})"]
+            qb = waves[f"v({pattern.cell_node(access.row, access.column, 'qb')})"]
             closes.append(sign * (value_at(time, q, close[0]) - value_at(time, qb, close[0])))
 
         if access.group == "pattern":

@@ -128,7 +128,8 @@ def input_points(accesses, name):
 
 
 def cell_node(row, column, node):
-    return f"x1.xarr.xr{row}c{column}.{node}"
+    # The extracted array is flat: cell XR5C10's node q is the net xr5c10_q.
+    return f"x1.xarr.xr{row}c{column}_{node}"
 
 
 def deck(accesses):

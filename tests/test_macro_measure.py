@@ -41,8 +41,8 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
     waves["v(x1.dl)"] = np.full_like(time, VDD)
     waves["v(x1.dlb)"] = np.full_like(time, VDD)
     for r, c in {(a.row, a.column) for a in accesses}:
-        waves[f"v(x1.xarr.xr{r}c{c}.q)"] = np.zeros_like(time)
-        waves[f"v(x1.xarr.xr{r}c{c}.qb)"] = np.full_like(time, VDD)
+        waves[f"v({pattern.cell_node(r, c, 'q')})"] = np.zeros_like(time)
+        waves[f"v({pattern.cell_node(r, c, 'qb')})"] = np.full_like(time, VDD)
 
     level = VDD * (1 - accesses[2].data)
     dout = np.full_like(time, level)
@@ -55,8 +55,8 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
             (time >= edge) & (time < edge + access.high_ns * NS), ramp(time, edge, 0, VDD), 0))
         waves[f"v(x1.wl{access.row})"] = np.where(pulse, VDD, waves[f"v(x1.wl{access.row})"])
         if access.kind == "write":
-            q = f"v(x1.xarr.xr{access.row}c{access.column}.q)"
-            qb = f"v(x1.xarr.xr{access.row}c{access.column}.qb)"
+            q = f"v({pattern.cell_node(access.row, access.column, 'q')})"
+            qb = f"v({pattern.cell_node(access.row, access.column, 'qb')})"
             flipped = time >= edge + 1.0 * NS
             waves[q] = np.where(flipped, VDD * access.data, waves[q])
             waves[qb] = np.where(flipped, VDD * (1 - access.data), waves[qb])
