@@ -52,7 +52,8 @@ strike-bitline-low:
 # the range crossings that the five corners don't hold, recorded in doc/crossings.md;
 # run outside CI, for example make -j3 crossings JOBS=2
 JOBS ?= 2
-CROSSING_BENCHES := margins sa_offset strike qcrit standby write_time node_cap macro
+CROSSING_SAMPLED := margins sa_offset
+CROSSING_SINGLE := strike qcrit standby write_time node_cap macro
 CROSSING_ss_hot_low := --corner ss --at temp=125 --at vdd=1.0
 CROSSING_ff_hot_low := --corner ff --at temp=125 --at vdd=1.0
 CROSSING_ff_cold_high := --corner ff --at temp=-40 --at vdd=1.32
@@ -62,17 +63,17 @@ CROSSINGS := ss_hot_low ff_hot_low ff_cold_high tt_low tt_high
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
-crossing-%: deck
+# The single-run benches go apart with --samples 0: --samples 200 also ran the
+# strike bench once for each mismatch sample.
+crossing-%: deck layout
 	@mkdir -p build/crossings
-	@signoff sim signoff/sram256.toml $(CROSSING_BENCHES) $(CROSSING_$*) --samples 200 -j $(JOBS) \
-	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
-	  echo "exit status $$?" >> build/crossings/$*.log
-	@echo "== crossing $*: $$(tail -1 build/crossings/$*.log)"
-	@grep -E 'missed|error|Error' build/crossings/$*.log || true
-
-# the drawn cell and array, rebuilt from their scripts every time
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-
-layout:
-	$(LAYOUT_PYTHON) layout/bitcell.py build/gds/bitcell.gds
-	$(LAYOUT_PYTHON) layout/array16.py build/gds/array16.gds
+	@signoff sim signoff/sram256.toml $(CROSSING_SINGLE) $(CROSSING_$*) --samples 0 -j $(JOBS) \
+	  --out build/crossings/$*_single > build/crossings/$*_single.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/$*_single.log
+	@signoff sim signoff/sram256.toml $(CROSSING_SAMPLED) $(CROSSING_$*) --samples 200 -j $(JOBS) \
+	  --out build/crossings/$*_sampled > build/crossings/$*_sampled.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/$*_sampled.log
+	@for part in sampled single; do \
+	  echo "== crossing $* $$part: $$(tail -1 build/crossings/$*_$$part.log)"; \
+	  grep -E 'missed|error|Error' build/crossings/$*_$$part.log || true; \
+	done

@@ -4,9 +4,9 @@ sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.0 
 
 ```
  CLK ─► ctrl ─ PREB, WLEN, WEN ───────────────────────────────────────────┐
- RA[3:0] ─► flops ─► rowdec ─ WL[15:0] ─► array16 (16 x 16 bitcell) ─ BL/BLB[15:0]
- CA[3:0] ─► flops ─► colmux (decoder gated by WLEN) ◄────────────────────────┤
- WE, DIN ─► flops ─► prech_wd (precharge, write driver) ─ DL/DLB ─► sense_amp ─► DOUT
+ RA[3:0] ─► latches ─► rowdec ─ WL[15:0] ─► array16 (16 x 16 bitcell) ─ BL/BLB[15:0]
+ CA[3:0] ─► latches ─► colmux (decoder gated by WLEN) ◄────────────────────────┤
+ WE, DIN ─► latches ─► prech_wd (precharge, write driver) ─ DL/DLB ─► sense_amp ─► DOUT
                      replica (RWL, RBL) ─► SAE ─► ctrl, sense_amp (reads only)
                      sense_amp ─► SADONE ─► ctrl (precharge returns after the decision)
 ```
@@ -24,23 +24,23 @@ sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.0 
 
 ## Operation
 
-Every bitline, the data lines and the replica bitline are precharged whenever no access pulse is open, whatever the clock level. The rising clock edge captures the inputs and sets the access pulse flop. WLEN opens after a copy of the slowest address path (a flop of the same kind and a predecoder copy), so no wordline or column opens on the old address.
+Every bitline, the data lines and the replica bitline are precharged whenever no access pulse is open, whatever the clock level. The input latches are open while the clock is low and no access pulse is open. The rising clock edge closes them and sets the access pulse flop, and they stay closed until the access has ended. WLEN opens after a copy of the slowest address path (predecoder and line driver), so no wordline or column opens on the old address.
 
 - Read: the selected wordline and the replica wordline rise together. Four replica cells discharge the replica bitline, and its detector raises SAE. SAE closes WLEN and clocks the StrongARM latch, which is gated off in writes. The latch raises SADONE once it has resolved, and only then does precharge return, so SAE can't fall before the decision. An SR latch holds DOUT.
-- Write: the write driver pulls DL or DLB low through the selected transmission gate. The pulse ends on a delay chain of its own, never on the read replica.
+- Write: the write driver pulls DL or DLB low through the selected transmission gate for as long as WLEN is open. The pulse ends on a write timer of its own, never on the read replica: three dynamic stages, reset between writes, whose two long devices set the wordline near twice the shortest pulse that writes at sf.
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| bitcell | cells/bitcell.spice | stacked 10T cell, junctions of a layout with separated stack devices |
-| array16 | cells/array16.spice | 16 x 16 cells with estimated bitline and wordline wire loads |
+| bitcell | cells/bitcell.spice, layout/bitcell.py | stacked 10T cell, drawn; the netlist is the LVS reference |
+| array16 | cells/array16.spice, layout/array16.py | 16 x 16 drawn cells, mirrored in rows and columns |
 | rowdec | cells/rowdec.spice | 2-bit predecoders, NAND3 per row gated by WLEN, inverter-chain drivers |
 | prech_wd | cells/prech_wd.spice | bitline and data-line precharge and equalize, NMOS write drivers |
 | colmux | cells/colmux.spice | column decoder gated by WLEN, 16:1 transmission-gate mux |
 | sense_amp | cells/sense_amp.spice | StrongARM latch clocked in reads only, SR latch, DOUT driver, SADONE |
 | replica | cells/replica.spice | replica wordline and bitline, k = 4 cells, SAE detector |
-| ctrl | cells/ctrl.spice | input flops, access pulse, address-path copy, write timer (kit standard cells) |
+| ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write timer, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
 
 ## Results
