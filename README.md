@@ -43,6 +43,30 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 | ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write timer, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
 
+## Layout
+
+The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell follows the kit's ordinary logic rules with no exemption. Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911).
+
+![bitcell](doc/bitcell.png)
+
+- The access device and N2 share one active strip, and N1 sits in its own strip 1.05 um away, with the middle node xn joined by a short metal1 strap. P2 and P1 sit 1.18 um apart, with the other side's P1B between them. The qb side is the q side turned by 180 degrees.
+- Each pull-down is two 0.3 um fingers with the middle node in the shared centre diffusion, which keeps C_X small.
+- Bitlines and the supply straps run on Metal2, the wordline and the supply rails on Metal3. The bitline contact, the VSS ends of N1 and the well and substrate ties are shared across the row edge.
+- The ports and the inner nodes q, qb, xn, xp, xnb and xpb are labelled in the top cell, so benches and a layout fault's probes reach them.
+- The array mirrors the cell in rows and columns, and every port of cells/array16.spice is labelled at its edge. A cell's nodes in the flat extracted array are named xr{row}c{column}_{node}.
+
+doc/plot_layout.py draws the two PNGs from the GDS.
+
+## Configurations
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/sram256.toml | models | every locked row of the macro, on the extracted cell and array with the periphery as schematic |
+| signoff/bitcell.toml | analog | DRC, LVS and extraction of the drawn cell, strike at every corner on the extracted cell, and the stack separation |
+| signoff/array16.toml | analog | DRC, LVS and extraction of the drawn array, standby at ff on the extracted array |
+
+The separation bench (benches/stack_separation.py) extracts the devices of the GDS with klayout.db, finds each pair of same-type devices with one gate net and a shared inner node, checks that these four stacks are those of the netlist that the other benches simulate, and prints the least distance between the two active regions of a stack.
+
 ## Results
 
 Every figure below comes from one full `signoff run signoff/sram256.toml` of this design on 2026-12-22, on the schematic (estimated junctions and wire loads, no extracted layout yet). Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
