@@ -50,10 +50,12 @@ strike-bitline-low:
 	done
 
 # the range crossings that the five corners don't hold, recorded in doc/crossings.md;
-# run outside CI, for example make -j3 crossings JOBS=2
-JOBS ?= 2
-CROSSING_SAMPLED := margins sa_offset
-CROSSING_SINGLE := strike qcrit standby write_time node_cap macro
+# run outside CI, for example make -j5 crossings JOBS=1
+JOBS ?= 1
+CROSSING_PARTS := cells macro sampled
+CROSSING_BENCHES_cells := strike qcrit standby write_time node_cap --samples 0
+CROSSING_BENCHES_macro := macro --samples 0
+CROSSING_BENCHES_sampled := margins sa_offset --samples 200
 CROSSING_ss_hot_low := --corner ss --at temp=125 --at vdd=1.0
 CROSSING_ff_hot_low := --corner ff --at temp=125 --at vdd=1.0
 CROSSING_ff_cold_high := --corner ff --at temp=-40 --at vdd=1.32
@@ -67,13 +69,13 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 # strike bench once for each mismatch sample.
 crossing-%: deck layout
 	@mkdir -p build/crossings
-	@signoff sim signoff/sram256.toml $(CROSSING_SINGLE) $(CROSSING_$*) --samples 0 -j $(JOBS) \
-	  --out build/crossings/$*_single > build/crossings/$*_single.log 2>&1; \
-	  echo "exit status $$?" >> build/crossings/$*_single.log
-	@signoff sim signoff/sram256.toml $(CROSSING_SAMPLED) $(CROSSING_$*) --samples 200 -j $(JOBS) \
-	  --out build/crossings/$*_sampled > build/crossings/$*_sampled.log 2>&1; \
-	  echo "exit status $$?" >> build/crossings/$*_sampled.log
-	@for part in sampled single; do \
-	  echo "== crossing $* $$part: $$(tail -1 build/crossings/$*_$$part.log)"; \
-	  grep -E 'missed|error|Error' build/crossings/$*_$$part.log || true; \
+	@for part in $(CROSSING_PARTS); do \
+	  log=build/crossings/$*_$$part.log; \
+	  case $$part in cells) benches="$(CROSSING_BENCHES_cells)";; macro) benches="$(CROSSING_BENCHES_macro)";; \
+	    sampled) benches="$(CROSSING_BENCHES_sampled)";; esac; \
+	  signoff sim signoff/sram256.toml $$benches $(CROSSING_$*) -j $(JOBS) \
+	    --out build/crossings/$*_$$part > $$log 2>&1; \
+	  echo "exit status $$?" >> $$log; \
+	  echo "== crossing $* $$part: $$(tail -1 $$log)"; \
+	  grep -E 'missed|error|Error' $$log || true; \
 	done

@@ -12,6 +12,7 @@ CROSSINGS = [
     ("tt_low", "tt, 1.0 V, 27 C"),
     ("tt_high", "tt, 1.32 V, 27 C"),
 ]
+PARTS = ("cells", "macro", "sampled")
 SHOWN = {
     "macro": ["good_reads", "t_access_ns", "bl_split_mv", "energy_pj", "disturbed_cells",
               "dout_changes_in_writes", "apart_reads", "write_q_at_close_mv",
@@ -57,9 +58,9 @@ def excursion(figures):
 
 
 def table(name, title, folder):
-    single = (folder / f"{name}_single.log").read_text()
-    sampled = (folder / f"{name}_sampled.log").read_text()
-    figures = bench_figures(single)
+    logs = {part: (folder / f"{name}_{part}.log").read_text() for part in PARTS}
+    figures = bench_figures(logs["cells"] + logs["macro"])
+    sampled = logs["sampled"]
     rows = row_values(sampled)
     lines = [f"### {title}", "", "| bench | figure | value |", "|---|---|---|"]
     for bench, names in SHOWN.items():
@@ -77,9 +78,8 @@ def table(name, title, folder):
                          f"| {rows[mean]:.1f}, {rows[sigma]:.2f}, {low:.1f} |")
         else:
             lines.append(f"| 200 samples | {label} | not printed |")
-    for part in ("single", "sampled"):
-        status = (folder / f"{name}_{part}.log").read_text().strip().splitlines()[-1]
-        lines.append(f"| signoff sim, {part} benches | exit | {status} |")
+    for part in PARTS:
+        lines.append(f"| signoff sim, {part} | exit | {logs[part].strip().splitlines()[-1]} |")
     return "\n".join(lines)
 
 

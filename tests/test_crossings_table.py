@@ -20,7 +20,8 @@ exit status 0
 
 
 def write(folder, single=SINGLE, sampled=SAMPLED):
-    (folder / "ss_hot_low_single.log").write_text(single)
+    (folder / "ss_hot_low_cells.log").write_text(single)
+    (folder / "ss_hot_low_macro.log").write_text("exit status 0\n")
     (folder / "ss_hot_low_sampled.log").write_text(sampled)
 
 
@@ -34,7 +35,8 @@ def test_known_figures(tmp_path):
     assert "| 200 samples | write margin (mV): mean, sigma, mean - 4 sigma | 300.0, 25.00, 200.0 |" in text
     assert "| 200 samples | sense amplifier offset (mV) | not printed |" in text
     assert "| macro | (no figures printed) | |" in text
-    assert "| signoff sim, single benches | exit | exit status 1 |" in text
+    assert "| signoff sim, cells | exit | exit status 1 |" in text
+    assert "| signoff sim, macro | exit | exit status 0 |" in text
 
 
 @pytest.mark.parametrize("first, second", [("30.5", "153.5"), ("153.5", "30.5")])
@@ -45,6 +47,6 @@ def test_largest_excursion_in_either_order(first, second):
 
 
 def test_missing_log_fails(tmp_path):
-    (tmp_path / "ss_hot_low_single.log").write_text(SINGLE)
+    (tmp_path / "ss_hot_low_cells.log").write_text(SINGLE)
     with pytest.raises(FileNotFoundError):
         crossings_table.table("ss_hot_low", "ss", tmp_path)
