@@ -69,82 +69,118 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from one full `signoff run signoff/sram256.toml` of this design on 2026-12-22, on the schematic (estimated junctions and wire loads, no extracted layout yet). Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of this design, unless the row says otherwise. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what the bench simulated, read from the netlist of each run. Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
 
-| row | limit | result | corner |
-|---|---|---|---|
-| pattern read back, typical | 32 of 32 | 32 | tt |
-| pattern read back, every corner | 32 of 32 | 32 at each | tt, ss, ff, sf, fs |
-| read access, clock edge to DOUT | at most 8 ns | 3.50 ns | ss (tt 1.63, ff 1.19, sf 2.68, fs 2.46) |
-| bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 163 mV (split 209, offset mean -2.1, sigma 11.0) | ss |
-| read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 150.7, ss 191.3, sf 191.7, fs 84.9) |
-| wordline write margin, mean - 4 sigma, 1.0 V | at least 100 mV | 222.4 mV | worst at ss (tt 312.4, ff 421.9, sf 228.7, fs 418.2) |
-| device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs |
-| array standby current | at most 1 uA | 0.905 uA | ff, 1.32 V, 125 C |
-| energy per read or write | at most 1.5 pJ | **1.94 pJ (missed, pending)** | tt, 1.2 V, 27 C |
-| storage-node critical charge (stretch) | at least 2 fC | 4.96 fC | ss |
-| read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.6 mV | worst at ff |
+| row | limit | result | corner | source |
+|---|---|---|---|---|
+| pattern read back, typical | 32 of 32 | 32 | tt | extracted array, schematic periphery |
+| pattern read back, every corner | 32 of 32 | 32 at each | tt, ss, ff, sf, fs | extracted array, schematic periphery |
+| read access, clock edge to DOUT | at most 8 ns | 3.63 ns | ss (tt 1.66, ff 1.22, sf 2.76, fs 2.55) | extracted array, schematic periphery |
+| bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 119 mV (split 165, offset mean -2.1, sigma 11.0) | ss | split: extracted array; offset: schematic sense amplifier |
+| read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 149.9, ss 189.7, sf 190.5, fs 84.6) | extracted cell |
+| wordline write margin, mean - 4 sigma, 1.0 V | at least 100 mV | 212.8 mV | worst at ss (tt 301.6, ff 410.2, sf 218.6, fs 406.9) | extracted cell |
+| device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs | extracted cell |
+| array standby current | at most 1 uA | 0.897 uA | ff, 1.32 V, 125 C | extracted array |
+| energy per read or write | at most 1.5 pJ | 1.323 pJ (read; write 1.318) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
+| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC | ss | extracted cell |
+| read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | worst at ff | extracted cell |
+| stack separation (signoff/bitcell.toml) | at least 1 um | 1.05 um (NMOS), 1.18 um (PMOS) | geometry | drawn cell |
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 994 mV the right way when its wordline closes, no unselected wordline above 1.4% of vdd, and the write pulse at least 4.8 times the shortest pulse that writes (sf). With the clock held high after a write, every bitline stayed above 99.99% of vdd from one period after the edge. The first full run printed -3.1% at fs from a window that began inside the write (doc/notes/macro-idle-window.md); the figure here is from the CI run of the corrected bench (`.ci/run` on a clean clone, 2026-12-22, schematic), which reproduced every other figure of the table exactly and took 25 minutes of wall time and 170 CPU minutes.
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 908 mV the right way when its wordline closes (sf), no unselected wordline above 3.3% of vdd (ff), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.51 times the shortest pulse that writes at sf and 1.78 times at ss, so the binding ratio of 1 holds and the plan's 2 (a stretch row) is missed at those two corners. The shortest pulse at sf grew from 0.50 ns on the schematic cell to 0.77 ns with the extracted cell, whose storage node carries 1.7 fF of wire against the 0.8 fF estimate, and the drawn array's wider data line (25.6 fF against 11.5 fF). The two causes were not run apart.
 
-Energy is the one binding row missed. At tt a write takes 1.94 pJ and a read 1.72 pJ; the control's flops and write timer and the restore of half-selected bitlines take most of it (doc/notes/macro-energy.md).
+| write_time | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| delivered pulse (ns) | 1.00 | 1.52 | 0.89 | 1.16 | 1.75 |
+| shortest pulse that writes (ns) | 0.40 | 0.85 | 0.32 | 0.77 | 0.55 |
+| ratio | 2.53 | 1.78 | 2.79 | 1.51 | 3.18 |
+
+signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught.
+
+### Charge sharing
+
+C_Q and C_X of the extracted cell, from the node_cap bench (1 GHz small signal in hold, the side with the lesser ratio, `signoff sim signoff/sram256.toml node_cap --corner tt,ss,ff,sf,fs`, 2026-12-23, extracted cell):
+
+| stack | C_Q (fF) | C_X (fF) | C_Q/C_X | range over the five corners |
+|---|---|---|---|---|
+| NMOS (q and xn, q stored 1) | 4.85 | 1.30 | 3.73 | 3.71 to 3.76 |
+| PMOS (q and xp, q stored 0) | 4.16 | 0.76 | 5.48 | 5.12 to 5.60 |
+
+The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 MHz, doc/notes/bitcell-design.md). The drawn cell's storage nodes and middle nodes both carry more wire than estimated, and its PMOS heads are twice the estimated diffusion, so the PMOS ratio fell most. At 1 MHz the extracted cell gives 3.71 and 6.08 at tt. A struck N2 then leaves q at about C_Q/(C_Q + C_X) = 79% of vdd before the on stack restores it.
+
+### Strike while a bitline is low
+
+With one bitline of the column held at 0 V by a write in another row, 19 of 20 cases hold at tt and at fs: the access device beside the stored 1 writes the cell (doc/strike_bitline_low.md, `make strike-bitline-low`, extracted cell). The window is the write pulse of that column, at most 1.75 ns of a 10 ns cycle.
 
 ## Simulation cost
 
-The macro bench holds about 3,500 devices. Its first netlist did not find an operating point in 7 minutes, and started from initial conditions it ran 25 ns in 138 s, about 65 minutes for the whole pattern. Starting from the start state and loosening reltol to the simulator's default 1e-3 brought it to the figures below (doc/notes/macro-simulation-cost.md). KLU bought nothing.
+The extracted array holds 3,584 devices and about 13,400 wire capacitors. The macro bench's Newton iterations are as many as on the schematic, but each costs about 2.4 times as much (doc/notes/macro-simulation-cost.md).
 
-| corner | macro CPU minutes | Newton iterations | timepoints |
+| corner | macro minutes | Newton iterations | timepoints |
 |---|---|---|---|
-| tt | 22.2 | 57,464 | 13,621 |
-| ss | 17.9 | 46,205 | 10,233 |
-| ff | 21.5 | 55,794 | 13,894 |
-| sf | 19.2 | 50,160 | 11,399 |
-| fs | 17.3 | 44,536 | 10,441 |
+| tt | 56.5 | 53,533 | 12,528 |
+| ss | 49.3 | 42,345 | 9,447 |
+| ff | 56.2 | 51,811 | 12,729 |
+| sf | 51.3 | 47,681 | 10,721 |
+| fs | 50.8 | 44,340 | 10,183 |
 
-Minutes of each bench in the same full run, all corners and samples added (8 cores, 23 minutes of wall time, 157 CPU minutes in all):
+Minutes of each bench in the same run, all corners and samples added, from the run folders' file times. The machine (8 cores) also ran the range crossings' benches for the first half of the run, so these figures and the wall time are upper bounds.
 
-| bench | runs | CPU minutes | longest run |
-|---|---|---|---|
-| macro | 5 | 98.7 | 22.4 |
-| write_time | 5 | 21.4 | 4.8 |
-| margins | 2,000 | 19.1 | under 0.1 |
-| sa_offset | 200 | 14.3 | under 0.1 |
-| strike | 5 | 2.9 | 0.6 |
-| standby | 1 | 0.3 | 0.3 |
-| qcrit | 1 | 0.2 | 0.2 |
+| configuration | bench | runs | minutes | longest run |
+|---|---|---|---|---|
+| sram256 | macro | 5 | 265.3 | 56.7 |
+| sram256 | sa_offset | 200 | 29.3 | 0.3 |
+| sram256 | margins | 2,000 | 28.8 | under 0.1 |
+| sram256 | write_time | 5 | 25.8 | 6.2 |
+| sram256 | strike | 5 | 4.4 | 0.9 |
+| sram256 | standby, qcrit | 2 | 0.9 | 0.6 |
+| bitcell | strike | 5 | 23.9 | 5.6 |
+| array16 | standby | 1 | 3.2 | 3.2 |
 
-The planted fault (a stack's middle node tied to its storage node) reruns strike at every corner and adds about 0.6 minutes.
+The whole `.ci/run` took 63 minutes of wall time and 296 CPU minutes, against the aim of 30. The extracted macro alone takes about 50 minutes a corner. Since that run, node_cap (12 small-signal runs a corner) and the planted write-timer fault (write_time again at every corner, about 25 minutes) were added to signoff/sram256.toml.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of `signoff/sram256.toml` at the corners of the locked limits (`signoff/sram256.limits.toml`, an exact copy of the lock) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, with the best figure and the reason, and the run then ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine. It runs every bench of a configuration at the corners of its locked limits (signoff/NAME.limits.toml, exact copies of the lock) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, with the best figure and the reason, and the run then ends SIGNOFF OPEN.
 
-Two commands, from the project's root:
+From the project's root:
 
 ```
-make signoff    # the main job: signoff run on every configuration in signoff/
+make layout     # build/gds/bitcell.gds and build/gds/array16.gds from their scripts
+make signoff    # the main job: signoff run on every configuration in signoff/, side by side
 make test       # the tests of the project's own measurement code
 ```
 
-`make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. CI (`.ci/run`) installs numpy, scipy and pytest in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
+`make signoff` runs the two drawn-block configurations beside sram256, each with its own build folder and log (build/logs/), and prints the logs in turn. `make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. `make strike-bitline-low` and `make crossings` run outside CI and gate nothing; their results are in doc/strike_bitline_low.md and doc/crossings.md. CI (`.ci/run`) installs numpy, scipy, pytest and klayout in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
 The macro bench's deck `benches/macro.sp` is generated by `benches/macro_pattern.py`, which also holds the access schedule that `benches/macro_measure.py` reads. A test checks that the committed deck equals the generator's output.
+
+The planted faults are patches in tests/faults/, each rebuilt and caught by a row:
+
+| fault | configuration | caught by |
+|---|---|---|
+| stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
+| middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
+| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_delivered |
 
 ## Benches
 
 | bench | holds | prints |
 |---|---|---|
-| macro | sram256 with the array | good_reads, t_access_ns, bl_split_mv, energy_pj, disturbed_cells, dout_changes_in_writes, apart_reads, write_q_at_close_mv, wl_unselected_max_pct, idle_bl_min_pct, cost of the run |
+| macro | sram256 with the extracted array | good_reads, t_access_ns, bl_split_mv, energy_pj, disturbed_cells, dout_changes_in_writes, apart_reads, write_q_at_close_mv, wl_unselected_max_pct, idle_bl_min_pct, cost of the run |
 | write_time | one column behind the real control, and the same column driven from sources | delivered_ns, shortest_ns, pulse_ratio |
 | margins | one bitcell, one mismatch sample a run | rsnm_mv, wm_mv |
 | sa_offset | the sense amplifier behind a mux gate, one mismatch sample a run | offset_mv |
-| strike | the bitcell in a 16-cell column, 10 devices x 2 states | held and each case's excursion |
+| strike | the bitcell in a 16-cell column, 10 devices x 2 states, each twin the size of its device | held and each case's excursion |
 | qcrit | the bitcell | qcrit_fc, least of both nodes in both states |
-| standby | array16, idle | i_ua, gate current of one on pull-down |
+| standby | array16, idle | i_ua, and ig_pd_na from a kit device of the pull-down's size |
+| node_cap | the bitcell in hold | C_Q, C_X and their ratio for both stacks |
+| separation | the bitcell's GDS and simulated netlist (command bench) | each stack's separation, stacks, separation_um |
 
 The macro bench writes the checkerboard on the 16 diagonal addresses and reads it in rising order, then writes the inverse and reads it in falling order. DOUT starts opposite to the first read, and a read counts only with a single DOUT edge of its own, in the right direction, in its own cycle. Every other cell starts opposite to the diagonal cell of its column. Row 5, column 10 and row 10, column 5 are then written opposite to their start state and read, so a row and column address mix-up shows. The clock is held high for 40 ns in the second of those writes, and every bitline must stay precharged from one period after that edge until the clock falls. All 256 cells are compared with the expected pattern at the end.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and the run that covers each.
+- doc/crossings.md: the range crossings, with every figure.
+- doc/strike_bitline_low.md: the strike cases while a write holds a bitline low.
 - doc/notes/: design failures met on the way, with cause and fix.

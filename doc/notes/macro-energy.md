@@ -52,6 +52,8 @@ Every figure is the macro bench at tt (1.2 V, 27 C, schematic), `signoff sim sig
 | first cut | | 1.94 pJ | 1.72 pJ | 4.82 (sf) |
 | 1 | all of the fix above | 1.245 pJ | 1.266 pJ | 2.37 (sf) |
 
+On the extracted array, with the replica's wordline, bitline and data-line loads set to the drawn array's, the macro bench at tt gave 1.318 pJ a write and 1.323 pJ a read (`.ci/run` on a clean clone, 2026-12-23, extracted cell and array, schematic periphery). The extracted wordline carries 37.5 fF of wire against the 11.5 fF estimate, while a column's bitline carries 7.9 fF against 9.6 fF.
+
 ## Corners of attempt 1
 
 Each row is one run of `signoff sim signoff/sram256.toml macro --corner C` and one of `signoff sim signoff/sram256.toml write_time --corner C`, on the schematic. Every corner read 32 of 32 and both reads with row and column apart, with no disturbed cell and no DOUT edge in a write.
