@@ -188,7 +188,9 @@ Review of the first cut
      - The write pulse was 4.8 to 7.5 times the shortest pulse that writes.
      - minor
      - The timer's two long devices set the pulse near twice the shortest at
-       sf, where the ratio is least.
+       sf, where the ratio is least, on the schematic cell (2.37). On the
+       extracted cell the ratio is 1.51 at sf and 1.78 at ss, which holds the
+       binding row and misses the plan's 2 (listed in signoff/pending).
      - write_time ``pulse_ratio`` at every corner
        (``write_pulse_delivered`` and the stretch row ``write_pulse_margin``),
        and the planted circuit fault tests/faults/write_timer_short_nmos.patch.
