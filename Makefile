@@ -25,6 +25,13 @@ signoff: deck layout
 	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
+# the drawn cell and array, rebuilt from their scripts every time
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(LAYOUT_PYTHON) layout/bitcell.py build/gds/bitcell.gds
+	$(LAYOUT_PYTHON) layout/array16.py build/gds/array16.gds
+
 # the macro bench's deck comes from its pattern
 deck: benches/macro.sp
 
