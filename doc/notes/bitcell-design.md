@@ -10,7 +10,7 @@ The cell is a stacked 10T latch. Each pull-up and pull-down is two devices in se
 | XP1, XP2, XP1B, XP2B | 0.15/0.3 | long channel leaks a third of a 0.13 um device, and keeps the pull-up weak against the write path |
 | XA, XAB | 0.2/0.13 | least leakage: at ff a 0.15 um device leaks 2.2 nA, a 0.2 um one 1.7 nA (narrow-width effect) |
 
-Junction areas and perimeters are given explicitly for a layout in which the two devices of each stack sit in separate active regions at least 1 um apart. Each pull-down is folded so that its middle-node terminal is the shared centre diffusion (0.3 x 0.38 um), which keeps C_X small. Wire loads are estimates at 0.2 fF/um until the cell is drawn: 0.8 fF on q and qb, 0.26 fF on each middle node.
+Junction areas and perimeters are given explicitly for a layout in which the two devices of each stack sit in separate active regions at least 1 um apart. Each pull-down is folded so that its middle-node terminal is the shared centre diffusion (0.3 x 0.38 um), which keeps C_X small. Wire loads were estimates at 0.2 fF/um until the cell was drawn: 0.8 fF on q and qb, 0.26 fF on each middle node. The drawn cell carries 1.7 to 2.0 fF on q and qb and 0.4 fF on each middle node (extracted wire alone), and the benches now simulate its extracted netlist.
 
 The array is 16 x 16 cells (XR{r}C{c}) with plain capacitors for the bitline and wordline wire, from an estimated cell pitch of 3.6 um along the wordline and 3.0 um along the bitline: 0.6 fF a cell on each bitline and 0.72 fF a cell on each wordline.
 
@@ -59,4 +59,4 @@ The strike excursions stay below 220 mV at every corner. The largest is the acce
 
 - The PMOS stack at 0.3 um length slows the flip in a write. From wordline mid-rise to the rising node at 90%, it takes 0.97 ns at fs (1.0 V, -40 C), against 0.45 ns with 0.13 um devices. The write-timing path must cover twice this.
 - The standby row is met at ff with 10% margin (0.905 uA). The access device leakage is the largest part and can't be cut further at this width and length.
-- ig_pd_na reads the device by its schematic instance name, which the extracted array will not keep.
+- ig_pd_na read the device by its schematic instance name, which the extracted array does not keep. It now comes from a kit device of the pull-down's size in the standby deck.
