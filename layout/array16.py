@@ -56,13 +56,5 @@ def draw(layout):
     return top
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/array16.gds")
+    bitcell.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/array16.gds", draw)

@@ -209,13 +209,13 @@ def draw(layout):
     return bit.cell
 
 
-def main(path):
+def write(path, draw_top):
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    draw_top(layout)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/bitcell.gds")
+    write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/bitcell.gds", draw)

@@ -109,7 +109,8 @@ def test_two_stacks_in_either_order(tmp_path, order):
     assert values == pytest.approx({"ga_ma_um": 1.2, "gb_mb_um": 1.5, "stacks": 2, "separation_um": 1.2}, abs=1e-3)
 
 
-def test_stack_in_one_active_region(tmp_path):
+def merged_stack(tmp_path):
+    """One NMOS stack whose two devices share one active region."""
     drawing = Drawing()
     drawing.box(ACTIVE, 0, 0, 1.6, 0.5)
     for left in (0.38, 1.08):
@@ -119,7 +120,11 @@ def test_stack_in_one_active_region(tmp_path):
     drawing.pad("s", 0.05, 0.1)
     drawing.pad("m", 0.67, 0.1)
     drawing.pad("d", 1.3, 0.1)
-    values = figures(drawing.save(tmp_path / "merged.gds"))
+    return drawing.save(tmp_path / "merged.gds")
+
+
+def test_stack_in_one_active_region(tmp_path):
+    values = figures(merged_stack(tmp_path))
     assert values == {"g_m_um": 0, "stacks": 1, "separation_um": 0}
 
 
@@ -218,19 +223,6 @@ def test_no_devices(tmp_path):
 
 
 # AGAINST THE NETLIST
-
-def merged_stack(tmp_path):
-    drawing = Drawing()
-    drawing.box(ACTIVE, 0, 0, 1.6, 0.5)
-    for left in (0.38, 1.08):
-        drawing.box(GATE_POLY, left, -0.8, left + 0.14, 0.7)
-    drawing.box(GATE_POLY, 0.3, -0.8, 1.22, -0.2)
-    drawing.pad("g", 0.32, -0.65)
-    drawing.pad("s", 0.05, 0.1)
-    drawing.pad("m", 0.67, 0.1)
-    drawing.pad("d", 1.3, 0.1)
-    return drawing.save(tmp_path / "merged.gds")
-
 
 def netlist(tmp_path, body):
     path = tmp_path / "cells.spice"
