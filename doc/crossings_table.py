@@ -79,7 +79,9 @@ def table(name, title, folder):
         else:
             lines.append(f"| 200 samples | {label} | not printed |")
     for part in PARTS:
-        lines.append(f"| signoff sim, {part} | exit | {logs[part].strip().splitlines()[-1]} |")
+        last = (logs[part].strip().splitlines() or [""])[-1]
+        status = last if last.startswith("exit status") else "not recorded"
+        lines.append(f"| signoff sim, {part} | exit | {status} |")
     return "\n".join(lines)
 
 

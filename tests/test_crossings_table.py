@@ -39,6 +39,11 @@ def test_known_figures(tmp_path):
     assert "| signoff sim, macro | exit | exit status 0 |" in text
 
 
+def test_log_without_exit_status(tmp_path):
+    write(tmp_path, sampled=SAMPLED.replace("exit status 0\n", ""))
+    assert "| signoff sim, sampled | exit | not recorded |" in crossings_table.table("ss_hot_low", "ss", tmp_path)
+
+
 @pytest.mark.parametrize("first, second", [("30.5", "153.5"), ("153.5", "30.5")])
 def test_largest_excursion_in_either_order(first, second):
     figures = {"exc_xa_s1_mv": first, "exc_xab_s1_mv": second, "held": "20"}

@@ -96,6 +96,8 @@ The macro bench's own checks of the design review hold at every corner in the sa
 
 signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught.
 
+At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
+
 ### Charge sharing
 
 C_Q and C_X of the extracted cell, from the node_cap bench (1 GHz small signal in hold, the side with the lesser ratio, `signoff sim signoff/sram256.toml node_cap --corner tt,ss,ff,sf,fs`, 2026-12-23, extracted cell):
