@@ -69,7 +69,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of this design, unless the row says otherwise. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what the bench simulated, read from the netlist of each run. Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 8725168, unless the row says otherwise. The cells and benches it simulated are unchanged since, except the node_cap bench, whose figures name their own run. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what the bench simulated, read from the netlist of each run. Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
