@@ -5,16 +5,24 @@ SIGNOFF_* variables, simulates the listed blocks through $SIGNOFF_HEADER and $SI
 $SIGNOFF_DIR, prints every figure as "name = number", and exits non-zero if any simulation fails.
 It shares no results with other benches and writes no cache.
 """
+import importlib
+import os
 import sys
 
-from model import access, failure, spice, upset
+from model import spice
+
+PARTS = ("access", "failure", "upset")
 
 
 def main():
     try:
         where = spice.corner()
         figures = {}
-        for part in (access, failure, upset):
+        # MODEL_PARTS=access runs one part while designing; signoff's rows need every part's figures
+        for name in os.environ.get("MODEL_PARTS", ",".join(PARTS)).split(","):
+            if name not in PARTS:
+                raise spice.SimulationError(f"no model part {name!r}")
+            part = importlib.import_module(f"model.{name}")
             figures.update(part.figures(where))
     except spice.SimulationError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
