@@ -51,6 +51,9 @@ let v2 = (v(xdut.q) + v(xdut.qb))/sqrt(2)
 let forced2 = v(xdut.q)
 alter rfq = 1e12
 
+* both curves in q and qb, for the datasheet's butterfly plot
+wrdata butterfly.txt dc1.v(xdut.q) dc1.v(xdut.qb) v(xdut.q) v(xdut.qb)
+
 * Beyond each stable point a forced node leaves the rails and the two curves
 * cross again. Those tails are masked, or a collapsed lobe would read as a
 * margin of about 100 mV.
