@@ -24,6 +24,8 @@ read_db {odb}
 read_liberty {liberty}
 read_spef {spef}
 read_sdc {sdc}
+report_checks -path_delay max -format end -group_path_count 100000 -endpoint_path_count 1 -digits 4
+report_checks -path_delay min -format end -group_path_count 100000 -endpoint_path_count 1 -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 write_sdc {readback}
@@ -41,21 +43,53 @@ class FlowError(Exception):
 
 # REPORT PARSING
 
+ENDPOINT = re.compile(r"^\S+(?: \(\S+\))?\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
+SECTIONS = {"max_delay/setup group ": "max", "min_delay/hold group ": "min"}
+
+
+def endpoint_slacks(text):
+    """Slack of every endpoint from report_checks -format end, for setup (max) and hold (min)."""
+    slacks = {"max": [], "min": []}
+    kind = None
+    for line in text.splitlines():
+        heading = [value for prefix, value in SECTIONS.items() if line.startswith(prefix)]
+        if heading:
+            kind = heading[0]
+            continue
+        if kind is None or not line.strip() or line.startswith(("Endpoint", "---", " ")):
+            continue
+        match = ENDPOINT.match(line)
+        if match is None:
+            if line.startswith(("worst slack", "cells ", "[", "OpenROAD", "Features", "This program",
+                                "Components")):
+                kind = None
+                continue
+            raise FlowError(f"unparsed line in the endpoint table: {line}")
+        required, arrival, slack = (float(value) for value in match.groups()[:3])
+        if match[4] == ("MET" if slack < 0 else "VIOLATED"):
+            raise FlowError(f"slack and verdict disagree: {line}")
+        slacks[kind].append(slack)
+    return slacks
+
+
 def worst_slacks(text):
-    """Setup and hold worst slack in ns from report_worst_slack -max and -min."""
-    found = {}
+    """Worst setup and hold slack in ns over every endpoint, checked against report_worst_slack."""
+    slacks = endpoint_slacks(text)
+    worst = {}
     for kind in ("max", "min"):
+        if not slacks[kind]:
+            raise FlowError(f"no endpoint with a {'setup' if kind == 'max' else 'hold'} check")
         matches = re.findall(rf"^worst slack {kind} (\S+)$", text, re.MULTILINE)
         if len(matches) != 1:
             raise FlowError(f"expected one 'worst slack {kind}' line, found {len(matches)}")
         try:
-            value = float(matches[0])
+            reported = float(matches[0])
         except ValueError:
             raise FlowError(f"worst slack {kind}: not a number: {matches[0]}") from None
-        if value != value or abs(value) > 1e3:
-            raise FlowError(f"worst slack {kind}: no constrained path ({matches[0]})")
-        found[kind] = value
-    return found["max"], found["min"]
+        worst[kind] = min(slacks[kind])
+        if not abs(reported - worst[kind]) <= 1e-3:
+            raise FlowError(f"worst slack {kind} is {matches[0]}, the endpoints' least is {worst[kind]}")
+    return worst["max"], worst["min"]
 
 
 def derate_pct(sdc_text):
