@@ -4,11 +4,12 @@
 
 module march_bist_tb;
 
-    localparam realtime PERIOD     = 10.0;
-    localparam int      OPERATIONS = 2560;
-    localparam int      MAX_CYCLES = 3000; // from start; the run needs 2,563
-    localparam int      MAX_LEAD   = 2;    // idle cycles allowed between start and the first operation
+    localparam realtime PERIOD      = 10.0;
+    localparam int      OPERATIONS  = 2560;
+    localparam int      MAX_CYCLES  = 3000; // from start; the run needs 2,561
+    localparam int      MAX_LEAD    = 2;    // idle cycles allowed between start and the first operation
     localparam int      MAX_REPORTS = 10;
+    localparam int      HOLD_CYCLES = 16;   // after done, with idle reads
 
     logic       clk;
     logic       rst_n;
@@ -39,7 +40,7 @@ module march_bist_tb;
         int count;
         int address;
         count = 0;
-        // element: direction, then up to two operations as (write, data)
+        // up to two operations an element, each as (write, data)
         for (int element = 0; element < 6; element++) begin
             bit down;
             int steps;
@@ -217,10 +218,21 @@ module march_bist_tb;
             $display("BIST TIMEOUT %s after %0d cycles", case_name, cycle);
             $fatal(1, "timeout");
         end
-        repeat (2) @(posedge clk);
+        repeat (HOLD_CYCLES) begin
+            @(posedge clk);
+            #(PERIOD / 4);
+            if (done !== 1'b1 || pass !== pass_at_done)
+                error($sformatf("done=%b pass=%b do not hold", done, pass));
+        end
+
+        // A new start clears done and sets pass at the edge that takes it.
+        armed = 1'b0;
+        start = 1'b1;
+        @(posedge clk);
         #(PERIOD / 4);
-        if (done !== 1'b1 || pass !== pass_at_done)
-            error($sformatf("done=%b pass=%b do not hold", done, pass));
+        start = 1'b0;
+        if (done !== 1'b0 || pass !== 1'b1)
+            error($sformatf("done=%b pass=%b after a new start", done, pass));
 
         addresses = 0;
         foreach (written[address])

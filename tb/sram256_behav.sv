@@ -109,13 +109,17 @@ module sram256_behav #(
         string line;
         int    address;
         string kind;
+        int    fields;
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "sram256_behav: cannot open %s", path);
         while ($fgets(line, handle) > 0) begin
-            if (line.len() == 0 || line[0] == "#" || line == "\n")
+            if (line[0] == "#")
                 continue;
-            if ($sscanf(line, "%d %s", address, kind) != 2 || address < 0 || address > 255)
+            fields = $sscanf(line, "%d %s", address, kind);
+            if (fields <= 0)
+                continue;
+            if (fields != 2 || address < 0 || address > 255)
                 $fatal(1, "sram256_behav: bad fault map line: %s", line);
             if (kind == "read_disturb")
                 failmap_kind[address] = READ_DISTURB;
@@ -203,9 +207,10 @@ module sram256_behav #(
     endfunction
 
     // ACCESS
-    // A cell reached by two addresses, or two cells on one address, fight
-    // on the bitlines: the read returns the AND of both. An address that
-    // reaches no cell leaves the bitlines precharged, which reads as 0.
+    // Two cells on the bitlines of one read fight, and the model returns the
+    // AND of both. An address that reaches no cell leaves both bitlines
+    // precharged, so the sense amplifier resolves on its offset; the model
+    // reads 0.
     logic value;
     int   address;
     bit   own;
