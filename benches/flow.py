@@ -24,6 +24,9 @@ read_db {odb}
 read_liberty {liberty}
 read_spef {spef}
 read_sdc {sdc}
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
 report_checks -path_delay max -format end -group_path_count 100000 -endpoint_path_count 1 -digits 4
 report_checks -path_delay min -format end -group_path_count 100000 -endpoint_path_count 1 -digits 4
 report_worst_slack -max -digits 4
@@ -90,6 +93,16 @@ def worst_slacks(text):
         if not abs(reported - worst[kind]) <= 1e-3:
             raise FlowError(f"worst slack {kind} is {matches[0]}, the endpoints' least is {worst[kind]}")
     return worst["max"], worst["min"]
+
+
+def check_setup_clean(text):
+    """Fail unless check_setup found nothing: no unclocked register, unconstrained endpoint or loop."""
+    match = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise FlowError("no check_setup report")
+    findings = [line for line in match[1].splitlines() if line.strip()]
+    if findings:
+        raise FlowError("check_setup: " + "; ".join(findings[:5]))
 
 
 def derate_pct(sdc_text):
@@ -234,6 +247,7 @@ def measure():
         log = os.path.join(run_dir, f"measure_{corner}.log")
         run(["openroad", "-no_init", "-exit", "-threads", str(NUM_CORES), script], log, run_dir)
         text = read(log)
+        check_setup_clean(text)
         slacks[corner] = worst_slacks(text)
         cells = cell_count(text)
         readbacks.append(read(readback))

@@ -74,6 +74,23 @@ def test_unconstrained_design_fails():
         flow.worst_slacks("worst slack max INF\nworst slack min INF\n")
 
 
+# CONSTRAINTS
+
+def test_clean_check_setup():
+    flow.check_setup_clean("read_sdc done\ncheck_setup begin\ncheck_setup end\nworst slack max 1.0\n")
+
+
+def test_unconstrained_endpoints_fail():
+    text = "check_setup begin\nWarning: There is 1 unconstrained endpoint.\n  dout\ncheck_setup end\n"
+    with pytest.raises(flow.FlowError):
+        flow.check_setup_clean(text)
+
+
+def test_missing_check_setup_fails():
+    with pytest.raises(flow.FlowError):
+        flow.check_setup_clean(case_text("flow_measure_slow.log"))
+
+
 # DERATE AND PERIOD
 
 def test_derate_and_period_read_back():
