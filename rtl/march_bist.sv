@@ -123,7 +123,7 @@ module march_bist (
     // it is compared one rising edge later still.
     logic check;         // the operation at the macro is a read of the run
     logic expected;
-    logic check_last;    // and it is the last operation of the run
+    logic check_last;    // the operation at the macro is the last of the run
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -31,3 +31,5 @@ From `signoff sim signoff/sram256.toml flow --corner tt --samples 0 --out build/
 | hold slack, slow and fast | 0.329 ns, 0.137 ns |
 
 The routed design holds 192 cells besides fill (149 after synthesis, 30 of them registers), and the flow took about 1 minute on 2 cores. Four clock-tree load cells (clkload0 to clkload3) have no parasitics, because their outputs drive nothing.
+
+The routed netlist (6_final.v) was also run once through the same testbench in Icarus, in place of the RTL, with the kit's cell models in zero delay. Icarus does not support the models' `ifnone` timing paths, so they were dropped from a copy of the models for that run. The fault-free run and all 33 fault runs ended as expected with no failed check, and no output was unknown after reset.
