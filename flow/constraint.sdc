@@ -30,10 +30,11 @@ set_input_delay -clock clk -max 8.0 [get_ports dout]
 set_input_delay -clock clk -min 0.0 [get_ports dout]
 
 # MACRO ADDRESS, WRITE ENABLE AND DATA IN
-# The macro closes its input latches at the rising edge, and its setup and
-# hold at the pins are not characterized. The controller launches these from
-# the falling edge and is held to half of each half period on either side of
-# the rising edge, 2.5 ns of setup and 2.5 ns of hold.
+# The macro closes its input latches at the rising edge. Its setup bench
+# (schematic control, five corners, 2026-12-23) gives a setup of -0.08 ns at
+# most and a hold of 0.21 ns at most at its pins. The controller launches these
+# from the falling edge and is held to half of each half period on either side
+# of the rising edge, 2.5 ns of setup and 2.5 ns of hold, far beyond both.
 set macro_inputs [get_ports {ra[*] ca[*] we din}]
 set_output_delay -clock clk -max 2.5 $macro_inputs
 set_output_delay -clock clk -min -2.5 $macro_inputs
