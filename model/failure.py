@@ -243,31 +243,42 @@ def margins_at(figures, name):
     return lobes[0], lobes[1], figures[f"wm_mv_{name}"]
 
 
+def lost_before_write(write, supply):
+    """The margins deck reads -vdd when the cell has lost its 1 before the wordline rises."""
+    return abs(write + 1000 * supply) < 1e-3
+
+
 def statistics(figures, supply, sigmas):
-    """Nominal margins, their sigmas and the failure probabilities at one supply."""
+    """Nominal margins, their sigmas and the failure probabilities at one supply.
+
+    A run whose cell lost its 1 to the low bitline before the wordline rose has no write margin
+    to linearise: such runs are counted, and the write figures are left out at that supply.
+    """
     nominal = margins_at(figures, tag(supply))
     sensitivities = ([], [], [])
+    lost = int(lost_before_write(nominal[2], supply))
     for path, term in sigmas:
         moved = margins_at(figures, tag(supply, path, term))
+        lost += lost_before_write(moved[2], supply)
         for index in range(3):
             sensitivities[index].append((moved[index] - nominal[index]) / STEP_SIGMAS)
     lobe_sigmas = [sigma_from_sensitivities(values) for values in sensitivities[:2]]
     rho = correlation(sensitivities[0], sensitivities[1])
     rsnm_mean, rsnm_sigma = lesser_of_two(nominal[0], lobe_sigmas[0], nominal[1], lobe_sigmas[1], rho)
-    wm_sigma = sigma_from_sensitivities(sensitivities[2])
-    return {
+    values = {
         "rsnm_mu_mv": min(nominal[0], nominal[1]),
         "rsnm_mean_mv": rsnm_mean,
         "rsnm_sigma_mv": rsnm_sigma,
         "rsnm_lobe_sigma_mv": max(lobe_sigmas),
         "rsnm_lobe_rho": rho,
-        "wm_mu_mv": nominal[2],
-        "wm_sigma_mv": wm_sigma,
         "log10_p_read_fail": log10_either_below(nominal[0], lobe_sigmas[0], nominal[1], lobe_sigmas[1]),
-        "log10_p_write_fail": log10_phi_below(nominal[2] / wm_sigma),
-        "lobes_mv": nominal[:2],
-        "lobe_sigmas_mv": tuple(lobe_sigmas),
+        "wm_lost_runs": lost,
     }
+    if not lost:
+        wm_sigma = sigma_from_sensitivities(sensitivities[2])
+        values.update({"wm_mu_mv": nominal[2], "wm_sigma_mv": wm_sigma,
+                       "log10_p_write_fail": log10_phi_below(nominal[2] / wm_sigma)})
+    return values, tuple(lobe_sigmas)
 
 
 def supply_label(supply):
@@ -289,9 +300,8 @@ def figures(where, supplies=SUPPLIES):
     result = spice.run("failure_margins", deck(circuit, control, plan), expected(plan), where, timeout_s=1800)
     found = {}
     for supply in supplies:
-        values = statistics(result, supply, sigmas)
+        values, _ = statistics(result, supply, sigmas)
         label = supply_label(supply)
         for name, value in values.items():
-            if not isinstance(value, tuple):
-                found[f"{name}_{label}"] = value
+            found[f"{name}_{label}"] = value
     return found
