@@ -92,6 +92,9 @@ def kit_models_folder(header):
         for line in handle:
             words = line.split()
             if len(words) >= 2 and words[0].lower() == ".lib" and words[1].endswith("cornerMOSlv.lib"):
+                # mismatch in the header would make the nominal cell one random sample
+                if words[-1].lower().endswith("_mismatch"):
+                    raise spice.SimulationError(f"{header} loads {words[-1]}: the model needs the nominal cell")
                 return os.path.dirname(words[1])
     raise spice.SimulationError(f"{header} loads no cornerMOSlv.lib")
 

@@ -109,6 +109,22 @@ def test_a_missing_kit_file_fails(tmp_path):
 
 # NETLIST AND DECK
 
+def test_the_kit_folder_comes_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/models/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    assert failure.kit_models_folder(header) == "/kit/models"
+
+
+def test_a_header_with_mismatch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n")
+    with pytest.raises(spice.SimulationError, match="nominal"):
+        failure.kit_models_folder(header)
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(spice.SimulationError):
+        failure.kit_models_folder(header)
+
+
 def test_every_extracted_device_is_its_own_device():
     devices = failure.kit_devices(failure.subcircuit(NETLIST, "bitcell"), "xdut.")
     assert devices == [("n.xdut.x0.nsg13_lv_nmos", "sg13_lv_nmos", pytest.approx(0.2e-6), pytest.approx(0.13e-6), 1.0),

@@ -41,7 +41,7 @@ Raising the threshold of the q-side access device (X9, σ 24.2 mV) by one sigma 
 
 ## Results at 1.0 V
 
-Model figures are from `MODEL_PARTS=failure signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_failure_C` and the bench's from `signoff sim signoff/sram256.toml margins --corner C --samples 200 -j 2 --at vdd=1.0 --out build/sim_margins_C`, both on the extracted cell, run on 2026-12-23. The model's mean of the read SNM is the lesser lobe's mean from Clark's moments, and μ is the nominal cell's.
+Model figures are from `MODEL_PARTS=failure,upset signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_model_C` (the failure part alone gave the same figures) and the bench's from `signoff sim signoff/sram256.toml margins --corner C --samples 200 -j 2 --at vdd=1.0 --out build/sim_margins_C`, both on the extracted cell, run on 2026-12-23. The model's mean of the read SNM is the lesser lobe's mean from Clark's moments, and μ is the nominal cell's.
 
 | corner | read μ / mean (mV) | read σ model | read σ bench | gap | write μ (mV) | write σ model | write σ bench | gap |
 |---|---|---|---|---|---|---|---|---|
@@ -51,7 +51,19 @@ Model figures are from `MODEL_PARTS=failure signoff sim signoff/sram256.toml mod
 | sf | 238.9 / 231.2 | 9.78 | 9.86 | -0.8% | 308 | 20.86 | 22.16 | -5.9% |
 | fs | 129.0 / 121.7 | 9.06 | 8.97 | +1.0% | 501 | 21.73 | 23.35 | -6.9% |
 
-The bench's means are 187.8, 229.3, 110.2, 229.9 and 120.5 mV for the read and 392.7, 301.8, 504.0, 307.2 and 500.3 mV for the write. Every sigma is within 8% of the bench's. The write sigma is low at all five corners, by 3 to 8%. The bench draws the same samples at every corner (its write margins at tt and ss correlate at 0.999 sample by sample), so its sampling error, about 5% on a sigma from 200 runs, is common to all corners. One draw that is 5% wide explains the pattern, and nothing was fitted to it.
+The bench's means are 187.8, 229.3, 110.2, 229.9 and 120.5 mV for the read and 392.7, 301.8, 504.0, 307.2 and 500.3 mV for the write. Every sigma is within 8% of the bench's. The write sigma is low at all five corners, by 3 to 8%. The bench draws the same samples at every corner (its write margins at tt and ss correlate at 0.999 sample by sample), so its sampling error, about 5% on a sigma from 200 runs, is common to all corners. One draw that is wide in the access device's threshold explains the pattern, and nothing was fitted to it.
+
+To check this we reran each of the bench's 200 sample decks with its control section replaced by an operating point and a print of the 56 drawn parameters of the cell, and applied the model's sensitivities to those draws. The draws of X9's threshold have a sigma of 1.062 of the kit's, at every corner. On the bench's own draws the linear model gives these sigmas.
+
+| corner | read σ, linear model on the bench's draws | read σ bench | write σ, linear model on the bench's draws | write σ bench | correlation with the bench, run by run (read, write) |
+|---|---|---|---|---|---|
+| tt | 9.45 | 9.49 | 22.10 | 22.78 | 0.991, 0.993 |
+| ss | 9.86 | 9.91 | 22.78 | 22.25 | 0.988, 0.997 |
+| ff | 8.96 | 9.00 | 24.14 | 23.44 | 0.993, 0.993 |
+| sf | 9.79 | 9.86 | 22.06 | 22.16 | 0.988, 0.998 |
+| fs | 8.92 | 8.97 | 23.17 | 23.35 | 0.992, 0.998 |
+
+On the same draws the write sigma agrees within 3% at every corner, so the linearisation holds and most of the model's gap to the bench is the bench's sampling.
 
 ## Against supply
 

@@ -21,7 +21,7 @@ The strike pulse (2 ps wide) is far shorter than T_F (38 to 770 ps), so the inje
 
 ## Results
 
-Model figures are from `MODEL_PARTS=upset signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_upset_C`. The qcrit bench figures are from `signoff sim signoff/sram256.toml qcrit --corner tt,ss,ff,sf,fs --samples 0 --out build/sim_qcrit`. Both simulate the extracted cell, and both ran on 2026-12-23.
+Model figures are from `MODEL_PARTS=failure,upset signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_model_C` (the upset part alone gave the same figures). The qcrit bench figures are from `signoff sim signoff/sram256.toml qcrit --corner tt,ss,ff,sf,fs --samples 0 --out build/sim_qcrit`. Both simulate the extracted cell, and both ran on 2026-12-23.
 
 | corner | C_Q, C_X NMOS (fF) | C_Q, C_X PMOS (fF) | V_Q after strike (% of vdd) | V_M (mV) | Q_crit model (fC) | Q_crit qcrit bench (fC) | gap |
 |---|---|---|---|---|---|---|---|
