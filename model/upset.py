@@ -98,11 +98,8 @@ def charge_sharing(values):
     """For each stack, the side of lesser C_Q/C_X: (C_Q, C_X, level)."""
     result = {}
     for stack, sides in STACKS.items():
-        ratios = {}
-        for storage, middle, state in sides:
-            c_q, c_x = values[(storage, state)], values[(middle, state)]
-            ratios[(c_q, c_x)] = c_q / c_x
-        (c_q, c_x), _ = lesser(ratios)
+        pairs = [(values[(storage, state)], values[(middle, state)]) for storage, middle, state in sides]
+        c_q, c_x = min(pairs, key=lambda pair: pair[0] / pair[1])
         result[stack] = (c_q, c_x, shared_level(c_q, c_x))
     return result
 

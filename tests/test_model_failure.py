@@ -173,11 +173,11 @@ def test_supply_labels():
 SIGMAS = {("n.xdut.x9.nsg13_lv_nmos", "delvto"): (0.0, 0.024), ("n.xdut.x0.nsg13_lv_nmos", "delvto"): (0.0, 0.024)}
 
 
-def log_text(moves):
+def log_text(moves, nominal=(100, 110)):
     """A log of one supply: nominal lobes 100 and 110 mV, write margin 300 mV, then each run's moves."""
     lines = []
     for name, (first, second, write) in moves.items():
-        lobes = (100 + first, 110 + second)
+        lobes = (nominal[0] + first, nominal[1] + second)
         for index, lobe in enumerate(lobes, 1):
             lines.append(f"lobe{index}_{name} = {lobe * math.sqrt(2) / 1000:.9g}")
         lines.append(f"rsnm_mv_{name} = {min(lobes):.9g}")
@@ -198,6 +198,15 @@ def test_statistics_of_known_sensitivities():
     assert values["wm_mu_mv"] == pytest.approx(300)
     assert values["wm_sigma_mv"] == pytest.approx(25)
     assert values["log10_p_write_fail"] == pytest.approx(failure.log10_phi_below(12))
+    assert values["log10_p_read_fail"] == pytest.approx(failure.log10_either_below(100, 5, 110, 3))
+
+
+def test_the_read_snm_is_the_lesser_lobe_in_both_orders():
+    swapped = {name: (second, first, write) for name, (first, second, write) in MOVES.items()}
+    figures = spice.parse_figures(log_text(swapped, nominal=(110, 100)))
+    values, lobe_sigmas = failure.statistics(figures, 1.0, SIGMAS)
+    assert values["rsnm_mu_mv"] == pytest.approx(100)
+    assert lobe_sigmas == pytest.approx((3, 5))
     assert values["log10_p_read_fail"] == pytest.approx(failure.log10_either_below(100, 5, 110, 3))
 
 
