@@ -1,0 +1,95 @@
+* READ PATH
+* The macro's periphery around row 0, column 0, with the cells of the selected row only.
+XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
++ weq dinq preb wlen wen vdd 0 ctrl
+XREP wlen preb sae vdd 0 replica
+XDEC raq0 raq1 raq2 raq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 rowdec
+XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb wen dinq vdd 0 prech_wd
+XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
++ colmux
+XSA dl dlb sae weq dout sadone vdd 0 sense_amp
+Cdout dout 0 20f
+Vdd vdd 0 {vdd}
+
+* SELECTED ROW
+XC0 bl0 blb0 wl0 vdd 0 bitcell
+XC1 bl1 blb1 wl0 vdd 0 bitcell
+XC2 bl2 blb2 wl0 vdd 0 bitcell
+XC3 bl3 blb3 wl0 vdd 0 bitcell
+XC4 bl4 blb4 wl0 vdd 0 bitcell
+XC5 bl5 blb5 wl0 vdd 0 bitcell
+XC6 bl6 blb6 wl0 vdd 0 bitcell
+XC7 bl7 blb7 wl0 vdd 0 bitcell
+XC8 bl8 blb8 wl0 vdd 0 bitcell
+XC9 bl9 blb9 wl0 vdd 0 bitcell
+XC10 bl10 blb10 wl0 vdd 0 bitcell
+XC11 bl11 blb11 wl0 vdd 0 bitcell
+XC12 bl12 blb12 wl0 vdd 0 bitcell
+XC13 bl13 blb13 wl0 vdd 0 bitcell
+XC14 bl14 blb14 wl0 vdd 0 bitcell
+XC15 bl15 blb15 wl0 vdd 0 bitcell
+
+* DATA-LINE WIRE
+Cdl dl 0 {c_dl_wire}
+Cdlb dlb 0 {c_dl_wire}
+
+* INPUTS
+* Every input comes through 1 kOhm, and the clock rises at t_edge with a 100 ps edge.
+Vclk clk_src 0 pwl(0 0 {t_edge} 0 {t_edge + 100p} {vdd})
+Rclk clk_src clk 1k
+Rra0 ra0 0 1k
+Rra1 ra1 0 1k
+Rra2 ra2 0 1k
+Rra3 ra3 0 1k
+Rca0 ca0 0 1k
+Rca1 ca1 0 1k
+Rca2 ca2 0 1k
+Rca3 ca3 0 1k
+Rwe we 0 1k
+Rdin din 0 1k
+
+* START STATE
+.ic v(xc0.q)={0} v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)={0}
+.ic v(xc2.q)={0} v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)={0}
+.ic v(xc4.q)={0} v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)={0}
+.ic v(xc6.q)={0} v(xc6.qb)={vdd} v(xc7.q)={vdd} v(xc7.qb)={0}
+.ic v(xc8.q)={0} v(xc8.qb)={vdd} v(xc9.q)={vdd} v(xc9.qb)={0}
+.ic v(xc10.q)={0} v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)={0}
+.ic v(xc12.q)={0} v(xc12.qb)={vdd} v(xc13.q)={vdd} v(xc13.qb)={0}
+.ic v(xc14.q)={0} v(xc14.qb)={vdd} v(xc15.q)={vdd} v(xc15.qb)={0}
+.ic v(xsa.dout_int)={vdd} v(xsa.dout_b)=0 v(xsa.outl)={vdd} v(xsa.outr)={vdd}
+.ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0 v(sadone)=0
+
+.save v(clk) v(wl0) v(sae) v(xrep.rbl) v(xrep.det) v(dout)
+.csparam vh={vdd/2}
+.csparam v10={0.1*vdd}
+.csparam v90={0.9*vdd}
+.csparam t_stop={t_edge + 6n}
+
+.control
+tran 2p $&t_stop
+meas tran t_clk when v(clk)=$&vh rise=1
+meas tran t_wl when v(wl0)=$&vh rise=1
+meas tran t_wl_close when v(wl0)=$&vh fall=1
+meas tran t_wl_10 when v(wl0)=$&v10 rise=1
+meas tran t_wl_90 when v(wl0)=$&v90 rise=1
+meas tran t_sae when v(sae)=$&vh rise=1
+meas tran t_sae_10 when v(sae)=$&v10 rise=1
+meas tran t_sae_90 when v(sae)=$&v90 rise=1
+meas tran t_det when v(xrep.det)=$&vh rise=1
+meas tran v_rbl_trip find v(xrep.rbl) when v(xrep.det)=$&vh rise=1
+let t_clk_wl = t_wl - t_clk
+let t_wl_sae = t_sae - t_wl
+let t_wl_open = t_wl_close - t_wl
+let t_wl_edge = t_wl_90 - t_wl_10
+let t_sae_edge = t_sae_90 - t_sae_10
+echo "t_clk_wl = $&t_clk_wl"
+echo "t_wl_sae = $&t_wl_sae"
+echo "t_wl_open = $&t_wl_open"
+echo "t_wl_edge = $&t_wl_edge"
+echo "t_sae_edge = $&t_sae_edge"
+echo "v_rbl_trip = $&v_rbl_trip"
+.endc
