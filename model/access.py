@@ -12,7 +12,7 @@ REPLICA_CELLS = 4
 CLOCK_EDGE_S = 1e-9   # clock pin's rise in the path deck
 WORDLINE_S = 0.5e-9   # wordline's rise in the sense deck
 
-PATH_FIGURES = ("t_clk_wl", "t_wl_sae", "t_wl_open", "t_wl_edge", "t_sae_edge", "v_rbl_trip")
+PATH_FIGURES = ("t_clk_wl", "t_wl_sae", "t_wl_open", "t_wl_edge", "t_sae_edge", "t_rwl_rbl")
 COLUMN_FIGURES = ("c_col0", "c_col1", "c_bl", "c_dl", "c_rbl", "i_read0", "i_read1", "v_trip_point")
 SENSE_FIGURES = ("c_sa", "split0", "split1", "t_sae_dout0", "t_sae_dout1")
 
@@ -74,7 +74,7 @@ def positive(figures, names, block):
 
 def terms(path, column, sense, vdd):
     """The model's figures from the three blocks' figures (seconds, farads, amperes, volts)."""
-    positive(path, ("t_clk_wl", "t_wl_sae", "t_wl_open", "t_wl_edge", "t_sae_edge"), "the read path")
+    positive(path, PATH_FIGURES, "the read path")
     positive(column, ("c_col0", "c_col1", "c_bl", "c_dl", "c_rbl", "i_read0", "i_read1"), "the column")
     positive(sense, ("c_sa", "t_sae_dout0", "t_sae_dout1"), "the sense amplifier")
     v_trip = vdd - column["v_trip_point"]
@@ -98,6 +98,8 @@ def terms(path, column, sense, vdd):
         "t_wl_sae_ns": path["t_wl_sae"] * 1e9,
         "t_wl_sae_eq_ns": t_replica * 1e9,
         "t_wl_sae_eq_ratio": t_replica / path["t_wl_sae"],
+        "t_rbl_trip_ns": path["t_rwl_rbl"] * 1e9,
+        "t_rbl_trip_eq_ratio": t_replica / path["t_rwl_rbl"],
         "t_sae_dout_ns": sense[f"t_sae_dout{data}"] * 1e9,
         "i_cell_ua": i_cell * 1e6,
         "c_rbl_ff": column["c_rbl"] * 1e15,
@@ -112,12 +114,14 @@ def terms(path, column, sense, vdd):
 def figures(where):
     wire = data_line_wire()
 
-    path = spice.run("access_path", deck("access_path", t_edge=CLOCK_EDGE_S, c_dl_wire=wire),
-                     PATH_FIGURES, where)
-
     column = spice.run("access_column",
                        deck("access_column", c_dl_wire=wire, probe=0, mux=1, row=0, data=0),
                        COLUMN_FIGURES, where)
+
+    path = spice.run("access_path",
+                     deck("access_path", t_edge=CLOCK_EDGE_S, c_dl_wire=wire,
+                          v_trip_point=column["v_trip_point"]),
+                     PATH_FIGURES, where)
 
     sense = spice.run("access_sense",
                       deck("access_sense", t_wl=WORDLINE_S, c_col0=column["c_col0"],

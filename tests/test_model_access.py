@@ -57,6 +57,7 @@ def test_figures_from_the_block_logs():
     assert found["v_trip_mv"] == pytest.approx(500, rel=1e-6)
     assert found["t_wl_sae_eq_ns"] == pytest.approx(0.2, rel=1e-6)
     assert found["t_wl_sae_eq_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert found["t_rbl_trip_eq_ratio"] == pytest.approx(0.8, rel=1e-6)
     assert found["split_mv"] == pytest.approx(300, rel=1e-6)
 
 

@@ -52,25 +52,26 @@ Rwe we 0 1k
 Rdin din 0 1k
 
 * START STATE
-.ic v(xc0.q)={0} v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)={0}
-.ic v(xc2.q)={0} v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)={0}
-.ic v(xc4.q)={0} v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)={0}
-.ic v(xc6.q)={0} v(xc6.qb)={vdd} v(xc7.q)={vdd} v(xc7.qb)={0}
-.ic v(xc8.q)={0} v(xc8.qb)={vdd} v(xc9.q)={vdd} v(xc9.qb)={0}
-.ic v(xc10.q)={0} v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)={0}
-.ic v(xc12.q)={0} v(xc12.qb)={vdd} v(xc13.q)={vdd} v(xc13.qb)={0}
-.ic v(xc14.q)={0} v(xc14.qb)={vdd} v(xc15.q)={vdd} v(xc15.qb)={0}
+.ic v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)=0
+.ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc3.q)={vdd} v(xc3.qb)=0
+.ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)={vdd} v(xc5.qb)=0
+.ic v(xc6.q)=0 v(xc6.qb)={vdd} v(xc7.q)={vdd} v(xc7.qb)=0
+.ic v(xc8.q)=0 v(xc8.qb)={vdd} v(xc9.q)={vdd} v(xc9.qb)=0
+.ic v(xc10.q)=0 v(xc10.qb)={vdd} v(xc11.q)={vdd} v(xc11.qb)=0
+.ic v(xc12.q)=0 v(xc12.qb)={vdd} v(xc13.q)={vdd} v(xc13.qb)=0
+.ic v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)={vdd} v(xc15.qb)=0
 .ic v(xsa.dout_int)={vdd} v(xsa.dout_b)=0 v(xsa.outl)={vdd} v(xsa.outr)={vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0 v(sadone)=0
 
-.save v(clk) v(wl0) v(sae) v(xrep.rbl) v(xrep.det) v(dout)
+.save v(clk) v(wl0) v(sae) v(xrep.rwl) v(xrep.rbl) v(xrep.det) v(dout)
 .csparam vh={vdd/2}
 .csparam v10={0.1*vdd}
 .csparam v90={0.9*vdd}
+.csparam v_trip_point={v_trip_point}
 .csparam t_stop={t_edge + 6n}
 
 .control
-tran 2p $&t_stop
+tran 10p $&t_stop
 meas tran t_clk when v(clk)=$&vh rise=1
 meas tran t_wl when v(wl0)=$&vh rise=1
 meas tran t_wl_close when v(wl0)=$&vh fall=1
@@ -79,17 +80,18 @@ meas tran t_wl_90 when v(wl0)=$&v90 rise=1
 meas tran t_sae when v(sae)=$&vh rise=1
 meas tran t_sae_10 when v(sae)=$&v10 rise=1
 meas tran t_sae_90 when v(sae)=$&v90 rise=1
-meas tran t_det when v(xrep.det)=$&vh rise=1
-meas tran v_rbl_trip find v(xrep.rbl) when v(xrep.det)=$&vh rise=1
+meas tran t_rwl when v(xrep.rwl)=$&vh rise=1
+meas tran t_rbl when v(xrep.rbl)=$&v_trip_point fall=1
 let t_clk_wl = t_wl - t_clk
 let t_wl_sae = t_sae - t_wl
 let t_wl_open = t_wl_close - t_wl
 let t_wl_edge = t_wl_90 - t_wl_10
 let t_sae_edge = t_sae_90 - t_sae_10
+let t_rwl_rbl = t_rbl - t_rwl
 echo "t_clk_wl = $&t_clk_wl"
 echo "t_wl_sae = $&t_wl_sae"
 echo "t_wl_open = $&t_wl_open"
 echo "t_wl_edge = $&t_wl_edge"
 echo "t_sae_edge = $&t_sae_edge"
-echo "v_rbl_trip = $&v_rbl_trip"
+echo "t_rwl_rbl = $&t_rwl_rbl"
 .endc
