@@ -1,6 +1,5 @@
 * COLUMN 0
-* Sixteen cells on one bitline pair, with the precharge, the mux and the sense amplifier that load it in
-* the macro. The other 15 columns keep their precharge and mux devices with no cells.
+* The other 15 columns keep their precharge and mux devices but no cells.
 XR0 bl0 blb0 wl0 vdd 0 bitcell
 XR1 bl0 blb0 wl1 vdd 0 bitcell
 XR2 bl0 blb0 wl2 vdd 0 bitcell
@@ -22,6 +21,8 @@ XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
 + blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
 + colmux
+
+* DATA LINES
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 {c_dl_wire}
@@ -33,7 +34,7 @@ XREP rwlen preb rsae vdd 0 replica
 Rrwlen rwlen 0 1k
 
 * SUPPLY AND INPUTS
-* Precharge is off and column 0 is selected. Only wl0 follows the analysis, the other wordlines stay low.
+* Precharge is off and column 0 is selected. Only wl0 follows the analysis.
 Vdd vdd 0 {vdd}
 Vpreb preb_src 0 {vdd}
 Rpreb preb_src preb 1k
@@ -67,9 +68,9 @@ Rcaq3 caq3 0 1k
 
 * PROBES
 * In AC one probe at a time carries 1 V, and the node's capacitance is Im(I)/omega at 1 MHz, where the
-* mux's resistance is negligible. The data-line probe is joined only while the mux is off. In DC the read
-* current is that of the probe on the falling side less that on the other side, which carries the leakage of
-* the 15 unselected cells.
+* mux's resistance is negligible. The data-line probe is joined only while the mux is off. The read current
+* is that of the probe on the falling side less that on the other side, which carries the leakage of the 15
+* unselected cells.
 Vbl bl0 0 {vdd} ac {probe == 1 ? 1 : 0}
 Vblb blb0 0 {vdd} ac {probe == 2 ? 1 : 0}
 Vdl probe_dl 0 {vdd} ac {probe == 3 ? 1 : 0}

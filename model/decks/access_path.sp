@@ -63,6 +63,7 @@ Rdin din 0 1k
 .ic v(xsa.dout_int)={vdd} v(xsa.dout_b)=0 v(xsa.outl)={vdd} v(xsa.outr)={vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0 v(sadone)=0
 
+* RUN
 .save v(clk) v(wl0) v(sae) v(xrep.rwl) v(xrep.rbl) v(xrep.det) v(dout)
 .csparam vh={vdd/2}
 .csparam v10={0.1*vdd}
@@ -72,6 +73,8 @@ Rdin din 0 1k
 
 .control
 tran 10p $&t_stop
+
+* EDGES
 meas tran t_clk when v(clk)=$&vh rise=1
 meas tran t_wl when v(wl0)=$&vh rise=1
 meas tran t_wl_close when v(wl0)=$&vh fall=1
@@ -82,6 +85,8 @@ meas tran t_sae_10 when v(sae)=$&v10 rise=1
 meas tran t_sae_90 when v(sae)=$&v90 rise=1
 meas tran t_rwl when v(xrep.rwl)=$&vh rise=1
 meas tran t_rbl when v(xrep.rbl)=$&v_trip_point fall=1
+
+* TERMS
 let t_clk_wl = t_wl - t_clk
 let t_wl_sae = t_sae - t_wl
 let t_wl_open = t_wl_close - t_wl

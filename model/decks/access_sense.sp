@@ -34,6 +34,7 @@ Rweq weq 0 1k
 .ic v(xsa0.dout_int)={vdd} v(xsa0.dout_b)=0 v(dout0)={vdd} v(xsa0.outl)={vdd} v(xsa0.outr)={vdd}
 .ic v(xsa1.dout_int)=0 v(xsa1.dout_b)={vdd} v(dout1)=0 v(xsa1.outl)={vdd} v(xsa1.outr)={vdd}
 
+* RUN
 .save v(sae0) v(sae1) v(dout0) v(dout1) v(dl0) v(dlb0) v(dl1) v(dlb1) i(vprobe)
 .csparam omega={2 * 3.14159265358979 * 1e6}
 .csparam vh={vdd / 2}
@@ -42,6 +43,8 @@ Rweq weq 0 1k
 .csparam t_sae={t_wl + t_wl_sae}
 .csparam t_stop={t_wl + t_wl_sae + 3n}
 .control
+
+* INPUT CAPACITANCE
 ac lin 1 1meg 1meg
 let c_sa = -imag(i(vprobe)) / omega
 echo "c_sa = $&c_sa"
@@ -52,6 +55,7 @@ alter cdl1 = $&c0
 alter cdlb0 = $&c1
 alter cdlb1 = $&c1
 
+* READS
 tran 2p $&t_stop
 let difference0 = v(dlb0) - v(dl0)
 let difference1 = v(dl1) - v(dlb1)
