@@ -42,18 +42,18 @@ def slower(reads):
 # INPUTS
 
 def data_line_wire(path=MACRO_TOP):
-    """The data-line wire that the macro top places on DL and DLB, in farads."""
+    """The data-line wire that the macro top places on DL and on DLB, in farads."""
+    scale = {"": 1.0, "p": 1e-12, "f": 1e-15}
     values = {}
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"^\s*C\w*\s+(DLB?)\s+VSS\s+([0-9.]+)f\s*(\$.*)?$", line, re.IGNORECASE)
+            match = re.match(r"^\s*C\w*\s+(DLB?)\s+VSS\s+([0-9.]+(?:e[-+]?\d+)?)([pf]?)\s*(\$.*)?$", line,
+                             re.IGNORECASE)
             if match:
-                values[match.group(1).upper()] = float(match.group(2)) * 1e-15
+                values[match.group(1).upper()] = float(match.group(2)) * scale[match.group(3).lower()]
     if set(values) != {"DL", "DLB"}:
         raise spice.SimulationError(f"{path}: no data-line wire on both DL and DLB")
-    if values["DL"] != values["DLB"]:
-        raise spice.SimulationError(f"{path}: DL and DLB carry unequal wire")
-    return values["DL"]
+    return values["DL"], values["DLB"]
 
 
 def deck(name, **params):
@@ -105,21 +105,21 @@ def terms(path, column, sense, vdd):
         "c_rbl_ff": column["c_rbl"] * 1e15,
         "c_bl_ff": column["c_bl"] * 1e15,
         "c_dl_ff": column["c_dl"] * 1e15,
-        "v_trip_mv": v_trip * 1e3,
+        "v_trip_detector_mv": v_trip * 1e3,
         "split_mv": min(splits.values()) * 1e3,
         "split_sense_mv": min(sense["split0"], sense["split1"]) * 1e3,
     }
 
 
 def figures(where):
-    wire = data_line_wire()
+    wire, wire_b = data_line_wire()
 
     column = spice.run("access_column",
-                       deck("access_column", c_dl_wire=wire, probe=0, mux=1, row=0, data=0),
+                       deck("access_column", c_dl_wire=wire, c_dlb_wire=wire_b, probe=0, mux=1, row=0, data=0),
                        COLUMN_FIGURES, where)
 
     path = spice.run("access_path",
-                     deck("access_path", t_edge=CLOCK_EDGE_S, c_dl_wire=wire,
+                     deck("access_path", t_edge=CLOCK_EDGE_S, c_dl_wire=wire, c_dlb_wire=wire_b,
                           v_trip_point=column["v_trip_point"]),
                      PATH_FIGURES, where)
 

@@ -54,7 +54,7 @@ def test_figures_from_the_block_logs():
     assert found["t_sae_dout_ns"] == pytest.approx(0.3, rel=1e-6)
     assert found["i_cell_ua"] == pytest.approx(50, rel=1e-6)
     assert found["c_rbl_ff"] == pytest.approx(80, rel=1e-6)
-    assert found["v_trip_mv"] == pytest.approx(500, rel=1e-6)
+    assert found["v_trip_detector_mv"] == pytest.approx(500, rel=1e-6)
     assert found["t_wl_sae_eq_ns"] == pytest.approx(0.2, rel=1e-6)
     assert found["t_wl_sae_eq_ratio"] == pytest.approx(0.5, rel=1e-6)
     assert found["t_rbl_trip_eq_ratio"] == pytest.approx(0.8, rel=1e-6)
@@ -97,12 +97,13 @@ def test_a_detector_outside_the_supply_fails():
 # INPUTS
 
 def test_the_data_line_wire_is_read_from_the_top():
-    assert access.data_line_wire(os.path.join(CASES, "model_access_top.spice")) == pytest.approx(25.6e-15)
+    wire = access.data_line_wire(os.path.join(CASES, "model_access_top.spice"))
+    assert wire == pytest.approx((25.6e-15, 25.6e-15))
 
 
-def test_unequal_data_line_wire_fails():
-    with pytest.raises(spice.SimulationError, match="unequal"):
-        access.data_line_wire(os.path.join(CASES, "model_access_top_unequal.spice"))
+def test_each_data_line_keeps_its_own_wire():
+    wire = access.data_line_wire(os.path.join(CASES, "model_access_top_unequal.spice"))
+    assert wire == pytest.approx((25.6e-15, 1.28e-14))
 
 
 def test_a_top_without_data_line_wire_fails():
@@ -111,7 +112,7 @@ def test_a_top_without_data_line_wire_fails():
 
 
 def test_the_macro_top_carries_its_data_line_wire():
-    assert access.data_line_wire() > 0
+    assert min(access.data_line_wire()) > 0
 
 
 def test_a_deck_sets_its_parameters_ahead_of_the_template():
@@ -119,3 +120,41 @@ def test_a_deck_sets_its_parameters_ahead_of_the_template():
     head = text.splitlines()[:2]
     assert head == [".param t_wl=5e-10", ".param i_read0=5e-05"]
     assert "sense_amp" in text
+
+
+def test_a_negative_read_current_fails():
+    path, column, sense = blocks()
+    column["i_read1"] = -column["i_read1"]
+    with pytest.raises(spice.SimulationError, match="i_read1"):
+        access.terms(path, column, sense, VDD)
+
+
+# THE BENCH'S SEQUENCE
+
+LOGS = {"access_path": "model_access_path.log", "access_column": "model_access_column.log",
+        "access_sense": "model_access_sense.log"}
+
+
+def run_from_cases(logs, decks):
+    def run(name, body, expected, where):
+        decks[name] = body
+        return spice.check_log(case(logs[name]), expected)
+    return run
+
+
+def test_each_deck_gets_the_figures_of_the_decks_before_it(monkeypatch):
+    decks = {}
+    monkeypatch.setattr(access.spice, "run", run_from_cases(LOGS, decks))
+    found = access.figures({"vdd": VDD})
+    assert found["t_access_ns"] == pytest.approx(1.7, rel=1e-6)
+    assert ".param v_trip_point=0.7" in decks["access_path"]
+    assert ".param i_read1=6e-05" in decks["access_sense"]
+    assert ".param t_wl_sae=4e-10" in decks["access_sense"]
+    assert ".param c_col1=8e-14" in decks["access_sense"]
+
+
+def test_a_garbled_deck_output_stops_the_model(monkeypatch):
+    logs = dict(LOGS, access_sense="model_access_sense_garbled.log")
+    monkeypatch.setattr(access.spice, "run", run_from_cases(logs, {}))
+    with pytest.raises(spice.SimulationError, match="t_sae_dout1"):
+        access.figures({"vdd": VDD})

@@ -26,7 +26,7 @@ XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 {c_dl_wire}
-Cdlb dlb 0 {c_dl_wire}
+Cdlb dlb 0 {c_dlb_wire}
 
 * REPLICA
 * Its own enable stays low, so only its bitline and data line are probed.

@@ -34,7 +34,7 @@ XC15 bl15 blb15 wl0 vdd 0 bitcell
 
 * DATA-LINE WIRE
 Cdl dl 0 {c_dl_wire}
-Cdlb dlb 0 {c_dl_wire}
+Cdlb dlb 0 {c_dlb_wire}
 
 * INPUTS
 * Every input comes through 1 kOhm, and the clock rises at t_edge with a 100 ps edge.
