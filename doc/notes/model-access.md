@@ -20,7 +20,7 @@ Three decks in model/decks run through signoff's header and netlist, so every bl
 
 ## Attempt 1
 
-All five corners were run with `MODEL_PARTS=access signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_access_C` on commit 3de8467. The macro figures are those of the CI run of commit 8725168 (extracted array, schematic periphery). The macro's terms come from the same run's waveforms, taken at the slowest read with the crossing functions of benches/macro_measure.py.
+All five corners were run with `MODEL_PARTS=access signoff sim signoff/sram256.toml model --corner C --samples 0 --out build/sim_access_C` on commit b72ffec. The macro figures are those of the CI run of commit 8725168 (extracted array, schematic periphery). The macro's terms come from the same run's waveforms, taken at the slowest read with the crossing functions of benches/macro_measure.py.
 
 | corner | model t_access (ns) | macro t_access (ns) | error |
 |---|---|---|---|
@@ -40,13 +40,15 @@ All five corners were run with `MODEL_PARTS=access signoff sim signoff/sram256.t
 
 Every corner is within 10%. Each corner's run took 40 s of one core at tt, ff, sf and fs and 77 s at ss, with the kit's model loads.
 
-| corner | I_cell (uA) | C_BL (fF) | C_DL (fF) | C_RBL (fF) | V_trip (mV) | t_WL→SAE equation (ns) | equation over simulation |
-|---|---|---|---|---|---|---|---|
-| tt | 55.6 | 13.1 | 54.0 | 71.2 | 546 | 0.175 | 0.44 |
-| ss | 21.3 | 13.3 | 54.6 | 71.7 | 473 | 0.398 | 0.45 |
-| ff | 76.5 | 12.9 | 66.9 | 71.0 | 570 | 0.132 | 0.47 |
-| sf | 24.9 | 13.2 | 54.2 | 71.4 | 433 | 0.311 | 0.47 |
-| fs | 33.1 | 13.2 | 61.1 | 72.0 | 478 | 0.260 | 0.43 |
+The replica check below sets the equation's t_WL→SAE against the simulated one and against the replica bitline's simulated fall from the replica wordline's 50% to the trip point.
+
+| corner | I_cell (uA) | C_BL (fF) | C_DL (fF) | C_RBL (fF) | V_trip (mV) | equation (ns) | over t_WL→SAE | over the fall to the trip point |
+|---|---|---|---|---|---|---|---|---|
+| tt | 55.6 | 13.1 | 54.0 | 71.2 | 546 | 0.175 | 0.44 | 0.78 |
+| ss | 21.3 | 13.3 | 54.6 | 71.7 | 473 | 0.398 | 0.45 | 0.82 |
+| ff | 76.5 | 12.9 | 66.9 | 71.0 | 570 | 0.132 | 0.47 | 0.79 |
+| sf | 24.9 | 13.2 | 54.2 | 71.4 | 433 | 0.311 | 0.47 | 0.80 |
+| fs | 33.1 | 13.2 | 61.1 | 72.0 | 478 | 0.260 | 0.43 | 0.79 |
 
 ## The model reads short at the slow corners
 
