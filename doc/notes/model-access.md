@@ -72,7 +72,7 @@ This hardly moves the access time. At ss the sense deck gives 0.589 ns with a 27
 
 ## The replica check
 
-The equation gives 0.43 to 0.47 of the replica's simulated t_WL→SAE at every corner. The discharge itself follows the equation more closely: the path deck times the replica bitline from the replica wordline's 50% to the detector's DC trip point, and the equation gives 0.78 to 0.82 of that time (t_rbl_trip_ns and t_rbl_trip_eq_ratio). The rest of the gap is the detector. The replica bitline must fall well past the DC trip point before the skewed first inverter switches, and the two inverters after it add their own delay. The note on the replica's late SAE (What remains) describes the same slow switching at 1.0 V and -40 C, where both devices of the first inverter sit near threshold.
+The equation gives 0.43 to 0.47 of the replica's simulated t_WL→SAE at every corner. The discharge itself follows the equation more closely. The path deck times the replica bitline from the replica wordline's 50% to the detector's DC trip point, and the equation gives 0.78 to 0.82 of that time (t_rbl_trip_ns and t_rbl_trip_eq_ratio). The rest of the gap is the detector. The replica bitline must fall well past the DC trip point before the skewed first inverter switches, and the two inverters after it add their own delay. The note on the replica's late SAE (What remains) describes the same slow switching at 1.0 V and -40 C, where both devices of the first inverter sit near threshold.
 
 ## Faults in the read path
 
@@ -84,4 +84,4 @@ Two slips were tried on a scratch copy of the tt netlist, with the cells themsel
 | detector's first NMOS at 0.6 um instead of 0.2 um (replica) | 0.966 | 0.411 | 1.662 |
 | wordline driver's PMOS at 0.8 um instead of 1.6 um (rowdec) | 1.037 | 0.325 | 1.647 |
 
-A slower wordline does not delay SAE, which the replica times on its own wordline, so it costs split rather than access time. The same holds in the macro, so a planted fault in the wordline driver shows in the split and hardly in t_access_ns.
+A slower wordline does not delay SAE, which the replica times on its own wordline, so it costs split rather than access time. The macro is built the same way, so a planted fault in the wordline driver is expected to show in the split and hardly in t_access_ns. This was not run on the macro.
