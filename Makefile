@@ -11,7 +11,7 @@ test:
 # the main job: every configuration signed off, whole; the short drawn-block runs go
 # beside sram256, whose macro runs leave cores idle, each in its own build folder
 SHELL := /bin/bash
-MACRO_JOBS ?= 6
+MACRO_JOBS ?= 7
 
 signoff: deck layout
 	@mkdir -p build/logs; pids=(); \

@@ -1,0 +1,151 @@
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+# Generates the datasheet's curves, doc/datasheet_*.png, from one signoff run of
+# signoff/sram256.toml: python3 doc/datasheet_plots.py [RUN]
+# RUN is the run's folder (default build/signoff/sram256); the curves read its
+# spec/values.csv and the margins bench's butterfly files.
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+BUTTERFLIES = 20
+SIZE = (5.0, 3.4)
+
+
+def read_values(path):
+    """Values of a run's values.csv, as ROW and as ROW@CORNER; a row without a number is left out."""
+    values = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                continue
+            values[row["row"]] = value
+            values[f"{row['row']}@{row['where'].split()[0]}"] = value
+    return values
+
+
+def needed(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SystemExit(f"values.csv has no row {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=100)
+    plt.close(figure)
+
+
+# ACCESS TIME PER CORNER
+def plot_access(values):
+    macro = needed(values, [f"tacc_{corner}" for corner in CORNERS])
+    model = needed(values, [f"model_tacc_{corner}" for corner in CORNERS])
+    figure, axes = plt.subplots(figsize=SIZE)
+    place = np.arange(len(CORNERS))
+    axes.bar(place - 0.2, macro, 0.4, label="transistors (macro bench)")
+    axes.bar(place + 0.2, model, 0.4, label="model")
+    axes.axhline(8, color="red", linewidth=1, label="limit 8 ns")
+    axes.set_xticks(place, CORNERS)
+    axes.set_ylabel("clock to DOUT (ns)")
+    axes.legend(fontsize=8)
+    save(figure, "datasheet_access.png")
+
+
+# BUTTERFLY
+def butterfly_curves(path, vdd):
+    """The two transfer curves of one margins run, each inside the rails."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise SystemExit(f"{path}: expected 8 columns of wrdata")
+    curves = []
+    for q_column, qb_column in ((1, 3), (5, 7)):
+        q, qb = data[:, q_column], data[:, qb_column]
+        inside = (q >= 0) & (q <= vdd) & (qb >= 0) & (qb <= vdd)
+        curves.append((q[inside], qb[inside]))
+    return curves
+
+
+def plot_butterfly(run):
+    folders = sorted((run / "spec" / "margins").glob("tt_vdd_1.0_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))[:BUTTERFLIES]
+    if not folders:
+        raise SystemExit(f"{run}: no margins runs at tt and 1.0 V")
+    figure, axes = plt.subplots(figsize=(3.6, 3.4))
+    for folder in folders:
+        for q, qb in butterfly_curves(folder / "butterfly.txt", 1.0):
+            axes.plot(qb, q, color="tab:blue", linewidth=0.5, alpha=0.6)
+    axes.set_xlabel("qb (V)")
+    axes.set_ylabel("q (V)")
+    axes.set_title(f"read butterfly, tt, 1.0 V, {len(folders)} mismatch samples", fontsize=8)
+    axes.set_aspect("equal")
+    save(figure, "datasheet_butterfly.png")
+
+
+# FAILURE PROBABILITY AGAINST SUPPLY
+SUPPLIES = [("0v2", 0.2), ("0v5", 0.5), ("0v9", 0.9), ("1v0", 1.0), ("1v1", 1.1), ("1v2", 1.2),
+            ("1v32", 1.32)]
+
+
+def plot_failure(values):
+    volts = [supply for _, supply in SUPPLIES]
+    figure, axes = plt.subplots(figsize=SIZE)
+    for kind in ("read", "write"):
+        logs = needed(values, [f"model_log10_p_{kind}_{name}" for name, _ in SUPPLIES])
+        axes.plot(volts, logs, marker="o", label=f"{kind}, one cell")
+    axes.axvspan(1.0, 1.32, color="green", alpha=0.1, label="supply range")
+    axes.axhline(np.log10(1 / 256), color="gray", linestyle="--", linewidth=1,
+                 label="one cell of 256")
+    axes.set_xlabel("supply (V)")
+    axes.set_ylabel("log10 failure probability")
+    axes.set_title("model, tt, 27 C", fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, "datasheet_failure.png")
+
+
+# UPSET AGAINST CHARGE
+def plot_upset(values):
+    cq, trip, model_q, bench_q = needed(values, ["model_cq_n", "model_trip_q", "model_qcrit_ss",
+                                                 "qcrit"])
+    vdd = 1.0
+    charge = np.linspace(0, 1.2 * max(model_q, bench_q), 200)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
+    left.plot(charge, np.maximum(vdd - charge / cq, 0), label="q after the charge, no restoring")
+    left.axhline(trip / 1000, color="gray", linestyle="--", linewidth=1, label="trip point")
+    left.axvline(model_q, color="tab:orange", label=f"Q_crit model {model_q:.2f} fC")
+    left.axvline(bench_q, color="tab:red", label=f"Q_crit bench {bench_q:.2f} fC")
+    left.set_xlabel("charge taken from the stored 1 (fC)")
+    left.set_ylabel("q (V)")
+    left.set_title("ss, 1.0 V, -40 C", fontsize=8)
+    left.legend(fontsize=6)
+    model = needed(values, [f"model_qcrit@{corner}" for corner in CORNERS])
+    bench = needed(values, [f"qcrit_every_corner@{corner}" for corner in CORNERS])
+    place = np.arange(len(CORNERS))
+    right.bar(place - 0.2, bench, 0.4, label="qcrit bench")
+    right.bar(place + 0.2, model, 0.4, label="model")
+    right.axhline(2, color="red", linewidth=1, label="limit 2 fC (ss)")
+    right.set_xticks(place, CORNERS)
+    right.set_ylabel("critical charge (fC)")
+    right.legend(fontsize=6)
+    save(figure, "datasheet_upset.png")
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "sram256"
+    values = read_values(run / "spec" / "values.csv")
+    plot_access(values)
+    plot_butterfly(run)
+    plot_failure(values)
+    plot_upset(values)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
