@@ -1,4 +1,3 @@
-import csv
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from datasheet import read_values  # noqa: E402
 
 # Generates the datasheet's curves, doc/datasheet_*.png, from one signoff run of
 # signoff/sram256.toml: python3 doc/datasheet_plots.py [RUN]
@@ -16,20 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 BUTTERFLIES = 20
 SIZE = (5.0, 3.4)
-
-
-def read_values(path):
-    """Values of a run's values.csv, as ROW and as ROW@CORNER; a row without a number is left out."""
-    values = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            try:
-                value = float(row["value"])
-            except (TypeError, ValueError):
-                continue
-            values[row["row"]] = value
-            values[f"{row['row']}@{row['where'].split()[0]}"] = value
-    return values
 
 
 def needed(values, names):
@@ -126,8 +112,8 @@ def plot_upset(values):
     left.set_ylabel("q (V)")
     left.set_title("ss, 1.0 V, -40 C", fontsize=8)
     left.legend(fontsize=6)
-    model = needed(values, [f"model_qcrit@{corner}" for corner in CORNERS])
-    bench = needed(values, [f"qcrit_every_corner@{corner}" for corner in CORNERS])
+    model = needed(values, [f"model_qcrit__{corner}" for corner in CORNERS])
+    bench = needed(values, [f"qcrit_every_corner__{corner}" for corner in CORNERS])
     place = np.arange(len(CORNERS))
     right.bar(place - 0.2, bench, 0.4, label="qcrit bench")
     right.bar(place + 0.2, model, 0.4, label="model")

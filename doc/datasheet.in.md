@@ -1,0 +1,144 @@
+# sram256 datasheet
+
+sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 with sg13_lv devices, for a configuration store that must keep every bit when any one device of a cell is struck on. Each cell is a stacked 10T latch, whose pull-ups and pull-downs are each two devices in series, so a struck device only shares charge between a storage node and the middle node of its stack. A March C- controller (rtl/march_bist.sv) tests the whole array and raises a pass flag.
+
+Every figure here comes from {{ run }}, unless its line names another run. The source column says what was simulated:
+
+- extracted: the drawn bitcell or array16, extracted by Magic through signoff (capacitance only), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as hand-written schematic;
+- schematic: the periphery block alone as schematic;
+- model: the Python model (model/), whose parameters come from block simulations at the same corner in the same run, with the extracted cell;
+- RTL and routed: the controller in Icarus, and after the kit's stock OpenROAD flow.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | a rising edge starts an access, every cycle |
+| RA[3:0], CA[3:0] | in | row and column, address = 16·RA + CA, taken at the rising edge |
+| WE | in | 1 writes DIN, 0 reads |
+| DIN | in | write data |
+| DOUT | out | read data, held through writes and idle cycles until the next read |
+| VDD, VSS | supply | 1.0 to 1.32 V |
+
+Every rising edge of CLK is an access, since the macro has no enable. The input latches are open while CLK is low and close at the rising edge. A read's DOUT settles within the access time and then holds. Precharge is on whenever no access pulse is open, whatever the clock level.
+
+## Operating conditions
+
+| corner | process | supply | temperature |
+|---|---|---|---|
+| tt | typical | 1.2 V | 27 C |
+| ss | slow NMOS, slow PMOS | 1.0 V | -40 C |
+| ff | fast NMOS, fast PMOS | 1.32 V | 125 C |
+| sf | slow NMOS, fast PMOS | 1.0 V | -40 C |
+| fs | fast NMOS, slow PMOS | 1.0 V | 125 C |
+
+The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.32 V and -40 C, tt at 1.0 V and at 1.32 V) were run apart, outside CI, and every read, strike case and review check holds there (doc/crossings.md).
+
+## Timing
+
+| figure | limit | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|---|
+| correct reads, of 32 | 32 | {{ function__tt :.0f }} | {{ function__ss :.0f }} | {{ function__ff :.0f }} | {{ function__sf :.0f }} | {{ function__fs :.0f }} | extracted |
+| clock to DOUT (ns) | 8 at ss | {{ tacc_tt :.2f }} | {{ tacc_ss :.2f }} | {{ tacc_ff :.2f }} | {{ tacc_sf :.2f }} | {{ tacc_fs :.2f }} | extracted |
+| clock to DOUT (ns) | within 10% of the above | {{ model_tacc_tt :.2f }} | {{ model_tacc_ss :.2f }} | {{ model_tacc_ff :.2f }} | {{ model_tacc_sf :.2f }} | {{ model_tacc_fs :.2f }} | model |
+| model error (%) | 10 | {{ 100 * (model_tacc_tt / tacc_tt - 1) :+.1f }} | {{ 100 * (model_tacc_ss / tacc_ss - 1) :+.1f }} | {{ 100 * (model_tacc_ff / tacc_ff - 1) :+.1f }} | {{ 100 * (model_tacc_sf / tacc_sf - 1) :+.1f }} | {{ 100 * (model_tacc_fs / tacc_fs - 1) :+.1f }} | |
+| input setup to CLK rise (ns) | | {{ input_setup__tt :.2f }} | {{ input_setup__ss :.2f }} | {{ input_setup__ff :.2f }} | {{ input_setup__sf :.2f }} | {{ input_setup__fs :.2f }} | schematic |
+| input hold after CLK rise (ns) | | {{ input_hold__tt :.2f }} | {{ input_hold__ss :.2f }} | {{ input_hold__ff :.2f }} | {{ input_hold__sf :.2f }} | {{ input_hold__fs :.2f }} | schematic |
+| write pulse over the shortest that writes | 1 | {{ write_pulse_delivered__tt :.2f }} | {{ write_pulse_delivered__ss :.2f }} | {{ write_pulse_delivered__ff :.2f }} | {{ write_pulse_delivered__sf :.2f }} | {{ write_pulse_delivered__fs :.2f }} | extracted column |
+
+- Clock to DOUT runs from the clock pin's 50% to DOUT's 50% with 20 fF on DOUT, and is the slowest of the macro bench's 32 reads (the checkerboard and its inverse on the 16 diagonal addresses, every read moving DOUT).
+- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all eleven inputs, by bisection to 4 ps.
+- The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT, each from a block simulation of today's cells (model/access.py, doc/notes/model-access.md).
+- The write pulse is ended by a timer of its own. Its plan of twice the shortest pulse that writes is not met at sf and ss on the extracted cell, though every write completes (signoff/pending).
+
+![access time per corner](datasheet_access.png)
+
+## Power
+
+| figure | limit | value | condition | source |
+|---|---|---|---|---|
+| energy per read | 1.5 pJ | {{ energy_read :.3f }} pJ | tt, 10 ns cycle | extracted |
+| energy per write | 1.5 pJ | {{ energy_write :.3f }} pJ | tt, 10 ns cycle | extracted |
+| array standby current | 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C, gate current included | extracted array |
+
+Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes.
+
+## Cell margins
+
+| figure | limit | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|---|
+| read SNM mean, 1.0 V (mV) | | {{ rsnm_mean_tt :.1f }} | {{ rsnm_mean_ss :.1f }} | {{ rsnm_mean_ff :.1f }} | {{ rsnm_mean_sf :.1f }} | {{ rsnm_mean_fs :.1f }} | extracted, 200 runs |
+| read SNM sigma, 1.0 V (mV) | | {{ rsnm_sigma_tt :.2f }} | {{ rsnm_sigma_ss :.2f }} | {{ rsnm_sigma_ff :.2f }} | {{ rsnm_sigma_sf :.2f }} | {{ rsnm_sigma_fs :.2f }} | extracted, 200 runs |
+| read SNM mean - 4 sigma, 1.0 V (mV) | 50 | {{ rsnm_mean_tt - 4 * rsnm_sigma_tt :.1f }} | {{ rsnm_mean_ss - 4 * rsnm_sigma_ss :.1f }} | {{ rsnm_mean_ff - 4 * rsnm_sigma_ff :.1f }} | {{ rsnm_mean_sf - 4 * rsnm_sigma_sf :.1f }} | {{ rsnm_mean_fs - 4 * rsnm_sigma_fs :.1f }} | extracted |
+| read SNM mean - 4 sigma, 0.9 V (mV) | 50 (stretch) | {{ rsnm09_mean_tt - 4 * rsnm09_sigma_tt :.1f }} | {{ rsnm09_mean_ss - 4 * rsnm09_sigma_ss :.1f }} | {{ rsnm09_mean_ff - 4 * rsnm09_sigma_ff :.1f }} | {{ rsnm09_mean_sf - 4 * rsnm09_sigma_sf :.1f }} | {{ rsnm09_mean_fs - 4 * rsnm09_sigma_fs :.1f }} | extracted |
+| write margin mean, 1.0 V (mV) | | {{ wm_mean_tt :.1f }} | {{ wm_mean_ss :.1f }} | {{ wm_mean_ff :.1f }} | {{ wm_mean_sf :.1f }} | {{ wm_mean_fs :.1f }} | extracted, 200 runs |
+| write margin sigma, 1.0 V (mV) | | {{ wm_sigma_tt :.2f }} | {{ wm_sigma_ss :.2f }} | {{ wm_sigma_ff :.2f }} | {{ wm_sigma_sf :.2f }} | {{ wm_sigma_fs :.2f }} | extracted, 200 runs |
+| write margin mean - 4 sigma, 1.0 V (mV) | 100 | {{ wm_mean_tt - 4 * wm_sigma_tt :.1f }} | {{ wm_mean_ss - 4 * wm_sigma_ss :.1f }} | {{ wm_mean_ff - 4 * wm_sigma_ff :.1f }} | {{ wm_mean_sf - 4 * wm_sigma_sf :.1f }} | {{ wm_mean_fs - 4 * wm_sigma_fs :.1f }} | extracted |
+| read SNM sigma, 1.0 V (mV) | within 20% of 200 runs | {{ model_rsnm_sigma_tt :.2f }} | {{ model_rsnm_sigma_ss :.2f }} | {{ model_rsnm_sigma_ff :.2f }} | {{ model_rsnm_sigma_sf :.2f }} | {{ model_rsnm_sigma_fs :.2f }} | model |
+| write margin sigma, 1.0 V (mV) | within 20% of 200 runs | {{ model_wm_sigma_tt :.2f }} | {{ model_wm_sigma_ss :.2f }} | {{ model_wm_sigma_ff :.2f }} | {{ model_wm_sigma_sf :.2f }} | {{ model_wm_sigma_fs :.2f }} | model |
+
+- The read SNM is the lesser lobe of the butterfly, with the wordline high and both bitlines at the supply. The write margin is the supply less the wordline voltage that flips the cell, with the stored 1's bitline pulled to 0 through the write path.
+- The 200 runs draw the kit's mismatch of threshold, mobility, width and length on every device with fixed seeds. The model's sigma adds each extracted device's sensitivity to the same four terms (model/failure.py, doc/notes/model-failure.md).
+- The bitline split at sense enable at ss is {{ bl_split_ss :.0f }} mV, against a sense amplifier offset of {{ sa_offset_mean_ss :.1f }} mV mean and {{ sa_offset_sigma_ss :.1f }} mV sigma (200 runs, schematic), which leaves {{ bl_split_ss - abs(sa_offset_mean_ss) - 4 * sa_offset_sigma_ss :.0f }} mV beyond the mean's size and 4 sigma.
+
+The failure probability of one cell is P = Φ(-μ/σ), from the model's margin and sigma at each supply. At 1.0 V it is about 10^{{ model_log10_p_read_1v0 :.0f }} for a read and 10^{{ model_log10_p_write_1v0 :.0f }} for a write at tt. The model puts a cell of the 256 at risk only far below the supply range, at 0.2 V, where the controller's bench plants the map that the model draws (tests/cases/failmap_low_supply.txt). At such a supply only the cell's margins are modelled, not the periphery.
+
+![failure probability against supply](datasheet_failure.png)
+![read butterfly](datasheet_butterfly.png)
+
+## Single-event hardness
+
+| figure | limit | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|---|
+| strike cases held, of 20 | 20 | {{ strike__tt :.0f }} | {{ strike__ss :.0f }} | {{ strike__ff :.0f }} | {{ strike__sf :.0f }} | {{ strike__fs :.0f }} | extracted cell |
+| critical charge (fC) | 2 at ss (stretch) | {{ qcrit_every_corner__tt :.2f }} | {{ qcrit_every_corner__ss :.2f }} | {{ qcrit_every_corner__ff :.2f }} | {{ qcrit_every_corner__sf :.2f }} | {{ qcrit_every_corner__fs :.2f }} | extracted cell |
+| critical charge (fC) | within 20% at ss | {{ model_qcrit__tt :.2f }} | {{ model_qcrit__ss :.2f }} | {{ model_qcrit__ff :.2f }} | {{ model_qcrit__sf :.2f }} | {{ model_qcrit__fs :.2f }} | model |
+| C_Q/C_X, NMOS stack | 3 (plan) | {{ cq_over_cx_nmos__tt :.2f }} | {{ cq_over_cx_nmos__ss :.2f }} | {{ cq_over_cx_nmos__ff :.2f }} | {{ cq_over_cx_nmos__sf :.2f }} | {{ cq_over_cx_nmos__fs :.2f }} | extracted cell |
+| C_Q/C_X, PMOS stack | 3 (plan) | {{ cq_over_cx_pmos__tt :.2f }} | {{ cq_over_cx_pmos__ss :.2f }} | {{ cq_over_cx_pmos__ff :.2f }} | {{ cq_over_cx_pmos__sf :.2f }} | {{ cq_over_cx_pmos__fs :.2f }} | extracted cell |
+| storage node after a strike (% of supply) | | {{ model_vq_after_strike__tt :.1f }} | {{ model_vq_after_strike__ss :.1f }} | {{ model_vq_after_strike__ff :.1f }} | {{ model_vq_after_strike__sf :.1f }} | {{ model_vq_after_strike__fs :.1f }} | model |
+
+- A strike case turns one of the cell's 10 devices fully on for 1 ns through a twin of its own size, in either stored state, with the bitlines precharged and the off stack's middle nodes preset to their worst levels. The cell keeps its state in all 20 cases at every corner.
+- At tt, C_Q is {{ node_cq_n :.2f }} fF and C_X {{ node_cx_n :.2f }} fF on the NMOS stack, and {{ node_cq_p :.2f }} fF and {{ node_cx_p :.2f }} fF on the PMOS stack (1 GHz small signal in hold, the side with the lesser ratio). A struck device then leaves the storage node at C_Q/(C_Q + C_X) of its level before the on stack restores it ("Novel SEU hardened PD SOI SRAM cell", section 3).
+- The critical charge is the least charge of a Gaussian current (10 ps centre, 2 ps width) into a storage node that flips the cell, the least of both nodes in both states. The model takes it as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time (model/upset.py, doc/notes/model-upset.md).
+
+While a write holds one bitline of a column at 0 V, a strike on the access device beside a stored 1 in another cell of that column writes that cell. The strike bench with one bitline held low keeps 19 of 20 cases at tt and at fs, and that case alone fails (`make strike-bitline-low`, 2026-12-23, extracted cell, doc/strike_bitline_low.md). The window is the write pulse of the written column, at most 1.75 ns of a 10 ns cycle (fs), and only the 15 other cells of that column are exposed. Reads and idle cycles have no such window.
+
+![upset against charge](datasheet_upset.png)
+
+## Self-test
+
+march_bist runs March C- over all 256 addresses, one operation a clock cycle: ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0), 2,560 operations. It shares the macro's clock, launches RA, CA, WE and DIN from the falling edge and compares DOUT at the edge after each read.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock |
+| rst_n | in | active low, asserted asynchronously, released in step with clk |
+| start | in | a rising edge begins a run |
+| done | out | high from the edge that judges the last read until the next start |
+| pass | out | low from the first read that differs from its expected value |
+| ra[3:0], ca[3:0], we, din | out | to the macro's RA, CA, WE and DIN |
+| dout | in | from the macro's DOUT |
+
+| figure | limit | value | source |
+|---|---|---|---|
+| bench failures, planted memory faults included | 0 | {{ bist_failures :.0f }} | RTL |
+| addresses written and read | 256 | {{ bist_addresses :.0f }} | RTL |
+| output bits unknown after reset | 0 | {{ bist_reset :.0f }} | RTL |
+| routing and antenna violations | 0 | {{ flow_violations :.0f }} | routed |
+| clock period | 10 ns | {{ flow_period :.0f }} ns | routed |
+| derate, early and late | 5% | {{ flow_derate :.0f }}% | routed |
+| setup slack, slow and fast | 0 | {{ flow_setup_slow :.3f }} ns, {{ flow_setup_fast :.3f }} ns | routed |
+| hold slack, slow and fast | 0 | {{ flow_hold_slow :.3f }} ns, {{ flow_hold_fast :.3f }} ns | routed |
+
+- The bench runs the controller against a behavioural model of the macro (DOUT unknown from 1 ns after a read's edge until the 8 ns access limit, and held otherwise) fault-free and with planted stuck-at, transition, coupling and address-decoder faults and the model's low-supply fault map. The controller flags every one.
+- The flow's corners are the kit's Liberty corners, slow at 1.08 V and 125 C and fast at 1.32 V and -40 C. The kit has no Liberty below 1.08 V, so the controller's timing at the macro's 1.0 V floor is not signed off.
+- The flow constrains DOUT to arrive 8 ns after the edge (the access limit) and holds RA, CA, WE and DIN 2.5 ns on either side of the macro's rising edge, far beyond the setup and hold above.
+
+## Layout
+
+The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8 um²), and the array of 16 x 16 cells, mirrored in rows and columns, measures 128.2 x 29.6 um. The two devices of every stack sit in separate active regions, 1.05 um apart for the NMOS stacks and 1.18 um for the PMOS stacks, so that one strike can't turn on both (separation bench of signoff/bitcell.toml in the same run).
+
+![bitcell](bitcell.png)
+![array16](array16.png)
+
+The curves are drawn by doc/datasheet_plots.py and the tables filled by doc/datasheet.py, both from the run's spec/values.csv.
