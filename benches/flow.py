@@ -198,8 +198,11 @@ def read(path):
 
 
 def run(command, log, cwd):
+    # Yosys's abc can hang without a terminal when TMPDIR is a long path, so it gets /tmp.
+    environment = dict(os.environ, TMPDIR="/tmp")
     with open(log, "w") as handle:
-        status = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment).returncode
     if status != 0:
         raise FlowError(f"{' '.join(command[:3])} ... failed with status {status}, see {log}")
 
