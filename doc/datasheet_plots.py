@@ -104,12 +104,15 @@ def plot_upset(values):
     vdd = 1.0
     charge = np.linspace(0, 1.2 * max(model_q, bench_q), 200)
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.0, 3.2))
-    left.plot(charge, np.maximum(vdd - charge / cq, 0), label="q after the charge, no restoring")
-    left.axhline(trip / 1000, color="gray", linestyle="--", linewidth=1, label="trip point")
+    left.plot(charge, np.minimum(charge / cq, vdd), label="swing Q/C_Q, before restoring")
+    left.axhline(vdd - trip / 1000, color="gray", linestyle="--", linewidth=1,
+                 label="swing to the trip point, stored 1")
+    left.axhline(trip / 1000, color="gray", linestyle=":", linewidth=1,
+                 label="swing to the trip point, stored 0")
     left.axvline(model_q, color="tab:orange", label=f"Q_crit model {model_q:.2f} fC")
     left.axvline(bench_q, color="tab:red", label=f"Q_crit bench {bench_q:.2f} fC")
-    left.set_xlabel("charge taken from the stored 1 (fC)")
-    left.set_ylabel("q (V)")
+    left.set_xlabel("charge at the storage node (fC)")
+    left.set_ylabel("storage node swing (V)")
     left.set_title("ss, 1.0 V, -40 C", fontsize=8)
     left.legend(fontsize=6)
     model = needed(values, [f"model_qcrit__{corner}" for corner in CORNERS])

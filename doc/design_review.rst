@@ -106,9 +106,12 @@ First review
    * - R12
      - The model's sigma covered threshold mismatch only.
      - minor
-     - Sensitivities to all four mismatch terms, held within 20% of the
-       200-run sigma.
-     - not built yet, listed in signoff/pending.
+     - Sensitivities of every extracted device to all four mismatch terms,
+       with the sigmas read from the kit's file at run time; the read SNM's
+       two lobes are linearised apart, since their minimum has no derivative.
+     - goals ``model_rsnm_sigma_ratio_*`` and ``model_wm_sigma_ratio_*``
+       (0.8 to 1.2 against the margins bench's 200 runs at each corner);
+       tests/test_model_failure.py.
    * - R13
      - The critical-charge bench could test only the easy polarity.
      - minor
@@ -212,9 +215,11 @@ Review of the plan for the drawn core
        simulation once the block has its layout key.
      - serious
      - The cell's faults are slips in layout/bitcell.py, rebuilt by
-       ``make layout``. The circuit fault is in ctrl, which stays schematic.
+       ``make layout``. The circuit faults are in ctrl and replica, which stay
+       schematic; the replica's moves the model's read access.
      - faults check of signoff/bitcell.toml (stack_in_one_active,
-       middle_node_bridge) and of signoff/sram256.toml (write_timer_short_nmos).
+       middle_node_bridge) and of signoff/sram256.toml (write_timer_short_nmos,
+       replica_wordline_narrow, caught by ``model_read_access_budget``).
    * - P2
      - The standby bench probed a device of the array by its schematic name,
        which extraction renumbers, so the run gave no value.

@@ -42,6 +42,8 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 | replica | cells/replica.spice | replica wordline and bitline, k = 4 cells, SAE detector |
 | ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write timer, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
+| march_bist | rtl/march_bist.sv | March C- self-test controller, SystemVerilog |
+| model | model/ | Python model of read access, failure probability and upset, fed by block simulations |
 
 ## Layout
 
@@ -69,22 +71,26 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 8725168, unless the row says otherwise. The cells and benches it simulated are unchanged since, except the node_cap bench, whose figures name their own run. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what the bench simulated, read from the netlist of each run. Mismatch rows take 200 fixed-seed samples. No figure here comes from the model, which is not built yet.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 17b08bb (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
 | pattern read back, typical | 32 of 32 | 32 | tt | extracted array, schematic periphery |
 | pattern read back, every corner | 32 of 32 | 32 at each | tt, ss, ff, sf, fs | extracted array, schematic periphery |
 | read access, clock edge to DOUT | at most 8 ns | 3.63 ns | ss (tt 1.66, ff 1.22, sf 2.76, fs 2.55) | extracted array, schematic periphery |
+| read access from the model | within 10% of the macro's | 3.47 ns, -4.5% | ss (tt 1.65, ff 1.21, sf 2.64, fs 2.47; at most 4.5% short) | model |
 | bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 119 mV (split 165, offset mean -2.1, sigma 11.0) | ss | split: extracted array; offset: schematic sense amplifier |
 | read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 149.9, ss 189.7, sf 190.5, fs 84.6) | extracted cell |
 | wordline write margin, mean - 4 sigma, 1.0 V | at least 100 mV | 212.8 mV | worst at ss (tt 301.6, ff 410.2, sf 218.6, fs 406.9) | extracted cell |
+| model sigma over the 200-run sigma, 1.0 V (project goal) | 0.8 to 1.2 | read 0.99 to 1.01, write 0.92 to 0.97 | every corner | model, extracted cell |
 | device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs | extracted cell |
 | array standby current | at most 1 uA | 0.897 uA | ff, 1.32 V, 125 C | extracted array |
 | energy per read or write | at most 1.5 pJ | 1.323 pJ (read; write 1.318) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
-| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC | ss | extracted cell |
+| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC (model 5.33) | ss | extracted cell; model |
 | read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | worst at ff | extracted cell |
 | stack separation (signoff/bitcell.toml) | at least 1 um | 1.05 um (NMOS), 1.18 um (PMOS) | geometry | drawn cell |
+| self-test bench: failures, addresses, unknown outputs after reset | 0, 256, 0 | 0, 256, 0 | once | RTL in Icarus |
+| controller through the stock flow: violations, setup and hold slack | 0 violations, no negative slack at 10 ns and 5% derate | 0; setup 1.026 ns (slow), 1.598 (fast); hold 0.329 (slow), 0.137 (fast) | kit's slow and fast Liberty | routed |
 
 The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 908 mV the right way when its wordline closes (sf), no unselected wordline above 3.3% of vdd (ff), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.51 times the shortest pulse that writes at sf and 1.78 times at ss, so the binding ratio of 1 holds and the plan's 2 (a stretch row) is missed at those two corners. The shortest pulse at sf grew from 0.50 ns on the schematic cell to 0.77 ns with the extracted cell, whose storage node carries 1.7 fF of wire against the 0.8 fF estimate, and the drawn array's wider data line (25.6 fF against 11.5 fF). The two causes were not run apart.
 
@@ -94,9 +100,19 @@ The macro bench's own checks of the design review hold at every corner in the sa
 | shortest pulse that writes (ns) | 0.40 | 0.85 | 0.32 | 0.77 | 0.55 |
 | ratio | 2.53 | 1.78 | 2.79 | 1.51 | 3.18 |
 
-signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught.
+signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught. The three planted faults of signoff/sram256.toml were caught too.
 
 At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
+
+### Model
+
+model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec and replica with 16 extracted cells on the wordline, the column, and the sense amplifier with the split that the column's read current gives). It reads 1.1 to 4.5% short of the macro bench at every corner. Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.78 to 0.82 of the replica bitline's simulated fall to its trip point, and the detector's delay makes up the rest of t_WL→SAE.
+
+The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC, 6 to 20% below the qcrit bench, and 5.7% below it at ss (doc/notes/model-upset.md).
+
+### Self-test
+
+rtl/march_bist.sv runs March C- (2,560 operations) over all 256 addresses, one operation a cycle, launching RA, CA, WE and DIN from the falling edge and comparing DOUT at the edge after each read. Its bench (benches/bist.py, tb/) checks the exact sequence fault-free and plants 33 memory faults (stuck-at, transition, inversion, idempotent and state coupling, three address-decoder faults, and the model's fault map, whole and cell by cell). The controller flags each of them. Through the kit's stock OpenROAD flow it has 192 cells besides fill and takes about 1 minute (doc/notes/flow-controller.md). The kit's slow Liberty is at 1.08 V, so the controller's timing at the macro's 1.0 V floor is not signed off.
 
 ### Charge sharing
 
@@ -119,26 +135,28 @@ The extracted array holds 3,584 devices and about 13,400 wire capacitors. The ma
 
 | corner | macro minutes | Newton iterations | timepoints |
 |---|---|---|---|
-| tt | 56.5 | 53,533 | 12,528 |
-| ss | 49.3 | 42,345 | 9,447 |
-| ff | 56.2 | 51,811 | 12,729 |
-| sf | 51.3 | 47,681 | 10,721 |
-| fs | 50.8 | 44,340 | 10,183 |
+| tt | 36.9 | 53,533 | 12,528 |
+| ss | 29.0 | 42,345 | 9,447 |
+| ff | 38.0 | 51,811 | 12,729 |
+| sf | 33.1 | 47,681 | 10,721 |
+| fs | 30.0 | 44,340 | 10,183 |
 
-Minutes of each bench in the same run, all corners and samples added, from the run folders' file times. The machine (8 cores) also ran the range crossings' benches for the first half of the run, so these figures and the wall time are upper bounds.
+Minutes of each bench in the same run, all corners and samples added, from the run folders' file times (ngspice's own analysis time for the macro). Nothing else ran on the machine (8 cores).
 
 | configuration | bench | runs | minutes | longest run |
 |---|---|---|---|---|
-| sram256 | macro | 5 | 265.3 | 56.7 |
-| sram256 | sa_offset | 200 | 29.3 | 0.3 |
-| sram256 | margins | 2,000 | 28.8 | under 0.1 |
-| sram256 | write_time | 5 | 25.8 | 6.2 |
-| sram256 | strike | 5 | 4.4 | 0.9 |
-| sram256 | standby, qcrit | 2 | 0.9 | 0.6 |
-| bitcell | strike | 5 | 23.9 | 5.6 |
-| array16 | standby | 1 | 3.2 | 3.2 |
+| sram256 | macro | 5 | 167.8 | 38.2 |
+| sram256 | margins | 2,000 | 20.8 | under 0.1 |
+| sram256 | write_time | 5 | 19.8 | 4.1 |
+| sram256 | model | 5 | 19.7 | 4.4 |
+| sram256 | sa_offset | 200 | 14.3 | 0.1 |
+| sram256 | setup | 5 | 8.0 | 1.7 |
+| sram256 | strike | 5 | 3.8 | 0.8 |
+| sram256 | qcrit, standby, flow | 7 | 2.6 | 1.0 |
+| sram256 | node_cap, bist | 6 | under 0.5 | under 0.1 |
+| sram256 | planted faults (write_time at 5 corners, model at ss, bist) | 7 | 11.4 wall | |
 
-The whole `.ci/run` took 63 minutes of wall time and 296 CPU minutes, against the aim of 30. The extracted macro alone takes about 50 minutes a corner. Since that run, node_cap (12 small-signal runs a corner) and the planted write-timer fault (write_time again at every corner, about 25 minutes) were added to signoff/sram256.toml.
+The whole `.ci/run` took 50 minutes of wall time against the aim of 30. The extracted macro alone takes 29 to 38 minutes a corner, so the aim can't be met while CI runs it at every corner (signoff/pending).
 
 ## Sign-off
 
@@ -152,7 +170,7 @@ make signoff    # the main job: signoff run on every configuration in signoff/, 
 make test       # the tests of the project's own measurement code
 ```
 
-`make signoff` runs the two drawn-block configurations beside sram256, each with its own build folder and log (build/logs/), and prints the logs in turn. `make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. `make strike-bitline-low` and `make crossings` run outside CI and gate nothing; their results are in doc/strike_bitline_low.md and doc/crossings.md. CI (`.ci/run`) installs numpy, scipy, pytest and klayout in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
+`make signoff` runs the two drawn-block configurations beside sram256, each with its own build folder and log (build/logs/), and prints the logs in turn. `make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. `make strike-bitline-low` and `make crossings` run outside CI and gate nothing; their results are in doc/strike_bitline_low.md and doc/crossings.md. CI (`.ci/run`) checks that ngspice, signoff, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) are on the machine, installs numpy, scipy, pytest and klayout in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
 The macro bench's deck `benches/macro.sp` is generated by `benches/macro_pattern.py`, which also holds the access schedule that `benches/macro_measure.py` reads. A test checks that the committed deck equals the generator's output.
 
@@ -163,6 +181,8 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
 | write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_delivered |
+| replica_wordline_narrow: the replica wordline's last PMOS at 0.16 um, not 1.6 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.47 to 5.45 ns) |
+| bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |
 
 ## Benches
 
@@ -177,11 +197,16 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | standby | array16, idle | i_ua, and ig_pd_na from a kit device of the pull-down's size |
 | node_cap | the bitcell in hold | C_Q, C_X and their ratio for both stacks |
 | separation | the bitcell's GDS and simulated netlist (command bench) | each stack's separation, stacks, separation_um |
+| setup | the control's input latch against the clock edge | setup_ns, hold_ns, by bisection |
+| model | block simulations of the read path, the cell's margins and its node capacitance, then the model's equations (command bench) | t_access_ns and its terms, sigma and failure probability against supply, C_Q, C_X, qcrit_fc |
+| bist | march_bist in Icarus against a behavioural model of the macro, fault-free, with planted memory faults, and from reset (command bench) | failures, addresses, unknown_outputs |
+| flow | march_bist through the kit's stock OpenROAD flow, then its slack at the slow and fast Liberty corners with a 5% derate (command bench) | violations, period_ns, derate_pct, setup and hold slack |
 
 The macro bench writes the checkerboard on the 16 diagonal addresses and reads it in rising order, then writes the inverse and reads it in falling order. DOUT starts opposite to the first read, and a read counts only with a single DOUT edge of its own, in the right direction, in its own cycle. Every other cell starts opposite to the diagonal cell of its column. Row 5, column 10 and row 10, column 5 are then written opposite to their start state and read, so a row and column address mix-up shows. The clock is held high for 40 ns in the second of those writes, and every bitline must stay precharged from one period after that edge until the clock falls. All 256 cells are compared with the expected pattern at the end.
 
 ## Documents
 
+- doc/datasheet.md: every figure of the macro with its source and run, and its main curves.
 - doc/design_review.rst: the review findings, their fixes and the run that covers each.
 - doc/crossings.md: the range crossings, with every figure.
 - doc/strike_bitline_low.md: the strike cases while a write holds a bitline low.
