@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim layout strike-bitline-low crossings
+.PHONY: test signoff deck lock sim layout strike-bitline-low crossings datasheet
 
 # tests of the project's own measurement code and generated files
 test:
@@ -86,3 +86,11 @@ crossing-%: deck layout
 	  echo "== crossing $* $$part: $$(tail -1 $$log)"; \
 	  grep -E 'missed|error|Error' $$log || true; \
 	done
+
+# the datasheet's tables and curves from a finished signoff run of sram256:
+# make datasheet RUN_NAME="the .ci/run of commit X on a clean clone (DATE)"
+RUN ?= build/signoff/sram256
+datasheet:
+	cp $(RUN)/spec/values.csv tests/cases/datasheet_values.csv
+	$(PYTHON) doc/datasheet.py tests/cases/datasheet_values.csv "$(RUN_NAME)"
+	$(PYTHON) doc/datasheet_plots.py $(RUN)

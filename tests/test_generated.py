@@ -10,3 +10,14 @@ def test_macro_deck_matches_its_generator():
                           check=True, capture_output=True, text=True).stdout
     with open(os.path.join(ROOT, "benches", "macro.sp")) as handle:
         assert handle.read() == made
+
+
+def test_datasheet_matches_its_template_and_the_run_it_names():
+    sys.path.insert(0, os.path.join(ROOT, "doc"))
+    import datasheet
+
+    with open(os.path.join(ROOT, "doc", "datasheet.md")) as handle:
+        text = handle.read()
+    run = text.split("the values of ", 1)[1].split(" (tests/cases/datasheet_values.csv)", 1)[0]
+    made = datasheet.render(os.path.join(ROOT, "tests", "cases", "datasheet_values.csv"), run)
+    assert text == made
