@@ -32,17 +32,22 @@ def save(figure, name):
 
 
 # ACCESS TIME PER CORNER
-def plot_access(values):
-    macro = needed(values, [f"tacc_{corner}" for corner in CORNERS])
-    model = needed(values, [f"model_tacc_{corner}" for corner in CORNERS])
-    figure, axes = plt.subplots(figsize=SIZE)
+def corner_bars(axes, values, rows, limit, limit_label, ylabel, fontsize):
+    """Transistor and model figures side by side at each corner; rows maps a label to its row names."""
     place = np.arange(len(CORNERS))
-    axes.bar(place - 0.2, macro, 0.4, label="transistors (macro bench)")
-    axes.bar(place + 0.2, model, 0.4, label="model")
-    axes.axhline(8, color="red", linewidth=1, label="limit 8 ns")
+    for offset, (label, names) in zip((-0.2, 0.2), rows.items()):
+        axes.bar(place + offset, needed(values, names), 0.4, label=label)
+    axes.axhline(limit, color="red", linewidth=1, label=limit_label)
     axes.set_xticks(place, CORNERS)
-    axes.set_ylabel("clock to DOUT (ns)")
-    axes.legend(fontsize=8)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=fontsize)
+
+
+def plot_access(values):
+    figure, axes = plt.subplots(figsize=SIZE)
+    corner_bars(axes, values, {"transistors (macro bench)": [f"tacc_{corner}" for corner in CORNERS],
+                               "model": [f"model_tacc_{corner}" for corner in CORNERS]},
+                8, "limit 8 ns", "clock to DOUT (ns)", 8)
     save(figure, "datasheet_access.png")
 
 
@@ -115,15 +120,9 @@ def plot_upset(values):
     left.set_ylabel("storage node swing (V)")
     left.set_title("ss, 1.0 V, -40 C", fontsize=8)
     left.legend(fontsize=6)
-    model = needed(values, [f"model_qcrit__{corner}" for corner in CORNERS])
-    bench = needed(values, [f"qcrit_every_corner__{corner}" for corner in CORNERS])
-    place = np.arange(len(CORNERS))
-    right.bar(place - 0.2, bench, 0.4, label="qcrit bench")
-    right.bar(place + 0.2, model, 0.4, label="model")
-    right.axhline(2, color="red", linewidth=1, label="limit 2 fC (ss)")
-    right.set_xticks(place, CORNERS)
-    right.set_ylabel("critical charge (fC)")
-    right.legend(fontsize=6)
+    corner_bars(right, values, {"qcrit bench": [f"qcrit_every_corner__{corner}" for corner in CORNERS],
+                                "model": [f"model_qcrit__{corner}" for corner in CORNERS]},
+                2, "limit 2 fC (ss)", "critical charge (fC)", 6)
     save(figure, "datasheet_upset.png")
 
 

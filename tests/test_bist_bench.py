@@ -7,16 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import bist  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def case_text(name):
-    """A test input without its leading comment lines, which the testbench never writes."""
-    with open(os.path.join(CASES, name)) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    while lines and lines[0].startswith("#"):
-        lines.pop(0)
-    return "".join(lines)
+from case_files import CASES, case_text  # noqa: E402
 
 
 # RUN RESULTS

@@ -47,11 +47,11 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 
 ## Layout
 
-The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell follows the kit's ordinary logic rules with no exemption. Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911).
+The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell follows the kit's ordinary logic rules with no exemption. Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911, drawn layout, in the `.ci/run` of 17b08bb).
 
 ![bitcell](doc/bitcell.png)
 
-- The access device and N2 share one active strip, and N1 sits in its own strip 1.05 um away, with the middle node xn joined by a short metal1 strap. P2 and P1 sit 1.18 um apart, with the other side's P1B between them. The qb side is the q side turned by 180 degrees.
+- The access device and N2 share one active strip, and N1 sits in its own strip 1.05 um away (the separation bench on the drawn cell, same run), with the middle node xn joined by a short metal1 strap. P2 and P1 sit 1.18 um apart, with the other side's P1B between them. The qb side is the q side turned by 180 degrees.
 - Each pull-down is two 0.3 um fingers with the middle node in the shared centre diffusion, which keeps C_X small.
 - Bitlines and the supply straps run on Metal2, the wordline and the supply rails on Metal3. The bitline contact, the VSS ends of N1 and the well and substrate ties are shared across the row edge.
 - The ports and the inner nodes q, qb, xn, xp, xnb and xpb are labelled in the top cell, so benches and a layout fault's probes reach them.
@@ -116,18 +116,18 @@ rtl/march_bist.sv runs March C- (2,560 operations) over all 256 addresses, one o
 
 ### Charge sharing
 
-C_Q and C_X of the extracted cell, from the node_cap bench (1 GHz small signal in hold, the side with the lesser ratio, `signoff sim signoff/sram256.toml node_cap --corner tt,ss,ff,sf,fs`, 2026-12-23, extracted cell):
+C_Q and C_X of the extracted cell, from the node_cap bench in the same `.ci/run` of 17b08bb (1 GHz small signal in hold, the side with the lesser ratio, extracted cell):
 
 | stack | C_Q (fF) | C_X (fF) | C_Q/C_X | range over the five corners |
 |---|---|---|---|---|
 | NMOS (q and xn, q stored 1) | 4.85 | 1.30 | 3.73 | 3.71 to 3.76 |
 | PMOS (q and xp, q stored 0) | 4.16 | 0.76 | 5.48 | 5.12 to 5.60 |
 
-The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 MHz, doc/notes/bitcell-design.md). The drawn cell's storage nodes and middle nodes both carry more wire than estimated, and its PMOS heads are twice the estimated diffusion, so the PMOS ratio fell most. At 1 MHz the extracted cell gives 3.71 and 6.08 at tt. A struck N2 then leaves q at about C_Q/(C_Q + C_X) = 79% of vdd before the on stack restores it.
+The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 MHz, doc/notes/bitcell-design.md). The drawn cell's storage nodes and middle nodes both carry more wire than estimated, and its PMOS heads are twice the estimated diffusion, so the PMOS ratio fell most. At 1 MHz the extracted cell gave 3.71 and 6.08 at tt (an earlier node_cap run of 2026-12-23, before the bench moved to 1 GHz). A struck N2 then leaves q at about C_Q/(C_Q + C_X) = 79% of vdd before the on stack restores it (the model's 78.8% at tt in the same run).
 
 ### Strike while a bitline is low
 
-With one bitline of the column held at 0 V by a write in another row, 19 of 20 cases hold at tt and at fs: the access device beside the stored 1 writes the cell (doc/strike_bitline_low.md, `make strike-bitline-low`, extracted cell). The window is the write pulse of that column, at most 1.75 ns of a 10 ns cycle.
+With one bitline of the column held at 0 V by a write in another row, 19 of 20 cases hold at tt and at fs: the access device beside the stored 1 writes the cell (doc/strike_bitline_low.md, `make strike-bitline-low`, extracted cell). The window is the write pulse of that column, at most 1.75 ns of a 10 ns cycle (write_time at fs, extracted column, `.ci/run` of 17b08bb).
 
 ## Simulation cost
 
