@@ -55,7 +55,7 @@ def render(values_path, run):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 3 or not argv[2].strip():
         raise SystemExit("usage: python3 doc/datasheet.py RUN_VALUES_CSV 'RUN NAME'")
     (ROOT / "doc" / "datasheet.md").write_text(render(argv[1], argv[2]))
 
