@@ -71,7 +71,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 17b08bb (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS. A second `.ci/run` on a clean clone of e32325f, whose changes since are documents, tests and one Makefile target, ended SIGNOFF PASS in all three with every row's value identical, also in 50 minutes. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 17b08bb (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS. A second `.ci/run` on a clean clone of e32325f, whose changes since are documents, tests and one Makefile target, ended SIGNOFF PASS in all three with every row's value identical, also in 50 minutes, and a third, of f08cb23 (documents only since), did the same in 48 minutes. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
