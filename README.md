@@ -47,7 +47,7 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 
 ## Layout
 
-The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell follows the kit's ordinary logic rules with no exemption. Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911, drawn layout, in the `.ci/run` of 17b08bb).
+The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell uses the kit's ordinary logic rules with no SRAM exemption. signoff's DRC runs the kit's KLayout deck with its front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules, and the kit's maximal rule deck, and finds no error in either block. Antenna rules are not run, and density rules are not run on either block, since neither is marked for density (a block this small sits inside a macro's fill). Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911, drawn layout, in the `.ci/run` of 17b08bb).
 
 ![bitcell](doc/bitcell.png)
 
