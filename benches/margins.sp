@@ -84,6 +84,7 @@ if flipped[0] > 0
   let wm = -1000*vh
 end
 echo "wm_mv = $&wm"
+shell cat /proc/$$/stat
 .endc
 
 .end

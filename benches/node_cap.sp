@@ -43,6 +43,7 @@ foreach st 1 0
     let k = k + 1
   end
 end
+shell cat /proc/$$/stat
 .endc
 
 .end

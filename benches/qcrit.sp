@@ -64,6 +64,7 @@ foreach case q_s1 qb_s1 q_s0 qb_s0
 end
 let qcrit = qcrit*1e15
 echo "qcrit_fc = $&qcrit"
+shell cat /proc/$$/stat
 .endc
 
 .end

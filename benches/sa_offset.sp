@@ -80,5 +80,6 @@ end
 let offset_mv = 500 * (low + high)
 echo "offset_mv = $&offset_mv"
 
+shell cat /proc/$$/stat
 .endc
 .end

@@ -98,5 +98,6 @@ foreach level 1 0
 end
 echo "setup_ns = $worst_setup"
 echo "hold_ns = $worst_hold"
+shell cat /proc/$$/stat
 .endc
 .end

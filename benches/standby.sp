@@ -229,6 +229,7 @@ echo "i_ua = $&i_ua"
 
 let ig_pd_na = 1e9*mean(igate[100,200])
 echo "ig_pd_na = $&ig_pd_na"
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -142,6 +142,7 @@ foreach st 1 0
   end
 end
 echo "held = $&held"
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -27,6 +27,8 @@ def main():
     except spice.SimulationError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
+    for line in spice.status_lines:
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,6 +20,8 @@ STEP_SIGMAS = 1.0
 # The margins deck's figure lines, which the model's deck renames for every run.
 RSNM_ECHO = 'echo "rsnm_mv = $&rsnm"'
 WM_ECHO = 'echo "wm_mv = $&wm"'
+# ngspice's process status for the CPU time, once at the end rather than after every run
+STATUS_COMMAND = "shell cat /proc/$$/stat"
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -226,9 +228,9 @@ def deck(circuit, control, plan):
                          f'echo "lobe1_{name} = $&lobe1"', f'echo "lobe2_{name} = $&lobe2"']
             elif line.strip() == WM_ECHO:
                 body.append(f'echo "wm_mv_{name} = $&wm"')
-            else:
+            elif not line.strip().startswith(STATUS_COMMAND):
                 body.append(line)
-    body += [".endc", ".end"]
+    body += [STATUS_COMMAND, ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 

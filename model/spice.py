@@ -10,12 +10,18 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$")
+STATUS = re.compile(r"^\d+ \(ngspice\) ")
 ERROR = re.compile(r"^\s*(error|\S*error:)|simulation interrupted|doAnalyses:|measure .* failed|"
                    r"no such vector|timestep too small", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     """A block simulation of the model failed or printed too little."""
+
+
+# ngspice's process status at the end of each deck, for its CPU time; the bench copies the last
+# line of every deck into its own log
+status_lines = []
 
 
 def corner():
@@ -83,6 +89,8 @@ def run(name, body, expected, where, timeout_s=900):
     text = done.stdout + "\n" + done.stderr
     with open(log, "w") as handle:
         handle.write(text)
+    status = [line.strip() for line in text.splitlines() if STATUS.match(line.strip())]
+    status_lines.extend(status[-1:])
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
     return check_log(text, expected)

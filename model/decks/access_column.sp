@@ -175,4 +175,5 @@ reset
 dc vrbl $&vsup 0 -2m
 meas dc v_trip_point when v(xrep.det)=v(xrep.rbl) cross=1
 echo "v_trip_point = $&v_trip_point"
+shell cat /proc/$$/stat
 .endc

@@ -99,4 +99,5 @@ echo "t_wl_open = $&t_wl_open"
 echo "t_wl_edge = $&t_wl_edge"
 echo "t_sae_edge = $&t_sae_edge"
 echo "t_rwl_rbl = $&t_rwl_rbl"
+shell cat /proc/$$/stat
 .endc

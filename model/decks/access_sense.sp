@@ -69,4 +69,5 @@ let t_sae_dout0 = t_dout0 - t_sae0
 let t_sae_dout1 = t_dout1 - t_sae1
 echo "t_sae_dout0 = $&t_sae_dout0"
 echo "t_sae_dout1 = $&t_sae_dout1"
+shell cat /proc/$$/stat
 .endc

@@ -91,4 +91,5 @@ foreach st 1 0
   echo "tf_qb_s{$st}_s = $&tf"
   destroy all
 end
+shell cat /proc/$$/stat
 .endc
