@@ -111,7 +111,7 @@ Vdd vdd 0 {vdd}
 
 .csparam vh={vdd/2}
 .save v(wl0) v(s_wl0) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb)
-.option reltol=1e-3
+.option reltol=1e-3 klu
 * The run starts from the start state (uic): an operating point of the two
 * columns took about a minute of gmin stepping for every step of the search.
 .tran 20p 14n uic
@@ -158,5 +158,6 @@ let ratio = $delivered / $shortest
 echo "delivered_ns = $delivered"
 echo "shortest_ns = $shortest"
 echo "pulse_ratio = $&ratio"
+shell cat /proc/$$/stat
 .endc
 .end
