@@ -2,8 +2,9 @@
 
     python3 doc/bench_cost.py build/signoff/sram256
 
-Every run folder under spec/BENCH/ holds a run.log. Each deck prints ngspice's own process status
-at its end, and the model bench copies the status lines of its decks into its own log. A run log
+Every run folder under spec/BENCH/ holds a run.log (a deck) or a command.log (a command bench).
+Each deck prints ngspice's own process status at its end, and the model bench copies the last
+status line of each of its decks into its own log. A run log
 without one fails, except for the benches that run no ngspice. ngspice's `rusage totalcputime`
 can't serve: this build prints the elapsed time under that name.
 """
@@ -14,7 +15,7 @@ import sys
 # A deck ends with `shell cat /proc/$$/stat`, ngspice's own process status: the process id, the
 # command in parentheses, then the fields from the state on, with user and system time in clock
 # ticks as the 12th and 13th of those (proc(5)).
-STAT_LINE = re.compile(r"^(\d+) \(ngspice\) (.*)$")
+STAT_LINE = re.compile(r"(\d+) \(ngspice\) (.*)$")
 UTIME_FIELD = 11
 STIME_FIELD = 12
 
@@ -38,7 +39,9 @@ def cpu_seconds(text, source="run.log", ticks=None):
     for line in text.splitlines():
         if "(ngspice)" not in line:
             continue
-        match = STAT_LINE.match(line.strip())
+        # ngspice's own output may sit ahead of the status on its line, since the shell
+        # writes past ngspice's buffer
+        match = STAT_LINE.search(line.strip())
         fields = match.group(2).split() if match else []
         if len(fields) <= STIME_FIELD or not all(field.lstrip("-").isdigit() for field in fields[1:STIME_FIELD + 1]):
             raise CostError(f"{source}: garbled ngspice status {line.strip()[:60]!r}")
@@ -49,10 +52,13 @@ def cpu_seconds(text, source="run.log", ticks=None):
 
 
 def run_logs(spec_folder, bench):
+    """The log of every run: run.log of a deck, command.log of a command bench."""
     logs = []
     for folder, _, files in os.walk(os.path.join(spec_folder, bench)):
-        if "run.log" in files:
-            logs.append(os.path.join(folder, "run.log"))
+        for name in ("run.log", "command.log"):
+            if name in files:
+                logs.append(os.path.join(folder, name))
+                break
     return sorted(logs)
 
 
@@ -69,7 +75,7 @@ def bench_costs(run_folder, ticks=None):
     for bench in benches:
         logs = run_logs(spec_folder, bench)
         if not logs:
-            raise CostError(f"{os.path.join(spec_folder, bench)}: no run.log")
+            raise CostError(f"{os.path.join(spec_folder, bench)}: no run.log or command.log")
         if bench in NO_SPICE:
             rows.append((bench, len(logs), None, None))
             continue

@@ -10,7 +10,7 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$")
-STATUS = re.compile(r"^\d+ \(ngspice\) ")
+STATUS = re.compile(r"\d+ \(ngspice\) .*$")
 ERROR = re.compile(r"^\s*(error|\S*error:)|simulation interrupted|doAnalyses:|measure .* failed|"
                    r"no such vector|timestep too small", re.IGNORECASE)
 
@@ -82,14 +82,15 @@ def run(name, body, expected, where, timeout_s=900):
         if not body.rstrip().endswith(".end"):
             handle.write("\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=where["dir"], capture_output=True,
+        # line-buffered, so that the status line of the deck's shell command lands on a line of its own
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=where["dir"], capture_output=True,
                               text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name} ran past {timeout_s} s") from error
     text = done.stdout + "\n" + done.stderr
     with open(log, "w") as handle:
         handle.write(text)
-    status = [line.strip() for line in text.splitlines() if STATUS.match(line.strip())]
+    status = [match.group(0).strip() for match in map(STATUS.search, text.splitlines()) if match]
     status_lines.extend(status[-1:])
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")

@@ -16,10 +16,10 @@ def status(pid, user, system):
     return STATUS.format(pid=pid, user=user, system=system)
 
 
-def write_run(folder, bench, corner, text):
+def write_run(folder, bench, corner, text, name="run.log"):
     path = folder / "spec" / bench / corner
     path.mkdir(parents=True)
-    (path / "run.log").write_text(text)
+    (path / name).write_text(text)
 
 
 # ONE RUN LOG
@@ -36,6 +36,10 @@ def test_user_and_system_time_both_count():
 def test_processes_add_and_a_repeated_process_counts_once():
     text = "\n".join([status(11, 100, 0), status(12, 300, 0), status(11, 200, 0)])
     assert bench_cost.cpu_seconds(text, ticks=TICKS) == pytest.approx(5.0)
+
+
+def test_status_inside_a_line_of_ngspice_output():
+    assert bench_cost.cpu_seconds(case_text("bench_cost_interleaved.log"), ticks=TICKS) == pytest.approx(207.21)
 
 
 def test_log_without_status_fails():
@@ -60,8 +64,9 @@ def test_status_with_text_in_a_time_field_fails():
 def test_run_folder_table(tmp_path):
     write_run(tmp_path, "write_pulse", "tt", case_text("bench_cost_write_pulse.log"))
     write_run(tmp_path, "write_pulse", "ss", status(5, 2400, 0))
-    write_run(tmp_path, "model", "tt", "\n".join([status(21, 6000, 0), status(22, 600, 0), "t_access_ns = 1.65"]))
-    write_run(tmp_path, "bist", "once", "BIST END\nfailures = 0")
+    write_run(tmp_path, "model", "tt", "\n".join([status(21, 6000, 0), status(22, 600, 0), "t_access_ns = 1.65"]),
+              name="command.log")
+    write_run(tmp_path, "bist", "once", "BIST END\nfailures = 0", name="command.log")
     rows = {row[0]: row[1:] for row in bench_cost.bench_costs(str(tmp_path), ticks=TICKS)}
     assert rows["write_pulse"][0] == 2
     assert rows["write_pulse"][1] == pytest.approx((17.15 + 24.0) / 60)
@@ -82,7 +87,7 @@ def test_run_folder_with_a_log_lacking_its_status_fails(tmp_path):
 
 def test_run_folder_without_a_run_log_fails(tmp_path):
     (tmp_path / "spec" / "margins" / "tt").mkdir(parents=True)
-    with pytest.raises(bench_cost.CostError, match="no run.log"):
+    with pytest.raises(bench_cost.CostError, match="no run.log or command.log"):
         bench_cost.bench_costs(str(tmp_path), ticks=TICKS)
 
 
