@@ -37,7 +37,8 @@ RFQ fq xdut.q 1e12
 .control
 let vh = $&vh
 let um = vh/sqrt(2)
-let du = um/200
+* 7 mV steps along u at 1.0 V: a lobe's maximum moves by far less than 0.1 mV from 3.5 mV steps
+let du = um/100
 
 * READ BUTTERFLY
 alter rfqb = 1m
@@ -70,13 +71,16 @@ echo "rsnm_mv = $&rsnm"
 * WRITE MARGIN
 * The wordline is swept past vdd so that a cell too strong to write still
 * gives a figure (negative). A cell that has lost its 1 before the wordline
-* rises reads as -vdd.
+* rises reads as -vdd. The sweep stops at the first point past the flip,
+* which is all that the margin reads.
 alter rclampbl = 1e12
 alter rclampblb = 1e12
 alter vwen dc = $&vh
 let wlmax = 1.5*vh
 let dwl = vh/1000
+stop when v(xdut.q) lt v(xdut.qb)
 dc vwl 0 $&wlmax $&dwl
+delete all
 let flipped = (v(xdut.q) - v(xdut.qb)) lt 0
 let wlflip = vecmin(v(wl)*flipped + 10*(1 - flipped))
 let wm = 1000*(vh - wlflip)

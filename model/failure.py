@@ -23,6 +23,11 @@ WM_ECHO = 'echo "wm_mv = $&wm"'
 # ngspice's process status for the CPU time, once at the end rather than after every run
 STATUS_COMMAND = "shell cat /proc/$$/stat"
 
+# The margins deck halts its write sweep at the flip. In one ngspice process a halted sweep leaves
+# the following sweeps failing to converge, so the model's runs sweep to the end, which gives
+# the same margin.
+SKIPPED = (STATUS_COMMAND, "stop when", "delete all")
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
@@ -228,7 +233,7 @@ def deck(circuit, control, plan):
                          f'echo "lobe1_{name} = $&lobe1"', f'echo "lobe2_{name} = $&lobe2"']
             elif line.strip() == WM_ECHO:
                 body.append(f'echo "wm_mv_{name} = $&wm"')
-            elif not line.strip().startswith(STATUS_COMMAND):
+            elif not line.strip().startswith(SKIPPED):
                 body.append(line)
     body += [STATUS_COMMAND, ".endc", ".end"]
     return "\n".join(body) + "\n"
