@@ -59,10 +59,11 @@ xsae sae saeb pred vdd 0 sg13g2_nor2_1
 
 * BISECTION
 * Each run's decision is copied out and its plot destroyed, so every vector below lives in one plot.
+* Seven steps over +-100 mV leave 1.6 mV, a sixth of the offset's sigma.
 let low = -0.1
 let high = 0.1
 let step = 0
-while step < 9
+while step < 7
   let middle = (low + high) / 2
   alterparam dsplit = $&middle
   reset
