@@ -200,6 +200,8 @@ RWL15 wl15 0 1k
 .save i(vdd) i(vbl0) i(vbl1) i(vbl2) i(vbl3) i(vbl4) i(vbl5) i(vbl6) i(vbl7) i(vbl8) i(vbl9) i(vbl10) i(vbl11) i(vbl12) i(vbl13) i(vbl14) i(vbl15)
 + i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14) i(vblb15)
 + i(vgpd)
+* KLU: the extracted array's wire capacitors make the matrix the cost (25 s against 52 s at tt)
+.option klu
 
 .control
 tran 1n 200n

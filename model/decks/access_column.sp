@@ -101,6 +101,8 @@ Vrbl xrep.rbl 0 {vdd} ac {probe == 4 ? 1 : 0}
 
 .csparam omega={2 * 3.14159265358979 * 1e6}
 .csparam vsup={vdd}
+* KLU: the extracted cells and their wire capacitors make the matrix a fair part of the cost
+.option klu
 .control
 
 * CAPACITANCES

@@ -71,6 +71,8 @@ Rdin din 0 1k
 .csparam v_trip_point={v_trip_point}
 .csparam t_stop={t_edge + 6n}
 
+* KLU: the extracted cells and their wire capacitors make the matrix a fair part of the cost
+.option klu
 .control
 tran 10p $&t_stop
 
