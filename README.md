@@ -180,7 +180,7 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 |---|---|---|
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
-| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_delivered |
+| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.43 ns delivered at sf, not written) |
 | replica_wordline_narrow: the replica wordline's last PMOS at 0.16 um, not 1.6 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.47 to 5.45 ns) |
 | bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |
 
@@ -190,6 +190,7 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 |---|---|---|
 | macro | sram256 with the extracted array | good_reads, t_access_ns, bl_split_mv, energy_pj, disturbed_cells, dout_changes_in_writes, apart_reads, write_q_at_close_mv, wl_unselected_max_pct, idle_bl_min_pct, cost of the run |
 | write_time | one column behind the real control, and the same column driven from sources | delivered_ns, shortest_ns, pulse_ratio |
+| write_pulse | the column behind the real control alone, one run | delivered_ns, written |
 | margins | one bitcell, one mismatch sample a run | rsnm_mv, wm_mv |
 | sa_offset | the sense amplifier behind a mux gate, one mismatch sample a run | offset_mv |
 | strike | the bitcell in a 16-cell column, 10 devices x 2 states, each twin the size of its device | held and each case's excursion |
