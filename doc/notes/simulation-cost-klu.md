@@ -21,7 +21,7 @@ A stretch of the macro deck was simulated twice at tt: the schedule's first thre
 | Sparse 1.3 | 245.1 | 4,793 | 1,135 | 36.7142, 46.6839, 56.7063 |
 | KLU | 178.0 | 4,793 | 1,135 | the same, within 0.001 ps |
 
-A second KLU run with `rusage all` took 156.0 s of analysis, of which 133.4 s were device evaluation, 15.7 s factoring and 1.7 s solving, and 19.5 s more went to expanding and parsing the netlist. With KLU the matrix is about a tenth of the cost, so no further gain is left in the solver.
+Two more KLU runs took 156.0 s and 158.7 s of analysis, so KLU gains 1.4 to 1.6 times on this stretch here. The last, with the deck of ce00b96, printed 168.3 s of ngspice CPU in its status line, parsing and setup included. The one with `rusage all` (156.0 s) spent 133.4 s in device evaluation, 15.7 s in factoring and 1.7 s in solving. With KLU the matrix is about a tenth of the cost, so no further gain is left in the solver.
 
 The whole macro at tt with KLU (`signoff sim signoff/sram256.toml macro --corner tt -j 1`, the deck of ce00b96 without its closing status line) took 27.99 minutes of transient analysis, with 53,533 iterations and 12,528 timepoints, exactly the counts of the Sparse run in the README's cost table. Every figure matched that run: 32 good reads, t_access 1.664 ns, read energy 1.323 pJ, write 1.318 pJ, 2 apart reads, no disturbed cell. Against the table's 36.9 minutes that is a gain of 1.32 times, not the 2.3 that the earlier stretch figures (552 s and 236 s) promised.
 
@@ -39,7 +39,7 @@ On this machine the Sparse stretch took 245 s against those 552 s, a factor of 2
 | margins | read butterfly in 7 mV steps, write sweep halted at the flip (07d61e3) | 0.91 s a run | 0.59 s a run | 40 runs at tt: wm unchanged, rsnm within 0.06 mV |
 | sa_offset | 7 bisection steps in place of 9 (94987a8) | 6.48 s a sample | 4.48 s a sample | 10 samples at tt: each within 0.59 mV, mean -9.30 to -9.22 mV, sigma 10.00 to 9.86 mV |
 
-KLU was kept only where the matrix is large: the macro, write_time, write_pulse, standby and the model's column and read-path decks. The model's sense-amplifier deck (3.8 s against 3.3 s, within the noise), its margins and upset decks and the one-cell benches stay on Sparse. No deck of the project uses .noise.
+KLU was kept only where the matrix is large: the macro, write_time, write_pulse, standby and the model's column and read-path decks. The model's sense-amplifier deck (3.8 s against 3.3 s), the strike bench (59.1 s against 55.4 s at tt, its 16-cell column) and the model's margins and upset decks stay on Sparse, since their gains are within the noise. No deck of the project uses .noise.
 
 A margins run takes about 0.25 s to load the kit's models, 0.13 s for the read butterfly and 0.19 s for the write sweep (least of eight runs of one sample each). The write sweep now stops at its first point past the flip (`stop when`), which is the point that the margin reads, so the figure does not change. Inside the model's margins deck, which runs the sweeps 399 times in one process, a halted sweep left the next sweeps failing to converge, so the model sweeps to the end. The read butterfly's maximum moves by far less than 0.1 mV from 3.5 to 7 mV steps.
 
