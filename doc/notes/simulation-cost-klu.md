@@ -14,7 +14,7 @@ When ngspice's stdout is a pipe, the shell's line can land inside a line of ngsp
 
 ## Macro
 
-A stretch of the macro deck was simulated twice at tt: the schedule's first three writes and first three reads, written by `macro_pattern.deck()` (65 ns, extracted array, schematic periphery), through a scratch configuration.
+A stretch of the macro deck was simulated at tt with both solvers: the schedule's first three writes and first three reads, written by `macro_pattern.deck()` (65 ns, extracted array, schematic periphery), through a scratch configuration.
 
 | solver | analysis (s) | Newton iterations | timepoints | DOUT edges (ns) |
 |---|---|---|---|---|
@@ -28,6 +28,8 @@ The whole macro at tt with KLU (`signoff sim signoff/sram256.toml macro --corner
 On this machine the Sparse stretch took 245 s against those 552 s, a factor of 2.25. The README's whole Sparse run at tt took 41 ms an iteration, against 115 ms in the 552 s stretch and 51 ms in ours, so the 552 s figure came from a slower or busier machine than the one behind the cost table. Against the cost table this machine is about as fast (a whole Sparse run here would take about 38.5 minutes from the stretch's ratio).
 
 ## Other benches
+
+Each row was run with `signoff sim signoff/sram256.toml BENCH --corner tt -j 1` (with `--samples 20` for margins and `--samples 10` for sa_offset), before and after the commit named in the row, on the extracted cell and array with the periphery as schematic. The KLU variants were first run as copies of the deck in a scratch configuration.
 
 | bench | change | before | after (CPU) | figures |
 |---|---|---|---|---|
