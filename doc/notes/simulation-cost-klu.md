@@ -23,6 +23,8 @@ A stretch of the macro deck was simulated at tt with both solvers: the schedule'
 
 Two more KLU runs took 156.0 s and 158.7 s of analysis, so KLU gains 1.4 to 1.6 times on this stretch here. The last, with the deck of ce00b96, printed 168.3 s of ngspice CPU in its status line, parsing and setup included. The one with `rusage all` (156.0 s) spent 133.4 s in device evaluation, 15.7 s in factoring and 1.7 s in solving. With KLU the matrix is about a tenth of the cost, so no further gain is left in the solver.
 
+A looser truncation tolerance on the same KLU stretch cut the steps but moved the reads: trtol=10 took 4,435 iterations and 998 timepoints (140.6 s) and moved the three DOUT edges by -24, -15 and -24 ps, and trtol=14 took 3,988 and 888 (127.6 s) and moved them by -16, -26 and -19 ps. Both are beyond the 8 ps by which the deck's own settings read from a reference at reltol 1e-4, so the default stays.
+
 The whole macro at tt with KLU (`signoff sim signoff/sram256.toml macro --corner tt -j 1`, the deck of ce00b96 without its closing status line) took 27.99 minutes of transient analysis, with 53,533 iterations and 12,528 timepoints, exactly the counts of the Sparse run in the README's cost table. Every figure matched that run: 32 good reads, t_access 1.664 ns, read energy 1.323 pJ, write 1.318 pJ, 2 apart reads, no disturbed cell. Against the table's 36.9 minutes that is a gain of 1.32 times, not the 2.3 that the earlier stretch figures (552 s and 236 s) promised.
 
 On this machine the Sparse stretch took 245 s against those 552 s, a factor of 2.25. The README's whole Sparse run at tt took 41 ms an iteration, against 115 ms in the 552 s stretch and 51 ms in ours, so the 552 s figure came from a slower or busier machine than the one behind the cost table. Against the cost table this machine is about as fast (a whole Sparse run here would take about 38.5 minutes from the stretch's ratio).
