@@ -71,6 +71,8 @@ Rdin din 0 1k
 .csparam v_trip_point={v_trip_point}
 .csparam t_stop={t_edge + 6n}
 
+* KLU: the extracted cells and their wire capacitors make the matrix a fair part of the cost
+.option klu
 .control
 tran 10p $&t_stop
 
@@ -99,4 +101,5 @@ echo "t_wl_open = $&t_wl_open"
 echo "t_wl_edge = $&t_wl_edge"
 echo "t_sae_edge = $&t_sae_edge"
 echo "t_rwl_rbl = $&t_rwl_rbl"
+shell cat /proc/$$/stat
 .endc
