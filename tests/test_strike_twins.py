@@ -30,6 +30,13 @@ def twin_differences(cell_text, bench_text):
     return sorted(differences)
 
 
+def placed_twin_differences(cell_text, bench_text):
+    """Twins named XS<device>_<place>, several to a device: those whose device is missing or differs."""
+    cell = devices(cell_text, "X")
+    twins = devices(bench_text, "XS")
+    return sorted(name for name, size in twins.items() if cell.get(name.split("_")[0]) != size)
+
+
 def read(path):
     with open(os.path.join(ROOT, path)) as handle:
         return handle.read()
@@ -39,6 +46,14 @@ def test_every_twin_has_the_size_of_its_device():
     cell = read("cells/bitcell.spice")
     assert len(devices(cell, "X")) == 10
     assert twin_differences(cell, read("benches/strike.sp")) == []
+
+
+def test_every_access_strike_twin_has_the_size_of_its_device():
+    cell = read("cells/bitcell.spice")
+    bench = read("benches/access_strike.sp")
+    twins = devices(bench, "XS")
+    assert sorted(twins) == ["AB_C0", "AB_C1", "A_C0", "A_C1", "A_FLIP"]
+    assert placed_twin_differences(cell, bench) == []
 
 
 CELL = """
@@ -61,3 +76,21 @@ def test_a_twin_off_its_device_is_found(bench, wrong):
 def test_matching_twins_pass():
     bench = "XSN1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u ng=2 as=1e-16\nXSA a g b 0 sg13_lv_nmos w=0.2u l=0.13u"
     assert twin_differences(CELL, bench) == []
+
+
+@pytest.mark.parametrize("bench, wrong", [
+    ("XSA_C0 a g b 0 sg13_lv_nmos w=0.2u l=0.13u\nXSA_C1 a g b 0 sg13_lv_nmos w=0.15u l=0.13u", ["A_C1"]),
+    ("XSA_C0 a g b 0 sg13_lv_nmos w=0.2u l=0.26u\nXSA_C1 a g b 0 sg13_lv_nmos w=0.2u l=0.13u", ["A_C0"]),
+    ("XSA_C0 a g b 0 sg13_lv_pmos w=0.2u l=0.13u", ["A_C0"]),
+    ("XSN1_C0 a g b 0 sg13_lv_nmos w=0.6u l=0.13u", ["N1_C0"]),
+    ("XSAB_C0 a g b 0 sg13_lv_nmos w=0.2u l=0.13u", ["AB_C0"]),
+])
+def test_a_placed_twin_off_its_device_is_found(bench, wrong):
+    assert placed_twin_differences(CELL, bench) == wrong
+
+
+def test_matching_placed_twins_pass():
+    bench = ("XSA_C0 a g b 0 sg13_lv_nmos w=0.2u l=0.13u as=1e-16\n"
+             "XSA_FLIP a g b 0 sg13_lv_nmos w=0.2u l=0.13u\n"
+             "XSN1_C1 a g b 0 sg13_lv_nmos w=0.6u l=0.13u ng=2")
+    assert placed_twin_differences(CELL, bench) == []

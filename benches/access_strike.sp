@@ -1,0 +1,371 @@
+access-phase strike: access devices struck while a read or a write holds bitlines low
+
+.param access=0 state=1 strike=0 col=-1 tstrike=5n clocked=1 flipramp=0
+.param other={1-state}
+.param s0={col==0 ? state : 1-state}
+.param s1={col==1 ? state : 1-state}
+
+* CONTROL AND PERIPHERY
+XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
++ weq dinq preb wlen wen vdd 0 ctrl
+XREP wlen preb sae vdd 0 replica
+XDEC raq0 raq1 raq2 raq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 rowdec
+XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb wen dinq vdd 0 prech_wd
+XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
++ colmux
+XSENSE dl dlb sae weq dout sadone vdd 0 sense_amp
+Cdout dout 0 20f
+Cdl dl 0 25.6f  $ data-line wire across 16 drawn columns, as the macro
+Cdlb dlb 0 25.6f
+
+* ARRAY
+* Column 0 is the accessed column and column 1 a half-selected one, each with 16 cells. Row 0, the
+* accessed row, is whole, so the wordline carries the drawn row's gates and wire. Bitlines 2 to 15 hold
+* only that row's cell and are left to their precharge: with an ideal supply they reach the struck
+* columns only through the wordline.
+XR0C0 bl0 blb0 wl0 vdd 0 bitcell
+XR1C0 bl0 blb0 wl1 vdd 0 bitcell
+XR2C0 bl0 blb0 wl2 vdd 0 bitcell
+XR3C0 bl0 blb0 wl3 vdd 0 bitcell
+XR4C0 bl0 blb0 wl4 vdd 0 bitcell
+XR5C0 bl0 blb0 wl5 vdd 0 bitcell
+XR6C0 bl0 blb0 wl6 vdd 0 bitcell
+XR7C0 bl0 blb0 wl7 vdd 0 bitcell
+XR8C0 bl0 blb0 wl8 vdd 0 bitcell
+XR9C0 bl0 blb0 wl9 vdd 0 bitcell
+XR10C0 bl0 blb0 wl10 vdd 0 bitcell
+XR11C0 bl0 blb0 wl11 vdd 0 bitcell
+XR12C0 bl0 blb0 wl12 vdd 0 bitcell
+XR13C0 bl0 blb0 wl13 vdd 0 bitcell
+XR14C0 bl0 blb0 wl14 vdd 0 bitcell
+XR15C0 bl0 blb0 wl15 vdd 0 bitcell
+
+XR0C1 bl1 blb1 wl0 vdd 0 bitcell
+XR1C1 bl1 blb1 wl1 vdd 0 bitcell
+XR2C1 bl1 blb1 wl2 vdd 0 bitcell
+XR3C1 bl1 blb1 wl3 vdd 0 bitcell
+XR4C1 bl1 blb1 wl4 vdd 0 bitcell
+XR5C1 bl1 blb1 wl5 vdd 0 bitcell
+XR6C1 bl1 blb1 wl6 vdd 0 bitcell
+XR7C1 bl1 blb1 wl7 vdd 0 bitcell
+XR8C1 bl1 blb1 wl8 vdd 0 bitcell
+XR9C1 bl1 blb1 wl9 vdd 0 bitcell
+XR10C1 bl1 blb1 wl10 vdd 0 bitcell
+XR11C1 bl1 blb1 wl11 vdd 0 bitcell
+XR12C1 bl1 blb1 wl12 vdd 0 bitcell
+XR13C1 bl1 blb1 wl13 vdd 0 bitcell
+XR14C1 bl1 blb1 wl14 vdd 0 bitcell
+XR15C1 bl1 blb1 wl15 vdd 0 bitcell
+
+XR0C2 bl2 blb2 wl0 vdd 0 bitcell
+XR0C3 bl3 blb3 wl0 vdd 0 bitcell
+XR0C4 bl4 blb4 wl0 vdd 0 bitcell
+XR0C5 bl5 blb5 wl0 vdd 0 bitcell
+XR0C6 bl6 blb6 wl0 vdd 0 bitcell
+XR0C7 bl7 blb7 wl0 vdd 0 bitcell
+XR0C8 bl8 blb8 wl0 vdd 0 bitcell
+XR0C9 bl9 blb9 wl0 vdd 0 bitcell
+XR0C10 bl10 blb10 wl0 vdd 0 bitcell
+XR0C11 bl11 blb11 wl0 vdd 0 bitcell
+XR0C12 bl12 blb12 wl0 vdd 0 bitcell
+XR0C13 bl13 blb13 wl0 vdd 0 bitcell
+XR0C14 bl14 blb14 wl0 vdd 0 bitcell
+XR0C15 bl15 blb15 wl0 vdd 0 bitcell
+
+* INPUTS
+* Row 0, column 0 is read (access=0) or written (access=1) from the clock edge at 4 ns.
+Vclk clk_src 0 pwl(0 0 4n 0 4.1n {vdd*clocked} 9n {vdd*clocked} 9.1n 0)
+Rclk clk_src clk 1000
+Vwe we_src 0 {access*vdd}
+Rwe we_src we 1000
+Vdin din_src 0 {other*vdd}
+Rdin din_src din 1000
+Vlow low_src 0 0
+Rra0 low_src ra0 1000
+Rra1 low_src ra1 1000
+Rra2 low_src ra2 1000
+Rra3 low_src ra3 1000
+Rca0 low_src ca0 1000
+Rca1 low_src ca1 1000
+Rca2 low_src ca2 1000
+Rca3 low_src ca3 1000
+
+Vdd vdd 0 {vdd}
+
+* STRIKE DEVICES
+* One twin on each access device of row 15 in columns 0 and 1, the size of the device it crosses, with
+* its junctions near zero since the struck device already carries them. The selected twin is joined
+* through 1 ohm, the others are isolated by 1 Tohm. The gate rises at tstrike, which the control
+* below sets from the no-strike run.
+VGN gn 0 pulse(0 {vdd} {tstrike} 20p 20p 1n 100n)
+.param tiny=1e-16
+.param rsw1={strike==1 ? 1 : 1e12}
+.param rsw2={strike==2 ? 1 : 1e12}
+.param rsw3={strike==3 ? 1 : 1e12}
+.param rsw4={strike==4 ? 1 : 1e12}
+
+XSA_C0 sa0d gn sa0s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RSA0D sa0d bl0 {rsw1}
+RSA0S sa0s xr15c0.q {rsw1}
+XSAB_C0 sab0d gn sab0s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RSAB0D sab0d blb0 {rsw2}
+RSAB0S sab0s xr15c0.qb {rsw2}
+XSA_C1 sa1d gn sa1s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RSA1D sa1d bl1 {rsw3}
+RSA1S sa1s xr15c1.q {rsw3}
+XSAB_C1 sab1d gn sab1s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RSAB1D sab1d blb1 {rsw4}
+RSAB1S sab1s xr15c1.qb {rsw4}
+
+* FLIP LEVEL
+* A lone cell storing 1 on q with its access twin held on, while its bitline falls from vdd to 0 in
+* 80 ns with the macro idle. The bitline level at which q falls through vdd/2 is the level below which
+* a struck access device writes the cell. A ramp of 8 ns read 50 mV low at tt, one of 800 ns 6 mV
+* above this one.
+XFLIP fbl fblb 0 vdd 0 bitcell
+XSA_FLIP fbl vdd xflip.q 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+Vfbl fbl 0 pwl(0 {vdd} 1n {vdd} 81n {vdd*(1-flipramp)})
+Vfblb fblb 0 {vdd}
+
+* START STATE
+* The struck cell of row 15 stores state and every other cell the opposite, and the data written is
+* the opposite too. The accessed cell of the struck column then pulls low the bitline beside the
+* struck cell's 1, or holds high the one beside its 0, and no other cell holds the low bitline up by
+* leakage. The struck cell's middle nodes start at their worst levels, PMOS at vdd and NMOS at 0.
+.ic v(xr15c0.q)={vdd*s0} v(xr15c0.qb)={vdd*(1-s0)}
++ v(xr15c0.xp)={vdd} v(xr15c0.xn)=0 v(xr15c0.xpb)={vdd} v(xr15c0.xnb)=0
+.ic v(xr15c1.q)={vdd*s1} v(xr15c1.qb)={vdd*(1-s1)}
++ v(xr15c1.xp)={vdd} v(xr15c1.xn)=0 v(xr15c1.xpb)={vdd} v(xr15c1.xnb)=0
+.ic v(xr0c0.q)={vdd*other} v(xr0c0.qb)={vdd*state} v(xr1c0.q)={vdd*other} v(xr1c0.qb)={vdd*state}
+.ic v(xr2c0.q)={vdd*other} v(xr2c0.qb)={vdd*state} v(xr3c0.q)={vdd*other} v(xr3c0.qb)={vdd*state}
+.ic v(xr4c0.q)={vdd*other} v(xr4c0.qb)={vdd*state} v(xr5c0.q)={vdd*other} v(xr5c0.qb)={vdd*state}
+.ic v(xr6c0.q)={vdd*other} v(xr6c0.qb)={vdd*state} v(xr7c0.q)={vdd*other} v(xr7c0.qb)={vdd*state}
+.ic v(xr8c0.q)={vdd*other} v(xr8c0.qb)={vdd*state} v(xr9c0.q)={vdd*other} v(xr9c0.qb)={vdd*state}
+.ic v(xr10c0.q)={vdd*other} v(xr10c0.qb)={vdd*state} v(xr11c0.q)={vdd*other} v(xr11c0.qb)={vdd*state}
+.ic v(xr12c0.q)={vdd*other} v(xr12c0.qb)={vdd*state} v(xr13c0.q)={vdd*other} v(xr13c0.qb)={vdd*state}
+.ic v(xr14c0.q)={vdd*other} v(xr14c0.qb)={vdd*state} v(xr0c1.q)={vdd*other} v(xr0c1.qb)={vdd*state}
+.ic v(xr1c1.q)={vdd*other} v(xr1c1.qb)={vdd*state} v(xr2c1.q)={vdd*other} v(xr2c1.qb)={vdd*state}
+.ic v(xr3c1.q)={vdd*other} v(xr3c1.qb)={vdd*state} v(xr4c1.q)={vdd*other} v(xr4c1.qb)={vdd*state}
+.ic v(xr5c1.q)={vdd*other} v(xr5c1.qb)={vdd*state} v(xr6c1.q)={vdd*other} v(xr6c1.qb)={vdd*state}
+.ic v(xr7c1.q)={vdd*other} v(xr7c1.qb)={vdd*state} v(xr8c1.q)={vdd*other} v(xr8c1.qb)={vdd*state}
+.ic v(xr9c1.q)={vdd*other} v(xr9c1.qb)={vdd*state} v(xr10c1.q)={vdd*other} v(xr10c1.qb)={vdd*state}
+.ic v(xr11c1.q)={vdd*other} v(xr11c1.qb)={vdd*state} v(xr12c1.q)={vdd*other} v(xr12c1.qb)={vdd*state}
+.ic v(xr13c1.q)={vdd*other} v(xr13c1.qb)={vdd*state} v(xr14c1.q)={vdd*other} v(xr14c1.qb)={vdd*state}
+.ic v(xr0c2.q)={vdd*other} v(xr0c2.qb)={vdd*state} v(xr0c3.q)={vdd*other} v(xr0c3.qb)={vdd*state}
+.ic v(xr0c4.q)={vdd*other} v(xr0c4.qb)={vdd*state} v(xr0c5.q)={vdd*other} v(xr0c5.qb)={vdd*state}
+.ic v(xr0c6.q)={vdd*other} v(xr0c6.qb)={vdd*state} v(xr0c7.q)={vdd*other} v(xr0c7.qb)={vdd*state}
+.ic v(xr0c8.q)={vdd*other} v(xr0c8.qb)={vdd*state} v(xr0c9.q)={vdd*other} v(xr0c9.qb)={vdd*state}
+.ic v(xr0c10.q)={vdd*other} v(xr0c10.qb)={vdd*state} v(xr0c11.q)={vdd*other} v(xr0c11.qb)={vdd*state}
+.ic v(xr0c12.q)={vdd*other} v(xr0c12.qb)={vdd*state} v(xr0c13.q)={vdd*other} v(xr0c13.qb)={vdd*state}
+.ic v(xr0c14.q)={vdd*other} v(xr0c14.qb)={vdd*state} v(xr0c15.q)={vdd*other} v(xr0c15.qb)={vdd*state}
+.ic v(xflip.q)={vdd} v(xflip.qb)=0 v(xflip.xp)={vdd} v(xflip.xn)=0 v(xflip.xpb)={vdd} v(xflip.xnb)=0
+.ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(dl)={vdd} v(dlb)={vdd}
+.ic v(xsense.dout_int)=0 v(xsense.dout_b)={vdd} v(xsense.outl)={vdd} v(xsense.outr)={vdd}
+.ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0
+
+.csparam vh={vdd}
+.save v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(fbl) v(xflip.q)
+.save v(xr15c0.q) v(xr15c0.qb) v(xr15c1.q) v(xr15c1.qb)
+.option reltol=1e-3 klu
+
+.control
+let vh = $&vh
+let held = 0*vector(4)
+let window = 0*vector(8)
+let lowest = vh*(1 + 0*vector(4))
+let tstart = 0*vector(2)
+let vflip = 0
+
+* FLIP LEVEL
+alterparam clocked = 0
+alterparam flipramp = 1
+reset
+tran 200p 82n uic
+rusage time
+let flipped = v(xflip.q) lt vh/2
+let vflip = (vecmax(v(fbl)*flipped) + vecmin(v(fbl) + vh*flipped))/2
+destroy all
+alterparam clocked = 1
+alterparam flipramp = 0
+
+foreach acc 0 1
+  foreach st 1 0
+
+    * NO-STRIKE RUN
+    alterparam access = $acc
+    alterparam state = $st
+    alterparam strike = 0
+    alterparam col = -1
+    reset
+    tran 100p 10n uic
+    rusage time
+
+    * Crossings are interpolated within each step, from 3 ns on.
+    let n = length(time)
+    let late = time gt 3e-9
+    let t0 = time[0,n-2]
+    let dt = time[1,n-1] - t0
+    let inside = late[0,n-2]
+    let lead = v(wl0)[0,n-2]
+    let trail = v(wl0)[1,n-1]
+    let up = (lead lt vh/2)*(trail ge vh/2)*inside
+    let twl = vecmin(t0 + up*dt*(vh/2 - lead)/(abs(trail - lead) + 1e-9) + (1 - up))
+
+    * Exposure of each column's low bitline (BL with state 1, BLB with state 0): its lowest level, the
+    * time it spends below vdd/2 and below the flip level, and the strike's start, where it falls
+    * through vdd/2 (at the wordline's rise if it stays above).
+    foreach c 0 1
+      if $st = 1
+        if $c = 0
+          let exposed = v(bl0)
+        else
+          let exposed = v(bl1)
+        end
+      else
+        if $c = 0
+          let exposed = v(blb0)
+        else
+          let exposed = v(blb1)
+        end
+      end
+      let slot = 2*$acc + $c
+      let least = vecmin(exposed + 10*(1 - late))
+      if least lt lowest[slot]
+        let lowest[slot] = least
+      end
+
+      let lead = exposed[0,n-2]
+      let trail = exposed[1,n-1]
+      let mid = (lead + trail)/2
+      let spread = abs(trail - lead)/2 + 1e-9
+      foreach level 0 1
+        if $level = 0
+          let fraction = (vh/2 - mid + spread)/(2*spread)
+        else
+          let fraction = (vflip - mid + spread)/(2*spread)
+        end
+        let fraction = fraction*(fraction gt 0)*(fraction lt 1) + (fraction ge 1)
+        let below = 1e9*mean(dt*fraction*inside)*(n - 1)
+        let slot = 4*$acc + 2*$c + $level
+        if below gt window[slot]
+          let window[slot] = below
+        end
+      end
+
+      let down = (lead gt vh/2)*(trail le vh/2)*inside
+      let tfall = vecmin(t0 + down*dt*(lead - vh/2)/(abs(trail - lead) + 1e-9) + (1 - down))
+      if tfall gt 1
+        let tstart[$c] = twl
+      else
+        let tstart[$c] = tfall
+      end
+      let delay = 1e9*(tstart[$c] - twl)
+      echo "access $acc state $st column $c: strike $&delay ns after the wordline's rise"
+    end
+    destroy all
+
+    * STRIKE CASES
+    foreach c 0 1
+      foreach side 0 1
+        let struck = 1 + 2*$c + $side
+        let ts = tstart[$c]
+        alterparam strike = $&struck
+        alterparam col = $c
+        alterparam tstrike = $&ts
+        reset
+        tran 100p 10n uic
+        rusage time
+
+        if $c = 0
+          let dq = v(xr15c0.q)
+          let dqb = v(xr15c0.qb)
+        else
+          let dq = v(xr15c1.q)
+          let dqb = v(xr15c1.qb)
+        end
+        if $st = 1
+          let high = dq
+          let low = dqb
+        else
+          let high = dqb
+          let low = dq
+        end
+        let late = time gt 3e-9
+        let exc = 1000*(vh - vecmin(high + 10*(1 - late)))
+        let rise = 1000*vecmax(low*late)
+        if rise gt exc
+          let exc = rise
+        end
+
+        if $c = 1
+          let g = $acc
+        else
+          let g = 3 - $acc
+        end
+        let last = length(time) - 1
+        if high[last] - low[last] gt vh/2
+          let held[g] = held[g] + 1
+        end
+        if g = 0
+          set group = read_half
+        end
+        if g = 1
+          set group = write_half
+        end
+        if g = 2
+          set group = write_column
+        end
+        if g = 3
+          set group = read_column
+        end
+        if $side = 0
+          set device = xa
+        else
+          set device = xab
+        end
+        echo "exc_{$group}_{$device}_s{$st}_mv = $&exc"
+        destroy all
+      end
+    end
+  end
+end
+
+* FIGURES
+let figure = held[0]
+echo "held_read_half = $&figure"
+let figure = held[1]
+echo "held_write_half = $&figure"
+let figure = held[2]
+echo "held_write_column = $&figure"
+let figure = held[3]
+echo "held_read_column = $&figure"
+let figure = 1000*vflip
+echo "v_flip_mv = $&figure"
+let figure = 1000*lowest[1]
+echo "bl_half_min_read_mv = $&figure"
+let figure = 1000*lowest[3]
+echo "bl_half_min_write_mv = $&figure"
+let figure = 1000*lowest[0]
+echo "bl_column_min_read_mv = $&figure"
+let figure = window[2]
+echo "window_read_half_ns = $&figure"
+let figure = window[3]
+echo "window_read_half_flip_ns = $&figure"
+let figure = window[6]
+echo "window_write_half_ns = $&figure"
+let figure = window[7]
+echo "window_write_half_flip_ns = $&figure"
+let figure = window[4]
+echo "window_write_column_ns = $&figure"
+let figure = window[5]
+echo "window_write_column_flip_ns = $&figure"
+let figure = window[0]
+echo "window_read_column_ns = $&figure"
+let figure = window[1]
+echo "window_read_column_flip_ns = $&figure"
+.endc
+
+.end
