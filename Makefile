@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim layout strike-bitline-low crossings datasheet
+.PHONY: test signoff deck lock sim layout strike-bitline-low strike-access-crossing crossings datasheet
 
 # tests of the project's own measurement code and generated files
 test:
@@ -55,6 +55,16 @@ strike-bitline-low:
 	  grep -q 'held=' $$log || { cat $$log; echo "strike-bitline-low: no figure at $$corner" >&2; exit 1; }; \
 	  grep '^strike ' $$log | tr ',' '\n'; \
 	done
+
+# the access-phase strike bench at ff, 1.0 V, 125 C, where the cell current is largest
+# against a hot precharge; recorded in doc/strike_bitline_low.md, gates nothing
+strike-access-crossing: layout
+	@mkdir -p build/strike_access
+	@log=build/strike_access/ff_hot_low.txt; \
+	signoff sim signoff/sram256.toml access_strike --corner ff --at temp=125 --at vdd=1.0 \
+	  --out build/strike_access/ff_hot_low > $$log 2>&1; \
+	grep -q 'held_read_half=' $$log || { cat $$log; echo "strike-access-crossing: no figure" >&2; exit 1; }; \
+	grep '^access_strike ' $$log | tr ',' '\n'
 
 # the range crossings that the five corners don't hold, recorded in doc/crossings.md;
 # run outside CI, for example make -j5 crossings JOBS=1

@@ -122,12 +122,12 @@ RSAB1S sab1s xr15c1.qb {rsw4}
 
 * FLIP LEVEL
 * A lone cell storing 1 on q with its access twin held on, while its bitline falls from vdd to 0 in
-* 80 ns with the macro idle. The bitline level at which q falls through vdd/2 is the level below which
-* a struck access device writes the cell. A ramp of 8 ns read 50 mV low at tt, one of 800 ns 6 mV
-* above this one.
+* 800 ns with the macro idle. The bitline level at which qb overtakes q is the level below which a
+* struck access device, held on, writes the cell. The flip lags the ramp: 80 ns read 30 mV low at tt
+* and ss, 8 us within 6 mV of 800 ns.
 XFLIP fbl fblb 0 vdd 0 bitcell
 XSA_FLIP fbl vdd xflip.q 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
-Vfbl fbl 0 pwl(0 {vdd} 1n {vdd} 81n {vdd*(1-flipramp)})
+Vfbl fbl 0 pwl(0 {vdd} 1n {vdd} 801n {vdd*(1-flipramp)})
 Vfblb fblb 0 {vdd}
 
 * START STATE
@@ -183,9 +183,9 @@ let vflip = 0
 alterparam clocked = 0
 alterparam flipramp = 1
 reset
-tran 200p 82n uic
+tran 4n 802n uic
 rusage time
-let flipped = v(xflip.q) lt vh/2
+let flipped = v(xflip.qb) gt v(xflip.q)
 let vflip = (vecmax(v(fbl)*flipped) + vecmin(v(fbl) + vh*flipped))/2
 destroy all
 alterparam clocked = 1
