@@ -167,7 +167,7 @@ Vfblb fblb 0 {vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0
 
 .csparam vh={vdd}
-.save v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(fbl) v(xflip.q)
+.save v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(fbl) v(xflip.q) v(xflip.qb)
 .save v(xr15c0.q) v(xr15c0.qb) v(xr15c1.q) v(xr15c1.qb)
 .option reltol=1e-3 klu
 

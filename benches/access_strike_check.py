@@ -1,0 +1,85 @@
+import math
+import os
+import re
+import sys
+
+GROUPS = ("read_half", "write_half", "write_column", "read_column")
+RUNS = 1 + 4 * 5  # the flip run, then four no-strike runs of four cases each
+
+FIGURES = (
+    [f"exc_{group}_{device}_s{state}_mv" for group in GROUPS for device in ("xa", "xab") for state in (1, 0)]
+    + [f"held_{group}" for group in GROUPS]
+    + ["v_flip_mv", "bl_half_min_read_mv", "bl_half_min_write_mv", "bl_column_min_read_mv"]
+    + [f"window_{group}{level}_ns" for group in GROUPS for level in ("", "_flip")]
+)
+
+# ngspice goes on after a failed expression in the control section and prints the
+# old value, so any such line voids the run.
+FAULT = re.compile(r"^\s*(Error|Warning)\b|not available|invalid", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"{what}: {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"{what}: {text!r} is not finite")
+    return value
+
+
+def check(path):
+    """The deck's figures from its log, each once, and ngspice's analysis seconds over every run."""
+    try:
+        with open(path, errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+
+    figures = {}
+    seconds = []
+    for line in lines:
+        if FAULT.search(line):
+            raise MeasurementError(f"{path}: ngspice reported {line.strip()!r}")
+        match = ANALYSIS.match(line)
+        if match:
+            seconds.append(number(match.group(1), "analysis time"))
+            continue
+        match = FIGURE.match(line)
+        if match and match.group(1) in FIGURES:
+            name = match.group(1)
+            if name in figures:
+                raise MeasurementError(f"{path}: {name} printed twice")
+            figures[name] = number(match.group(2), name)
+
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    for group in GROUPS:
+        held = figures[f"held_{group}"]
+        if held not in (0, 1, 2, 3, 4):
+            raise MeasurementError(f"{path}: held_{group} = {held}, not a count of 4 cases")
+    if len(seconds) != RUNS:
+        raise MeasurementError(f"{path}: {len(seconds)} runs timed, expected {RUNS}")
+    return sum(seconds)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        seconds = check(os.path.join(folder, "run.log"))
+    except MeasurementError as error:
+        print(f"access_strike: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {seconds:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
