@@ -101,7 +101,7 @@ The failure probability of one cell is P = Φ(-μ/σ), from the model's margin a
 - At tt, C_Q is {{ node_cq_n :.2f }} fF and C_X {{ node_cx_n :.2f }} fF on the NMOS stack, and {{ node_cq_p :.2f }} fF and {{ node_cx_p :.2f }} fF on the PMOS stack (1 GHz small signal in hold, the side with the lesser ratio). A struck device then leaves the storage node at C_Q/(C_Q + C_X) of its level before the on stack restores it ("Novel SEU hardened PD SOI SRAM cell", section 3).
 - The critical charge is the least charge of a Gaussian current (10 ps centre, 2 ps width) into a storage node that flips the cell, the least of both nodes in both states. The model takes it as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time (model/upset.py, doc/notes/model-upset.md).
 
-While a write holds one bitline of a column at 0 V, a strike on the access device beside a stored 1 in another cell of that column writes that cell. The strike bench with one bitline held low keeps 19 of 20 cases at tt and at fs, and that case alone fails (`make strike-bitline-low`, 2026-12-23, extracted cell, doc/strike_bitline_low.md). The window is the write pulse of the written column, at most 1.75 ns of a 10 ns cycle (fs), and only the 15 other cells of that column are exposed. Reads and idle cycles have no such window.
+While an access holds a bitline low, a strike on the access device beside a stored 1 in another cell of that column can write that cell. In every read and write the 15 half-selected columns are drained on one side, the written column is held at 0 V, and the read column falls to 40 to 175 mV once its mux has closed. The access-phase strike bench loses exactly those cases in the half-selected columns at tt, ff and fs and keeps them at ss and sf, loses them in the written column at every corner, and keeps them in the read column at every corner (benches/access_strike.sp, commit b0b6ad8, extracted cell, schematic periphery, doc/strike_bitline_low.md). A half-selected bitline stays below vdd/2 for up to 2.41 ns of a read (ss) and 2.17 ns of a write (fs), the written column's for up to 2.55 ns (fs). Idle cycles have no such window.
 
 ![upset against charge](datasheet_upset.png)
 
