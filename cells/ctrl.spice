@@ -104,17 +104,37 @@ XMTCN tc tb VSS VSS sg13_lv_nmos w=0.3u l=0.13u            $ sharpens the slow r
 XMTDN wdone tc VSS VSS sg13_lv_nmos w=0.3u l=0.13u         $ three gate inputs
 XMTDP wdone tc VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
+* READ TIMER
+* SADONE needs precharged data lines, so a pulse flop that powers up open in a read would never end: precharge
+* stays off, SAE stays high and the sense amplifier has nothing to decide. The timer ends a read on SAE alone,
+* seen as stop_b low. Like the write timer it is reset while stop_b is high, so in a normal read, where SAE
+* falls before the timer runs out, it never moves. The two long devices set SAE to rdone at 1.9 ns at ss,
+* 1.5 at sf and 2.2 at fs, at least twice SAE to SADONE with a 5 mV split (0.80, 0.56, 0.48 ns), so every
+* read that can be decided still ends on SADONE.
+XMRIN rpulse stop_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ minimum load on stop_b
+XMRIP rpulse stop_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMRAP ra rpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ resets ra
+XMRAN ra rpulse VSS VSS sg13_lv_nmos w=0.15u l=5.5u        $ the NMOS half of the delay
+XMRBP rb ra VDD VDD sg13_lv_pmos w=0.15u l=1u            $ the PMOS half of the delay
+XMRBN rb stop_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ resets rb
+XMRCP rc rpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u       $ resets rc
+XMRCN rc rb VSS VSS sg13_lv_nmos w=0.3u l=0.13u           $ sharpens the slow rise of rb
+XMRDN rdone rc VSS VSS sg13_lv_nmos w=0.15u l=0.13u       $ two gate inputs
+XMRDP rdone rc VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
 * END OF PULSE
-* A read ends on SADONE, a write on its timer, and either only once the wordline is off. The reset lasts until
-* ready falls, so it clears by itself.
-XMDN1 done_b WEQ dn1 VSS sg13_lv_nmos w=0.3u l=0.13u  $ AOI22 selecting wdone in writes and SADONE in reads
+* A read ends on SADONE or on the read timer, a write on its timer, and either only once the wordline is off.
+* The reset lasts until ready falls, so it clears by itself.
+XMDN1 done_b WEQ dn1 VSS sg13_lv_nmos w=0.3u l=0.13u  $ AOI selecting wdone in writes, SADONE or rdone in reads
 XMDN2 dn1 wdone VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDN3 done_b weq_b dn2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDN4 dn2 SADONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMDN5 dn2 rdone VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMDP1 dp1 WEQ VDD VDD sg13_lv_pmos w=0.6u l=0.13u     $ two in series at twice the NMOS width
 XMDP2 dp1 wdone VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDP3 done_b weq_b dp1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XMDP4 done_b SADONE dp1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XMDP4 dp2 SADONE dp1 VDD sg13_lv_pmos w=0.6u l=0.13u  $ three in series, done falls only after SAE
+XMDP5 done_b rdone dp2 VDD sg13_lv_pmos w=0.6u l=0.13u
 XMDIN done done_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ one gate input
 XMDIP done done_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XDWL wlen_late WLEN VDD VSS sg13g2_dlygate4sd1_1      $ outlasts the decoder's four stages to the wordline
