@@ -32,11 +32,16 @@ layout:
 	$(LAYOUT_PYTHON) layout/bitcell.py build/gds/bitcell.gds
 	$(LAYOUT_PYTHON) layout/array16.py build/gds/array16.gds
 
-# the macro bench's deck comes from its pattern
-deck: benches/macro.sp
+# the macro bench's deck comes from its pattern, and the power-up decks from theirs
+POWERUP_DECKS := benches/powerup_ramp.sp benches/powerup_read_start.sp benches/powerup_write_start.sp
+
+deck: benches/macro.sp $(POWERUP_DECKS)
 
 benches/macro.sp: benches/macro_pattern.py
 	$(PYTHON) benches/macro_pattern.py > $@
+
+$(POWERUP_DECKS) &: benches/powerup_pattern.py benches/macro_pattern.py
+	$(PYTHON) benches/powerup_pattern.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
