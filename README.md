@@ -28,6 +28,11 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 
 - Read: the selected wordline and the replica wordline rise together. Four replica cells discharge the replica bitline, and its detector raises SAE. SAE closes WLEN and clocks the StrongARM latch, which is gated off in writes. The latch raises SADONE once it has resolved, and only then does precharge return, so SAE can't fall before the decision. An SR latch holds DOUT.
 - Write: the write driver pulls DL or DLB low through the selected transmission gate for as long as WLEN is open. The pulse ends on a write timer of its own, never on the read replica: three dynamic stages, reset between writes, whose two long devices set the wordline near twice the shortest pulse that writes at sf.
+- A read timer, built like the write timer and started by SAE in reads, ends a read whose sense amplifier never decides. Its delay from SAE (1.9 ns at ss) is at least twice the slowest decision, so a normal read always ends on SADONE first and the timer never moves.
+
+### Power-up
+
+The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.7 to 4.1 ns after the supply is up (ff and ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. The benches give two idle cycles of 10 ns with the clock low before the first access, and one would do, although only two were run. These figures come from `signoff sim signoff/sram256.toml powerup_ramp` (and `powerup_read_start`, `powerup_write_start`) at every corner on commit 876b190, extracted array and schematic periphery. Every start left the highest wordline below 0.01% of vdd and the lowest bitline, data line and replica bitline above 99.9% in the half period before the first clock edge, and both reads after two writes were right.
 
 ## Blocks
 
@@ -40,7 +45,7 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 | colmux | cells/colmux.spice | column decoder gated by WLEN, 16:1 transmission-gate mux |
 | sense_amp | cells/sense_amp.spice | StrongARM latch clocked in reads only, SR latch, DOUT driver, SADONE |
 | replica | cells/replica.spice | replica wordline and bitline, k = 4 cells, SAE detector |
-| ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write timer, end of pulse |
+| ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write and read timers, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
 | march_bist | rtl/march_bist.sv | March C- self-test controller, SystemVerilog |
 | model | model/ | Python model of read access, failure probability and upset, fed by block simulations |
@@ -198,6 +203,8 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | node_cap | the bitcell in hold | C_Q, C_X and their ratio for both stacks |
 | separation | the bitcell's GDS and simulated netlist (command bench) | each stack's separation, stacks, separation_um |
 | setup | the control's input latch against the clock edge | setup_ns, hold_ns, by bisection |
+| powerup_ramp | sram256 with the extracted array, supply ramped from 0 V in 200 ns with no initial condition, two idle cycles, two writes and two reads | wl_max_pct, bl_min_pct and pulse_max_pct before the first edge, idle_ns, good_reads, cpu_seconds |
+| powerup_read_start, powerup_write_start | the same, supply up, with only the access pulse flop forced open and the WE latch forced to 0 or 1 | the same, pulse_open_ns, and for the write start wdone_lead_ns |
 | model | block simulations of the read path, the cell's margins and its node capacitance, then the model's equations (command bench) | t_access_ns and its terms, sigma and failure probability against supply, C_Q, C_X, qcrit_fc |
 | bist | march_bist in Icarus against a behavioural model of the macro, fault-free, with planted memory faults, and from reset (command bench) | failures, addresses, unknown_outputs |
 | flow | march_bist through the kit's stock OpenROAD flow, then its slack at the slow and fast Liberty corners with a 5% derate (command bench) | violations, period_ns, derate_pct, setup and hold slack |
