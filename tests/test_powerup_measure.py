@@ -31,7 +31,7 @@ def synthetic(start, pulse_close=2.0, wdone_rise=1.0, idle_from=4.0, low_line="v
     ready = idle_from * NS if forced else supply
     waves = {"time": time, "v(vdd)": vdd, "v(clk)": np.zeros_like(time)}
     for name in measure.precharged_lines():
-        waves[name] = np.where(time >= ready, vdd, 0.2 * vdd)
+        waves[name] = np.where(time >= ready, vdd, 0.6 * vdd)
     for name in measure.wordlines():
         waves[name] = np.zeros_like(time)
     pulse = np.where(time < pulse_close * NS, VDD, 0.0) if forced else np.zeros_like(time)
