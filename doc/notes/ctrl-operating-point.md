@@ -19,7 +19,7 @@ The deck with one real column of the bitcell and the real sense amplifier still 
 | initial conditions during the operating point | result |
 |---|---|
 | none | converges by dynamic gmin stepping in 16 s: pulse 0, precharge on, SAE and SADONE low, every cell at its metastable point (q = qb = 0.49 V) |
-| the flop's three nodes (net5, net1, pulse), as every deck sets them | dynamic gmin, true gmin and source stepping all fail |
+| the flop's three nodes (net5, net1, pulse), as every deck sets them | dynamic gmin, true gmin and source stepping all fail, and the transient operating point had not ended after 20 minutes, when it was stopped |
 | the 16 cells only | all three fail, then the simulator's transient operating point ends after 59 s with row 0's cell at q = 1.0 V, the opposite of its .ic |
 | cells, sense amplifier and flop, as in the write-time deck | all three fail, then "Transient op failed, timestep too small" after 980 s, with the clock node and the control's nodes at nan |
 
