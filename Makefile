@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim layout strike-bitline-low strike-access-crossing crossings datasheet
+.PHONY: test signoff deck lock sim layout strike-bitline-low strike-access-crossing powerup-corners crossings datasheet
 
 # tests of the project's own measurement code and generated files
 test:
@@ -70,6 +70,18 @@ strike-access-crossing: layout
 	  --out build/strike_access/ff_hot_low > $$log 2>&1; \
 	grep -q 'held_read_half=' $$log || { cat $$log; echo "strike-access-crossing: no figure" >&2; exit 1; }; \
 	grep '^access_strike ' $$log | tr ',' '\n'
+
+# the power-up benches at the three corners that CI leaves out, recorded in the README;
+# run outside CI, for example make powerup-corners JOBS=3
+POWERUP_BENCHES := powerup_ramp powerup_read_start powerup_write_start
+
+powerup-corners: deck layout
+	@mkdir -p build/powerup
+	@log=build/powerup/corners.txt; \
+	signoff sim signoff/sram256.toml $(POWERUP_BENCHES) --corner tt,sf,fs -j $(JOBS) \
+	  --out build/powerup/corners > $$log 2>&1; status=$$?; \
+	grep -E '^(row|powerup)' $$log; \
+	[ $$status -eq 0 ] && grep -q 'good_reads=' $$log || { echo "powerup-corners: failed, see $$log" >&2; exit 1; }
 
 # the range crossings that the five corners don't hold, recorded in doc/crossings.md;
 # run outside CI, for example make -j5 crossings JOBS=1

@@ -186,10 +186,14 @@ def deck(accesses):
     # solution of 3,500 devices with 530 forced nodes did not converge in 7 minutes.
     # reltol 1e-3 (the simulator's default) cut the run 2.4 times against 1e-4.
     lines.append(".option reltol=1e-3")
-    # KLU in place of Sparse: the extracted array's 13,400 wire capacitors make the
-    # matrix the cost, and KLU solves it about 2.3 times as fast with the same steps.
+    # KLU in place of Sparse: the extracted array's 13,400 wire capacitors made the
+    # matrix a large part of the cost, and the whole run at tt took 1.32 times less
+    # with the same steps.
     lines.append(".option klu")
-    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n uic")
+    # A 1 ns step limit in place of the print step's 0.1 ns: the idle half of each cycle
+    # took 10 points a nanosecond for nothing. On the first six accesses at tt it cut the
+    # timepoints from 1,135 to 806 and moved no DOUT edge by more than 7 ps.
+    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n 0 1n uic")
     lines += [
         "",
         ".control",

@@ -173,9 +173,10 @@ def deck(start):
     lines += ["", "* RUN"]
     for index in range(0, len(saved), 8):
         lines.append(".save " + " ".join(saved[index:index + 8]))
-    # KLU cuts the extracted array's cost about 2.3 times with the same steps.
+    # KLU, as in the macro deck, for the extracted array's wire capacitors
     lines.append(".option reltol=1e-3 klu")
-    lines.append(f".tran 0.1n {stop_time_ns(start):.4g}n" + ("" if we_level is None else " uic"))
+    # 1 ns step limit, as in the macro deck: the ramp and the idle cycles need no finer steps
+    lines.append(f".tran 0.1n {stop_time_ns(start):.4g}n 0 1n" + ("" if we_level is None else " uic"))
     lines += [
         "",
         ".control",

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan of the macro was reviewed twice before and during the first cut, the
-first cut once as built, and the plan for the drawn core once more.
+first cut once as built, the plan for the drawn core once more, and then the
+built specification and the plan beyond it.
 Each finding below was worked as a concrete failing case. The table keeps the
 fix we carry and the run that shows it, so a later change can be checked
 against the same case. Severity follows the review (serious findings can lose
@@ -95,7 +96,9 @@ First review
      - The whole signoff run did not fit its time aim.
      - serious
      - No fault aims at a macro row, the offset bench holds the sense
-       amplifier alone, each mismatch sample is one short run.
+       amplifier alone, each mismatch sample is one short run. Still open:
+       the extracted macro alone takes longer than the 30-minute aim
+       (signoff/pending, ``ci_wall_time``).
      - README, bench minutes from the full signoff run.
    * - R11
      - Drawn blocks would get no DRC or LVS under kind models.
@@ -250,4 +253,184 @@ Review of the plan for the drawn core
      - serious
      - The extracted macro was timed at tt before the layout keys landed, and
        ``make signoff`` runs the two short configurations beside sram256.
+       Still open (signoff/pending, ``ci_wall_time``).
      - README, simulation cost and CI wall time.
+
+Review of the built specification
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Every access opens a cell in all 16 columns. In the 15 half-selected
+       columns the accessed row's cell drains one bitline towards 0 V while
+       precharge is off, in reads and writes alike, so a struck access device
+       beside a stored 1 in another cell of such a column writes it.
+     - serious
+     - Open (pending key ``access_phase_hardness``). The divided wordline is
+       the fix, next in the order of work. Until it lands the exposure is
+       measured and stated: the access_strike bench holds 2 of 4 half-selected cases in
+       reads and in writes at tt, ff and fs and at the ff, 1.0 V, 125 C
+       crossing, and 4 of 4 at ss and sf. The lost cases are exactly the
+       access device beside the stored 1.
+     - ``access_strike`` bench at every corner (stretch rows
+       ``access_strike_*``), and ``make strike-access-crossing`` at ff,
+       1.0 V, 125 C; doc/strike_bitline_low.md.
+   * - H2
+     - Power-up was never simulated. A pulse flop that powers up set with WE
+       latched 0 leaves the data lines unprecharged, so SADONE never rises
+       and the read pulse waits on leakage.
+     - serious
+     - A read timer in ctrl, built like the write timer and started in
+       reads once SAE is up, ends a read whose sense amplifier never
+       decides. Its delay from SAE is at least 2.4 times SAE to SADONE with a
+       5 mV split at ss, sf and fs, so a normal read still ends on SADONE
+       (doc/notes/ctrl-powerup-read.md).
+     - ``powerup_ramp``, ``powerup_read_start`` and ``powerup_write_start``
+       benches, rows ``powerup_*`` at ss and ff in CI, and tt, sf and fs by ``make powerup-corners``.
+   * - M1
+     - Two of the model's three access terms are measured on a deck that
+       holds the macro's whole read path.
+     - serious
+     - Open, next work after the divided wordline (model terms from blocks).
+     - none yet.
+   * - M2
+     - Four slips in the model pass its tests.
+     - serious
+     - Open, next work after the divided wordline.
+     - none yet.
+   * - M3
+     - A read-disturb fault that returns the right value and flips the cell
+       afterwards passes March C- unseen.
+     - serious
+     - Open, next work after the divided wordline (a second self-test mode).
+     - none yet.
+   * - M4
+     - The bist bench's fault map is copied from one local run, and its test
+       regenerates it from the same copy.
+     - minor
+     - Open, next work after the divided wordline.
+     - none yet.
+   * - M5
+     - The self-test's pass flag reads pass before any read is judged.
+     - serious
+     - Open, next work after the divided wordline.
+     - none yet.
+   * - C1
+     - The extracted macro took 64 to 90 minutes a corner on a slower
+       machine, so CI came near its 120-minute limit.
+     - serious
+     - KLU on the macro, write_time, standby and the model's column and
+       read-path decks, a 1 ns step limit on the macro and power-up decks,
+       coarser margins and sa_offset searches within stated tolerances, and
+       the planted timer fault aimed at a one-run bench
+       (doc/notes/simulation-cost-klu.md). The macro's time-out is 120
+       minutes. The two-thirds CPU aim of Q5 is not met (signoff/pending,
+       ``ci_cpu_budget``).
+     - README, simulation cost: ngspice's CPU minutes per bench from the run
+       (doc/bench_cost.py), and the run's own CPU and wall time.
+   * - D1
+     - The macro can't be placed, and the documents don't say so.
+     - minor
+     - Open, with the datasheet for an integrator.
+     - none yet.
+   * - D2
+     - The datasheet lacks what an integrator times against.
+     - minor
+     - Open, with the datasheet for an integrator.
+     - none yet.
+   * - D3
+     - The DRC claim was wider than the run.
+     - minor
+     - The README and datasheet name the rule groups that run (the kit's
+       front-end, back-end, off-grid, angle, pin, forbidden-layer and
+       recommended rules and its maximal deck) and those that don't (antenna,
+       density).
+     - the drc logs of signoff/bitcell.toml and signoff/array16.toml.
+   * - D4
+     - The documents lean on a plan that a reader doesn't have.
+     - minor
+     - Open, with the datasheet for an integrator.
+     - none yet.
+   * - D5
+     - The review table showed R10 and P5 as fixed while CI's aim was unmet,
+       and runs outside CI named a date, not a commit.
+     - minor
+     - R10 and P5 are marked open with their pending key. The runs
+       outside CI that the README and doc/strike_bitline_low.md quote name
+       their commit.
+     - this table; doc/strike_bitline_low.md.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Half-selected bitlines fall to 0 V in reads too, and stay low until
+       precharge returns after SADONE.
+     - serious
+     - Open with H1. The read window is measured apart from the write window.
+     - ``access_strike`` groups ``read_half`` and ``write_half``.
+   * - Q2
+     - Holding all 15 half-selected columns precharged would cost about
+       1.0 pJ more a write at tt and break the 1.5 pJ row.
+     - serious
+     - Open: the divided wordline opens fewer cells, next work.
+     - energy row at tt, after the divided wordline.
+   * - Q3
+     - A held half-selected bitline would be budgeted at the wrong corner:
+       the cell current is largest at fs and at ff, 1.0 V, 125 C.
+     - serious
+     - Open with the divided wordline. The access-phase bench already runs
+       at fs and at that crossing.
+     - ``access_strike`` at fs; ``make strike-access-crossing``.
+   * - Q4
+     - Power-up can leave a read pulse that never ends.
+     - serious
+     - As H2.
+     - ``powerup_read_start`` at ss and ff in CI, and tt, sf and fs by ``make powerup-corners``.
+   * - Q5
+     - The CPU budget was below what KLU alone gives.
+     - serious
+     - The whole run, new benches included, within two thirds of the CPU
+       before (not met, signoff/pending ``ci_cpu_budget``).
+     - README, simulation cost.
+
+Found in the access-phase runs
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - In a read, WLEN closes the column mux about 0.25 ns before the
+       wordline closes, so the read cell drains the read column's bitline
+       alone, to 40 to 175 mV, and the other 15 cells of the read column are
+       exposed as the written column's are in writes. Every case held, the
+       worst with a storage-node excursion of 666 mV at ff.
+     - minor
+     - Open: the column decoder can close on a copy of the wordline's fall
+       (doc/notes/read-column-bitline-low.md).
+     - ``access_strike`` group ``read_column`` (stretch rows
+       ``access_strike_read_column`` and ``exposure_read_column*``).
