@@ -175,8 +175,9 @@ def deck(start):
         lines.append(".save " + " ".join(saved[index:index + 8]))
     # KLU, as in the macro deck, for the extracted array's wire capacitors
     lines.append(".option reltol=1e-3 klu")
-    # 1 ns step limit, as in the macro deck: the ramp and the idle cycles need no finer steps
-    lines.append(f".tran 0.1n {stop_time_ns(start):.4g}n 0 1n" + ("" if we_level is None else " uic"))
+    # The step limit stays at the print step's 0.1 ns: with 1 ns, as in the macro deck, all
+    # three starts stopped at ss on "timestep too small" at the clock buffer.
+    lines.append(f".tran 0.1n {stop_time_ns(start):.4g}n" + ("" if we_level is None else " uic"))
     lines += [
         "",
         ".control",
