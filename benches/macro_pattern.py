@@ -190,10 +190,7 @@ def deck(accesses):
     # matrix a large part of the cost, and the whole run at tt took 1.32 times less
     # with the same steps.
     lines.append(".option klu")
-    # A 1 ns step limit in place of the print step's 0.1 ns: the idle half of each cycle
-    # took 10 points a nanosecond for nothing. On the first six accesses at tt it cut the
-    # timepoints from 1,135 to 806 and moved no DOUT edge by more than 7 ps.
-    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n 0 1n uic")
+    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n uic")
     lines += [
         "",
         ".control",

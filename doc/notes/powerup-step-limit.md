@@ -10,4 +10,4 @@ Not isolated. With the clock held low the circuit is quiet for long stretches, t
 
 ## Fix
 
-The power-up decks keep the 0.1 ns limit. The macro deck keeps its 1 ns limit only where its runs at ss and sf finish (doc/notes/simulation-cost-klu.md).
+The power-up decks keep the 0.1 ns limit. The macro deck, which ran at ss and sf with the 1 ns limit, went back to 0.1 ns as well, because the limit gained nothing there (doc/notes/simulation-cost-klu.md).

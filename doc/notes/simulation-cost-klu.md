@@ -69,3 +69,7 @@ Each bench's minutes in the README's cost table, scaled by the ratio measured he
 | all | about 290 | about 213 |
 
 That is 73% of today's CPU before the access-phase strike and power-up benches, against the aim of two thirds (about 193 minutes) with them. The macro alone keeps the aim out of reach, since with KLU its device evaluation is 86% of its analysis.
+
+## Step limit
+
+A 1 ns step limit in place of the print step's 0.1 ns was tried on the macro deck. On the first six accesses at tt it cut the Newton iterations from 4,793 to 4,162 and the timepoints from 1,135 to 806, and moved the three DOUT edges by 3 to 7 ps. A 2 ns limit gave 4,140 iterations, no fewer. On the whole pattern (`signoff sim signoff/sram256.toml macro --corner tt` and `--corner ss,sf`, commit b2cd375, extracted array, with five to seven other runs on the machine) it gave 48,144 iterations at tt against 53,533, but 42,811 at ss against 42,345 with the 0.1 ns limit, and 27.1, 23.9 and 26.4 minutes of analysis at tt, ss and sf. At ss the read access moved from 3.629 to 3.646 ns and the split from 165.4 to 159.9 mV, beyond the 8 ps by which the deck's own settings read from a reference. The limit is not kept, and the power-up decks, which it broke at ss (doc/notes/powerup-step-limit.md), keep 0.1 ns too.
