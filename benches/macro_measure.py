@@ -71,14 +71,17 @@ def read_cells(path):
     return state
 
 
-def read_cost(path):
-    wanted = {"Transient iterations": "newton_iterations",
+MACRO_COST = {"Transient iterations": "newton_iterations",
               "Transient timepoints": "timepoints",
               "Transient analysis time": "sim_seconds"}
+
+
+def read_cost(path, wanted=MACRO_COST):
+    """The figures of ngspice's rusage lines that wanted names, under the names it gives them."""
     cost = {}
     with open(path, errors="replace") as handle:
         for line in handle:
-            match = re.match(r"\s*(Transient [a-z ]+?)\s*=\s*([0-9.eE+-]+)", line)
+            match = re.match(r"\s*((?:Transient|Total) [a-z ]+?)\s*(?:\(seconds\))?\s*=\s*([0-9.eE+-]+)", line)
             if match and match.group(1) in wanted:
                 cost[wanted[match.group(1)]] = float(match.group(2))
     missing = set(wanted.values()) - set(cost)

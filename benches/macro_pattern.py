@@ -127,6 +127,16 @@ def input_points(accesses, name):
     return points
 
 
+def source_lines(ports, points_of):
+    """A PWL source behind the source impedance for every input port."""
+    lines = []
+    for port in ports:
+        name = port.lower()
+        lines.append(f"V{name} {name}_src 0 {pwl(points_of(port))}")
+        lines.append(f"R{name} {name}_src {name} {SOURCE_OHMS}")
+    return lines
+
+
 def cell_node(row, column, node):
     # The extracted array is flat: cell XR5C10's node q is the net xr5c10_q.
     return f"x1.xarr.xr{row}c{column}_{node}"
@@ -146,10 +156,8 @@ def deck(accesses):
         "",
         f"* INPUTS, {SOURCE_OHMS} Ohm source impedance, {EDGE_NS * 1000:.0f} ps edges",
     ]
-    for port in ports:
-        points = clock_points(accesses) if port == "CLK" else input_points(accesses, port)
-        lines.append(f"V{port.lower()} {port.lower()}_src 0 {pwl(points)}")
-        lines.append(f"R{port.lower()} {port.lower()}_src {port.lower()} {SOURCE_OHMS}")
+    lines += source_lines(ports, lambda port: clock_points(accesses) if port == "CLK"
+                          else input_points(accesses, port))
 
     lines += ["", "* START STATE"]
     start = [f"v({cell_node(r, c, 'q')})={{vdd}}" if initial_state(r, c)

@@ -1,12 +1,11 @@
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import powerup_pattern as pattern  # noqa: E402
-from macro_measure import MeasurementError, crossings, read_raw, value_at, window  # noqa: E402
+from macro_measure import MeasurementError, crossings, read_cost, read_raw, value_at, window  # noqa: E402
 
 IDLE_WORDLINE = 0.1  # of vdd, the highest wordline or access pulse that counts as closed
 IDLE_BITLINE = 0.9  # of vdd, the lowest precharged line that counts as idle
@@ -22,20 +21,9 @@ def wordlines():
     return [f"v(x1.wl{r})" for r in range(pattern.ROWS)] + ["v(x1.xrep.rwl)"]
 
 
-def read_cost(path):
-    wanted = {"Transient iterations": "newton_iterations",
-              "Transient timepoints": "timepoints",
-              "Total analysis time": "cpu_seconds"}
-    cost = {}
-    with open(path, errors="replace") as handle:
-        for line in handle:
-            match = re.match(r"\s*((?:Transient|Total) [a-z ]+?)\s*(?:\(seconds\))?\s*=\s*([0-9.eE+-]+)", line)
-            if match and match.group(1) in wanted:
-                cost[wanted[match.group(1)]] = float(match.group(2))
-    missing = set(wanted.values()) - set(cost)
-    if missing:
-        raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
-    return cost
+POWERUP_COST = {"Transient iterations": "newton_iterations",
+                "Transient timepoints": "timepoints",
+                "Total analysis time": "cpu_seconds"}
 
 
 def idle_mask(waves, vdd):
@@ -126,7 +114,7 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         waves = read_raw(os.path.join(folder, "powerup.raw"))
-        cost = read_cost(os.path.join(folder, "run.log"))
+        cost = read_cost(os.path.join(folder, "run.log"), POWERUP_COST)
         figures = measure(waves, vdd, sys.argv[1])
     except (MeasurementError, KeyError, OSError, ValueError) as error:
         print(f"powerup_measure: {error}", file=sys.stderr)

@@ -9,19 +9,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from macro_pattern import pwl  # noqa: E402
+from macro_pattern import (COLUMNS, DOUT_LOAD_FF, EDGE_NS, PERIOD_NS, ROWS, SOURCE_OHMS,  # noqa: E402
+                           cell_node, pwl, source_lines)
 
-ROWS = 16
-COLUMNS = 16
-PERIOD_NS = 10.0
-EDGE_NS = 0.1
 # The ramp is 100 times the slowest settling in the control (either timer, about 2 ns at ss), so every
 # driven node follows the supply. A slower ramp would differ only by leakage, which the forced starts
 # show is not needed, and each nanosecond of ramp costs about a second of CPU at the 0.1 ns step.
 RAMP_NS = 200.0
 IDLE_CYCLES = 2  # clock low after the supply is up; the slowest forced start is idle within 4.1 ns
-SOURCE_OHMS = 1000
-DOUT_LOAD_FF = 20
 
 # Each start names the level that the write-enable latch is forced to, or None for the ramp.
 STARTS = {"ramp": None, "read_start": 0, "write_start": 1}
@@ -99,10 +94,6 @@ def input_points(start, name):
     return points
 
 
-def cell_node(row, column, node):
-    return f"x1.xarr.xr{row}c{column}_{node}"
-
-
 def forced_state(we_level):
     """The access-pulse flop open (Q = 1, clock low) and the write-enable latch holding we_level."""
     flop = "x1.xctrl.xfp"
@@ -153,10 +144,8 @@ def deck(start):
         "",
         f"* INPUTS, {SOURCE_OHMS} Ohm source impedance, {EDGE_NS * 1000:.0f} ps edges, clock low until the first access",
     ]
-    for port in ports:
-        points = clock_points(start) if port == "CLK" else input_points(start, port)
-        lines.append(f"V{port.lower()} {port.lower()}_src 0 {pwl(points)}")
-        lines.append(f"R{port.lower()} {port.lower()}_src {port.lower()} {SOURCE_OHMS}")
+    lines += source_lines(ports, lambda port: clock_points(start) if port == "CLK"
+                          else input_points(start, port))
 
     lines.append("")
     if we_level is None:

@@ -147,11 +147,11 @@ def test_cost_and_garbled_inputs(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Transient iterations = 3308\nTransient timepoints = 762\n"
                    "Total analysis time (seconds) = 92.533\n")
-    cost = measure.read_cost(str(log))
+    cost = measure.read_cost(str(log), measure.POWERUP_COST)
     assert cost == {"newton_iterations": 3308, "timepoints": 762, "cpu_seconds": 92.533}
     log.write_text("Transient iterations = 3308\nTransient timepoints = 762\n")
     with pytest.raises(measure.MeasurementError):
-        measure.read_cost(str(log))
+        measure.read_cost(str(log), measure.POWERUP_COST)
     (tmp_path / "powerup.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "powerup_measure.py"), "ramp"],
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.0"},
@@ -182,3 +182,4 @@ def test_forced_decks_touch_only_the_flop_and_the_latch():
         stored = "{vdd}" if level else "0"
         assert f"v(x1.weq)={stored}" in text
         assert "v(x1.xctrl.pulse)={vdd}" in text
+

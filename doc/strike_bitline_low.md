@@ -28,7 +28,7 @@ The bench runs at reltol 1e-3, as write_time does, with KLU and a 100 ps step (d
 
 ## Runs
 
-Every figure below comes from `signoff sim signoff/sram256.toml access_strike --corner C --out build/dev/final_C` on commit b0b6ad8 (branch strike), and the crossing from `make strike-access-crossing` on the same commit, on 2026-12-23. The cell is the extracted cell (Magic, capacitance), and the periphery is schematic with estimated junctions and wire loads.
+Every figure below comes from `signoff sim signoff/sram256.toml access_strike --corner C --out build/dev/final_C` on commit b0b6ad8, and the crossing from `make strike-access-crossing` on the same commit, on 2026-12-23. The cell is the extracted cell (Magic, capacitance), and the periphery is schematic with estimated junctions and wire loads. These runs came before the read timer in ctrl, which leaves a normal read's timing as it was and closes WLEN about 15 ps later in a write. The datasheet's access-phase table comes from the `.ci/run` named there, with the read timer.
 
 | corner | read_half | write_half | write_column | read_column | flip level (mV) | lowest half-selected bitline, read / write (mV) | lowest read-column bitline (mV) |
 |---|---|---|---|---|---|---|---|
