@@ -366,6 +366,7 @@ let figure = window[0]
 echo "window_read_column_ns = $&figure"
 let figure = window[1]
 echo "window_read_column_flip_ns = $&figure"
+shell cat /proc/$$/stat
 .endc
 
 .end

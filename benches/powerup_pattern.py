@@ -174,6 +174,7 @@ def deck(start):
         "rusage traniter tranpoints trantime time",
         "set filetype=binary",
         "write powerup.raw " + " ".join(saved),
+        "shell cat /proc/$$/stat",
         ".endc",
         ".end",
         "",

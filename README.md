@@ -32,7 +32,7 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 
 ### Power-up
 
-The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.7 to 4.1 ns after the supply is up (ff and ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. The benches give two idle cycles of 10 ns with the clock low before the first access, and one would do, although only two were run. These figures come from `signoff sim signoff/sram256.toml powerup_ramp` (and `powerup_read_start`, `powerup_write_start`) at every corner on commit 876b190, extracted array and schematic periphery. Every start left the highest wordline below 0.01% of vdd and the lowest bitline, data line and replica bitline above 99.9% in the half period before the first clock edge, and both reads after two writes were right.
+The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.7 to 4.1 ns after the supply is up (ff to ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. Every run gives two idle cycles of 10 ns with the clock low before the first access. The slowest forced start needs less than half of one, but only two were run. CI runs the three power-up benches at ss and ff, and `make powerup-corners` ran them at tt, sf and fs on commit 599e738 (extracted array, schematic periphery). At all five corners every start left the highest wordline below 0.01% of vdd and the lowest bitline, data line and replica bitline above 99.9% in the half period before the first clock edge, and both reads after two writes were right.
 
 ## Blocks
 
@@ -76,7 +76,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit 17b08bb (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS. A second `.ci/run` on a clean clone of e32325f, whose changes since are documents, tests and one Makefile target, ended SIGNOFF PASS in all three with every row's value identical, also in 50 minutes, and a third, of f08cb23 (documents only since), did the same in 48 minutes. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit f0050e3 (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS, in 46 minutes of wall time. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
@@ -90,24 +90,26 @@ Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of co
 | model sigma over the 200-run sigma, 1.0 V (project goal) | 0.8 to 1.2 | read 0.99 to 1.01, write 0.92 to 0.97 | every corner | model, extracted cell |
 | device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs | extracted cell |
 | array standby current | at most 1 uA | 0.897 uA | ff, 1.32 V, 125 C | extracted array |
-| energy per read or write | at most 1.5 pJ | 1.323 pJ (read; write 1.318) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
+| energy per read or write | at most 1.5 pJ | 1.351 pJ (read; write 1.348) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
 | storage-node critical charge (stretch) | at least 2 fC | 5.65 fC (model 5.33) | ss | extracted cell; model |
 | read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | worst at ff | extracted cell |
+| power-up, ramp and both forced starts: highest wordline, lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most 0.003%, at least 99.95%, 2 at each | ss, ff | extracted array, schematic periphery |
+| access-phase strike cases held, of 4: half-selected column in a read and in a write, written column, read column (stretch) | 4 (none for the written column) | 2, 2, 2, 4 at tt, ff and fs; 4, 4, 2, 4 at ss and sf | every corner | extracted cell, schematic periphery |
 | stack separation (signoff/bitcell.toml) | at least 1 um | 1.05 um (NMOS), 1.18 um (PMOS) | geometry | drawn cell |
 | self-test bench: failures, addresses, unknown outputs after reset | 0, 256, 0 | 0, 256, 0 | once | RTL in Icarus |
 | controller through the stock flow: violations, setup and hold slack | 0 violations, no negative slack at 10 ns and 5% derate | 0; setup 1.026 ns (slow), 1.598 (fast); hold 0.329 (slow), 0.137 (fast) | kit's slow and fast Liberty | routed |
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 908 mV the right way when its wordline closes (sf), no unselected wordline above 3.3% of vdd (ff), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.51 times the shortest pulse that writes at sf and 1.78 times at ss, so the binding ratio of 1 holds and the plan's 2 (a stretch row) is missed at those two corners. The shortest pulse at sf grew from 0.50 ns on the schematic cell to 0.77 ns with the extracted cell, whose storage node carries 1.7 fF of wire against the 0.8 fF estimate, and the drawn array's wider data line (25.6 fF against 11.5 fF). The two causes were not run apart.
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 916 mV the right way when its wordline closes (sf), no unselected wordline above 3.3% of vdd (ff), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.53 times the shortest pulse that writes at sf and 1.79 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners. The shortest pulse at sf grew from 0.50 ns on the schematic cell to 0.77 ns with the extracted cell, whose storage node carries 1.7 fF of wire against the 0.8 fF estimate, and the drawn array's wider data line (25.6 fF against 11.5 fF). The two causes were not run apart.
 
 | write_time | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| delivered pulse (ns) | 1.00 | 1.52 | 0.89 | 1.16 | 1.75 |
+| delivered pulse (ns) | 1.01 | 1.53 | 0.89 | 1.18 | 1.76 |
 | shortest pulse that writes (ns) | 0.40 | 0.85 | 0.32 | 0.77 | 0.55 |
-| ratio | 2.53 | 1.78 | 2.79 | 1.51 | 3.18 |
+| ratio | 2.55 | 1.79 | 2.81 | 1.53 | 3.20 |
 
-signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught. The three planted faults of signoff/sram256.toml were caught too.
+signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught. The three planted faults of signoff/sram256.toml were caught too. Against the run of 17b08bb, the read timer raised the energy from 1.323 pJ, since its input and long gate switch in every access, and lengthened the write pulse by about 1%. The other figures of the table moved by less than 0.1%.
 
-At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
+At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array, before the read timer and the access-phase and power-up benches) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
 
 ### Model
 
@@ -143,32 +145,26 @@ The lost cases are exactly the access device beside the stored 1. The half-selec
 
 ## Simulation cost
 
-The extracted array holds 3,584 devices and about 13,400 wire capacitors. The macro bench's Newton iterations are as many as on the schematic, but each costs about 2.4 times as much (doc/notes/macro-simulation-cost.md).
+The extracted array holds 3,584 devices and about 13,400 wire capacitors. The macro, write_time, standby and the model's column and read-path decks run with KLU, which gives the same Newton iterations and timepoints as Sparse and the same figures. On the macro the gain is smaller than first measured: 1.32 times at tt on an idle share of this machine (36.9 to 28.0 minutes), because device evaluation is 86% of the analysis once KLU factors the matrix (doc/notes/simulation-cost-klu.md). The first six accesses of the macro deck at tt took 245 s of analysis with Sparse on this machine against 552 s in the earlier measurement of the same stretch, but this machine is about as fast as the one behind the earlier cost table: that table's whole run at tt took 41 ms a Newton iteration, this machine's stretch 51 ms.
 
-| corner | macro minutes | Newton iterations | timepoints |
-|---|---|---|---|
-| tt | 36.9 | 53,533 | 12,528 |
-| ss | 29.0 | 42,345 | 9,447 |
-| ff | 38.0 | 51,811 | 12,729 |
-| sf | 33.1 | 47,681 | 10,721 |
-| fs | 30.0 | 44,340 | 10,183 |
+Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench. The figures below come from the `.ci/run` of f0050e3 (8 cores, nothing else running), against the earlier table from the run of 17b08bb, whose minutes came from the run folders' file times. Under the full load of CI every ngspice run takes longer than alone, by 10 to 30% on the benches measured both ways.
 
-Minutes of each bench in the same run, all corners and samples added, from the run folders' file times (ngspice's own analysis time for the macro). Nothing else ran on the machine (8 cores).
+| configuration | bench | runs | CPU minutes, 17b08bb | CPU minutes, f0050e3 | longest run |
+|---|---|---|---|---|---|
+| sram256 | macro | 5 | 167.8 | 135.7 | 30.5 |
+| sram256 | write_time | 5 | 19.8 | 22.5 | 5.0 |
+| sram256 | model | 5 | 19.7 | 21.8 | 4.6 |
+| sram256 | margins | 2,000 | 20.8 | 19.3 | under 0.1 |
+| sram256 | access_strike | 5 | | 16.0 | 3.4 |
+| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | | 16.4 | 4.3 |
+| sram256 | sa_offset | 200 | 14.3 | 13.8 | 0.1 |
+| sram256 | setup | 5 | 8.0 | 10.7 | 2.3 |
+| sram256 | strike | 5 | 3.8 | 4.9 | 1.1 |
+| sram256 | qcrit, standby, write_pulse, node_cap | 16 | about 3 | 3.5 | 0.4 |
+| sram256 | planted faults (model at ss, write_pulse at 5 corners; write_time at 5 corners before) | 6 | about 24 | 5.0 | 3.9 |
+| bitcell, array16 | strike, standby, and the layout fault that reruns strike | 11 | | 10.5 | 1.1 |
 
-| configuration | bench | runs | minutes | longest run |
-|---|---|---|---|---|
-| sram256 | macro | 5 | 167.8 | 38.2 |
-| sram256 | margins | 2,000 | 20.8 | under 0.1 |
-| sram256 | write_time | 5 | 19.8 | 4.1 |
-| sram256 | model | 5 | 19.7 | 4.4 |
-| sram256 | sa_offset | 200 | 14.3 | 0.1 |
-| sram256 | setup | 5 | 8.0 | 1.7 |
-| sram256 | strike | 5 | 3.8 | 0.8 |
-| sram256 | qcrit, standby, flow | 7 | 2.6 | 1.0 |
-| sram256 | node_cap, bist | 6 | under 0.5 | under 0.1 |
-| sram256 | planted faults (write_time at 5 corners, model at ss, bist) | 7 | 11.4 wall | |
-
-The whole `.ci/run` took 50 minutes of wall time against the aim of 30. The extracted macro alone takes 29 to 38 minutes a corner, so the aim can't be met while CI runs it at every corner (signoff/pending).
+access_strike prints its analysis time and the power-up benches theirs (cpu_s, cpu_seconds); their decks carry the status line from the commit after f0050e3. The whole `.ci/run` took 45.7 minutes of wall time and 290.8 CPU-minutes by its own count (bash's `times` over every process it ran, Magic, KLayout, OpenROAD and pip included). The benches added to 280 ngspice CPU-minutes, against about 290 before, 32 of them in the new benches. That misses the aim of two thirds of the earlier CPU (about 193 minutes) and the 30-minute aim for the wall time (signoff/pending). Each time-out is at least twice the slowest corner on a machine half as fast (the macro's 120 minutes).
 
 ## Sign-off
 
@@ -182,7 +178,7 @@ make signoff    # the main job: signoff run on every configuration in signoff/, 
 make test       # the tests of the project's own measurement code
 ```
 
-`make signoff` runs the two drawn-block configurations beside sram256, each with its own build folder and log (build/logs/), and prints the logs in turn. `make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. `make datasheet RUN_NAME="..."` fills doc/datasheet.md from a finished run's spec/values.csv (copied to tests/cases/datasheet_values.csv, which a test holds the datasheet to) and redraws its curves with matplotlib, which CI doesn't install. `make strike-bitline-low`, `make strike-access-crossing` and `make crossings` run outside CI and gate nothing; their results are in doc/strike_bitline_low.md and doc/crossings.md. CI (`.ci/run`) checks that ngspice, signoff, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) are on the machine, installs numpy, scipy, pytest and klayout in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
+`make signoff` runs the two drawn-block configurations beside sram256, each with its own build folder and log (build/logs/), and prints the logs in turn. `make sim BENCH=macro CORNER=tt` runs one bench at one corner while designing. `make datasheet RUN_NAME="..."` fills doc/datasheet.md from a finished run's spec/values.csv (copied to tests/cases/datasheet_values.csv, which a test holds the datasheet to) and redraws its curves with matplotlib, which CI doesn't install. `make strike-bitline-low`, `make strike-access-crossing`, `make powerup-corners` and `make crossings` run outside CI and gate nothing; their results are in doc/strike_bitline_low.md, the power-up section above and doc/crossings.md. CI (`.ci/run`) checks that ngspice, signoff, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) are on the machine, installs numpy, scipy, pytest and klayout in a virtual environment, runs `make test`, then `make signoff`, and prints `signoff/pending`.
 
 The macro bench's deck `benches/macro.sp` is generated by `benches/macro_pattern.py`, which also holds the access schedule that `benches/macro_measure.py` reads. A test checks that the committed deck equals the generator's output.
 

@@ -63,6 +63,28 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 
 Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes.
 
+## Power-up
+
+The macro has no reset pin. After the supply ramps from 0 V with CLK held low, it reaches idle by itself, with precharge on, every wordline low and no access pulse open. A ramp lets the simulator choose the start, so the benches also start with the supply up and the access pulse flop forced open, with WE latched 0 (a read) or 1 (a write). A read pulse that opens with unprecharged data lines ends on the read timer, and a write pulse on the write timer. Each run gives two idle cycles of 10 ns with CLK low, then writes two addresses and reads them back.
+
+| figure | limit | ss | ff | source |
+|---|---|---|---|---|
+| highest wordline before the first edge, ramp (% of vdd) | 10 | {{ powerup_ramp_wordlines_low__ss :.3f }} | {{ powerup_ramp_wordlines_low__ff :.3f }} | extracted array |
+| lowest bitline, data line or replica bitline before the first edge, ramp (% of vdd) | 90 | {{ powerup_ramp_precharged__ss :.2f }} | {{ powerup_ramp_precharged__ff :.2f }} | extracted array |
+| good reads of 2 after the ramp | 2 | {{ powerup_ramp_reads__ss :.0f }} | {{ powerup_ramp_reads__ff :.0f }} | extracted array |
+| highest wordline before the first edge, read pulse forced open (% of vdd) | 10 | {{ powerup_read_start_wordlines_low__ss :.3f }} | {{ powerup_read_start_wordlines_low__ff :.3f }} | extracted array |
+| lowest line before the first edge, read pulse forced open (% of vdd) | 90 | {{ powerup_read_start_precharged__ss :.2f }} | {{ powerup_read_start_precharged__ff :.2f }} | extracted array |
+| good reads of 2, read pulse forced open | 2 | {{ powerup_read_start_reads__ss :.0f }} | {{ powerup_read_start_reads__ff :.0f }} | extracted array |
+| forced read pulse open for (ns) | | {{ powerup_read_start_pulse__ss :.2f }} | {{ powerup_read_start_pulse__ff :.2f }} | extracted array |
+| highest wordline before the first edge, write pulse forced open (% of vdd) | 10 | {{ powerup_write_start_wordlines_low__ss :.3f }} | {{ powerup_write_start_wordlines_low__ff :.3f }} | extracted array |
+| lowest line before the first edge, write pulse forced open (% of vdd) | 90 | {{ powerup_write_start_precharged__ss :.2f }} | {{ powerup_write_start_precharged__ff :.2f }} | extracted array |
+| good reads of 2, write pulse forced open | 2 | {{ powerup_write_start_reads__ss :.0f }} | {{ powerup_write_start_reads__ff :.0f }} | extracted array |
+| idle after a forced start (ns) | | {{ max(powerup_read_start_idle__ss, powerup_write_start_idle__ss) :.1f }} | {{ max(powerup_read_start_idle__ff, powerup_write_start_idle__ff) :.1f }} | extracted array |
+
+- The ramp takes 200 ns. The macro is idle once the supply is within 10% of its final level, since precharge and the wordlines follow the supply up.
+- The first read after power-up is judged at its strobe, because DOUT's level after power-up is not defined. The second must move DOUT.
+- CI runs these at the cold and hot ends. tt, sf and fs are run by `make powerup-corners` and quoted in the README.
+
 ## Cell margins
 
 | figure | limit | tt | ss | ff | sf | fs | source |
@@ -101,7 +123,26 @@ The failure probability of one cell is P = Φ(-μ/σ), from the model's margin a
 - At tt, C_Q is {{ node_cq_n :.2f }} fF and C_X {{ node_cx_n :.2f }} fF on the NMOS stack, and {{ node_cq_p :.2f }} fF and {{ node_cx_p :.2f }} fF on the PMOS stack (1 GHz small signal in hold, the side with the lesser ratio). A struck device then leaves the storage node at C_Q/(C_Q + C_X) of its level before the on stack restores it ("Novel SEU hardened PD SOI SRAM cell", section 3).
 - The critical charge is the least charge of a Gaussian current (10 ps centre, 2 ps width) into a storage node that flips the cell, the least of both nodes in both states. The model takes it as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time (model/upset.py, doc/notes/model-upset.md).
 
-While an access holds a bitline low, a strike on the access device beside a stored 1 in another cell of that column can write that cell. In every read and write the 15 half-selected columns are drained on one side, the written column is held at 0 V, and the read column falls to 40 to 175 mV once its mux has closed. The access-phase strike bench loses exactly those cases in the half-selected columns at tt, ff and fs and keeps them at ss and sf, loses them in the written column at every corner, and keeps them in the read column at every corner (benches/access_strike.sp, commit b0b6ad8, extracted cell, schematic periphery, doc/strike_bitline_low.md). A half-selected bitline stays below vdd/2 for up to 2.41 ns of a read (ss) and 2.17 ns of a write (fs), the written column's for up to 2.55 ns (fs). Idle cycles have no such window.
+### During an access
+
+Precharge is off while an access pulse is open, and the wordline opens the accessed row's cell in all 16 columns. In the 15 half-selected columns that cell drains the bitline on its 0 side, the write driver holds one bitline of the written column at 0 V, and the read column's bitline falls further once its mux has closed (doc/notes/read-column-bitline-low.md). A strike on the access device beside a stored 1 in another row of such a column then meets the low bitline with no stacked device in the path. The access-phase strike bench (benches/access_strike.sp) strikes both access devices of such a cell, in both states, while a read or a write elsewhere holds the bitline low, 4 cases a group:
+
+| figure | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|
+| half-selected column in a read, held of 4 | {{ access_strike_read_half__tt :.0f }} | {{ access_strike_read_half__ss :.0f }} | {{ access_strike_read_half__ff :.0f }} | {{ access_strike_read_half__sf :.0f }} | {{ access_strike_read_half__fs :.0f }} | extracted cell |
+| half-selected column in a write, held of 4 | {{ access_strike_write_half__tt :.0f }} | {{ access_strike_write_half__ss :.0f }} | {{ access_strike_write_half__ff :.0f }} | {{ access_strike_write_half__sf :.0f }} | {{ access_strike_write_half__fs :.0f }} | extracted cell |
+| written column, held of 4 | {{ access_strike_write_column__tt :.0f }} | {{ access_strike_write_column__ss :.0f }} | {{ access_strike_write_column__ff :.0f }} | {{ access_strike_write_column__sf :.0f }} | {{ access_strike_write_column__fs :.0f }} | extracted cell |
+| read column, held of 4 | {{ access_strike_read_column__tt :.0f }} | {{ access_strike_read_column__ss :.0f }} | {{ access_strike_read_column__ff :.0f }} | {{ access_strike_read_column__sf :.0f }} | {{ access_strike_read_column__fs :.0f }} | extracted cell |
+| half-selected bitline below vdd/2 in a read (ns) | {{ exposure_read_half__tt :.2f }} | {{ exposure_read_half__ss :.2f }} | {{ exposure_read_half__ff :.2f }} | {{ exposure_read_half__sf :.2f }} | {{ exposure_read_half__fs :.2f }} | extracted cell |
+| half-selected bitline below vdd/2 in a write (ns) | {{ exposure_write_half__tt :.2f }} | {{ exposure_write_half__ss :.2f }} | {{ exposure_write_half__ff :.2f }} | {{ exposure_write_half__sf :.2f }} | {{ exposure_write_half__fs :.2f }} | extracted cell |
+| written column's bitline below vdd/2 (ns) | {{ exposure_write_column__tt :.2f }} | {{ exposure_write_column__ss :.2f }} | {{ exposure_write_column__ff :.2f }} | {{ exposure_write_column__sf :.2f }} | {{ exposure_write_column__fs :.2f }} | extracted cell |
+| read column's bitline below vdd/2 (ns) | {{ exposure_read_column__tt :.2f }} | {{ exposure_read_column__ss :.2f }} | {{ exposure_read_column__ff :.2f }} | {{ exposure_read_column__sf :.2f }} | {{ exposure_read_column__fs :.2f }} | extracted cell |
+| bitline level below which a struck access device writes the cell (mV) | {{ access_strike_flip_level__tt :.0f }} | {{ access_strike_flip_level__ss :.0f }} | {{ access_strike_flip_level__ff :.0f }} | {{ access_strike_flip_level__sf :.0f }} | {{ access_strike_flip_level__fs :.0f }} | extracted cell |
+
+- Every lost case is the access device beside the stored 1. The access device beside the stored 0 only pulls a node that is already low.
+- The cells exposed in an access are, in each column whose bitline is low, the cells of the other 15 rows that store the opposite of the accessed cell of that column (for the written column, the opposite of the data being written). In a read that is up to 225 cells of the 15 half-selected columns and up to 15 of the read column, and in a write up to 225 and 15 of the written column. Each is exposed only to a strike on one access device, and only for the window in the table. The read column's cells held at every corner.
+- The strike lasts 1 ns from the moment the bitline falls through vdd/2. Where the half-selected cases hold (ss and sf) they hold narrowly, since the window there is longer than the strike.
+- Idle cycles have no window. The divided wordline, the next step of the design, keeps the half-selected columns closed.
 
 ![upset against charge](datasheet_upset.png)
 
@@ -136,7 +177,7 @@ march_bist runs March C- over all 256 addresses, one operation a clock cycle: �
 
 ## Layout
 
-The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8 um²), and the array of 16 x 16 cells, mirrored in rows and columns, measures 128.2 x 29.6 um. The two devices of every stack sit in separate active regions, 1.05 um apart for the NMOS stacks and 1.18 um for the PMOS stacks, so that one strike can't turn on both (separation bench of signoff/bitcell.toml in the same run).
+The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8 um²), and the array of 16 x 16 cells, mirrored in rows and columns, measures 128.2 x 29.6 um. The kit's KLayout DRC deck (front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules) and its maximal rule deck find no error in either block. Antenna and density rules are not run on them. The two devices of every stack sit in separate active regions, 1.05 um apart for the NMOS stacks and 1.18 um for the PMOS stacks, so that one strike can't turn on both (separation bench of signoff/bitcell.toml in the same run).
 
 ![bitcell](bitcell.png)
 ![array16](array16.png)
