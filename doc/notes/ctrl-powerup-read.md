@@ -24,6 +24,6 @@ A read timer in ctrl ends a read on SAE alone. Its input is stop_b, which is low
 
 The decision times come from the sense amplifier alone, with 50 fF data lines holding the split and SAE through 1 kOhm, and the timer's delay from ctrl alone with SAE from a source and SADONE held low (scratch decks, schematic). The macro's least split at SAE is 165 mV at ss, and 4 sigma of offset (46 mV) leaves 119 mV, so a normal read decides within about 0.47 ns at ss.
 
-With the timer, the forced read start at ss closes its pulse 2.41 ns after the start (rdone rises at 1.71 ns), the macro is idle at 3.36 ns and both reads are right. In the ramp at ss the timer now ends the half-open pulse at 169 ns (rdone at 168 ns, supply 0.85 V). In the macro bench at ss (a scratch copy of the macro deck with `.option klu`, commit 296f3b9 against 370082a) every figure is as before except energy: t_access 3.6287 ns against 3.6288, split 165.36 mV against 165.19, write_q_at_close 941.0 mV against 939.8, every check the same, and 0.908 pJ a read against 0.886 (0.913 against 0.891 a write). The timer's input and its long NMOS gate toggle in every access, reads and writes alike, which costs about 22 fJ at ss. The energy row is judged at tt, where the macro was not rerun; scaled by the square of the supply, the timer would add about 32 fJ to the 1.323 pJ of the last full run. The model bench at ss gives 3.4656 ns read access against 3.4657. The timer's input adds a gate to stop_b, so WLEN closes a little later: the write-time bench at sf delivers 1.176 ns against 1.160, and the pulse ratio is 1.533 against 1.513 (the binding 1 holds, the stretch 2 is missed as before).
+With the timer, the forced read start at ss closes its pulse 2.41 ns after the start (rdone rises at 1.71 ns), the macro is idle at 3.36 ns and both reads are right. In the ramp at ss the timer now ends the half-open pulse at 169 ns (rdone at 168 ns, supply 0.85 V). In the macro bench at ss (a scratch copy of the macro deck with `.option klu`, commit 296f3b9 against 370082a) every figure is as before except energy: t_access 3.6287 ns against 3.6288, split 165.36 mV against 165.19, write_q_at_close 941.0 mV against 939.8, every check the same, and 0.908 pJ a read against 0.886 (0.913 against 0.891 a write). The timer's input and its long NMOS gate toggle in every access, reads and writes alike, which costs about 22 fJ at ss. At tt, where the energy row is judged, the `.ci/run` of f0050e3 gives 1.351 pJ a read and 1.348 pJ a write against 1.323 and 1.318 pJ before the timer, 28 fJ more, within the 1.5 pJ limit. The model bench at ss gives 3.4656 ns read access against 3.4657. The timer's input adds a gate to stop_b, so WLEN closes a little later: the write-time bench at sf delivers 1.176 ns against 1.160, and the pulse ratio is 1.533 against 1.513 (the binding 1 holds, the stretch 2 is missed as before).
 
 Both forced starts and the ramp then hold at every corner. A write start ends on the write timer, whose output is up 0.53 ns (ff) to 1.68 ns (ss) before the pulse closes.
