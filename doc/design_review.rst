@@ -408,7 +408,10 @@ Review of the plan beyond the specification
      - The CPU budget was below what KLU alone gives.
      - serious
      - The whole run, new benches included, within two thirds of the CPU
-       before (not met, signoff/pending ``ci_cpu_budget``).
+       before. Not met: KLU gave 1.32 times on the whole macro run at tt,
+       not 2.3, and the ``.ci/run`` of f0050e3 took 280 ngspice
+       CPU-minutes against about 290 before, 32 of them in the new benches
+       (signoff/pending, ``ci_cpu_budget``).
      - README, simulation cost.
 
 Found in the access-phase runs
