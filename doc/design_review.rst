@@ -409,8 +409,8 @@ Review of the plan beyond the specification
      - serious
      - The whole run, new benches included, within two thirds of the CPU
        before. Not met: KLU gave 1.32 times on the whole macro run at tt,
-       not 2.3, and the ``.ci/run`` of f0050e3 took 280 ngspice
-       CPU-minutes against about 290 before, 32 of them in the new benches
+       not 2.3, and the ``.ci/run`` of e3f8378 took 267 ngspice
+       CPU-minutes against about 290 before, 34 of them in the new benches
        (signoff/pending, ``ci_cpu_budget``).
      - README, simulation cost.
 

@@ -76,7 +76,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit f0050e3 (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS, in 46 minutes of wall time. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit f0050e3 (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS, in 46 minutes of wall time, and a second clean-clone run of e3f8378 gave the same verdicts and values in 42.5 minutes. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
@@ -164,7 +164,7 @@ Every deck ends by printing ngspice's own process status, and `python3 doc/bench
 | sram256 | planted faults (model at ss, write_pulse at 5 corners; write_time at 5 corners before) | 6 | about 24 | 5.0 | 3.9 |
 | bitcell, array16 | strike, standby, and the layout fault that reruns strike | 11 | | 10.5 | 1.1 |
 
-access_strike prints its analysis time and the power-up benches theirs (cpu_s, cpu_seconds); their decks carry the status line from the commit after f0050e3. The whole `.ci/run` took 45.7 minutes of wall time and 290.8 CPU-minutes by its own count (bash's `times` over every process it ran, Magic, KLayout, OpenROAD and pip included). The benches added to 280 ngspice CPU-minutes, against about 290 before, 32 of them in the new benches. That misses the aim of two thirds of the earlier CPU (about 193 minutes) and the 30-minute aim for the wall time (signoff/pending). Each time-out is at least twice the slowest corner on a machine half as fast (the macro's 120 minutes).
+access_strike prints its analysis time and the power-up benches theirs (cpu_s, cpu_seconds); their decks carry the status line from the commit after f0050e3. The whole `.ci/run` took 45.7 minutes of wall time and 290.8 CPU-minutes by its own count (bash's `times` over every process it ran, Magic, KLayout, OpenROAD and pip included). The benches added to 280 ngspice CPU-minutes, against about 290 before, 32 of them in the new benches. A second clean-clone run, of e3f8378 (whose changes are those status lines and documents), ended SIGNOFF PASS in all three configurations with every value of sram256 identical, in 42.5 minutes of wall time and 271.1 CPU-minutes. `doc/bench_cost.py` over all its run folders, faults included, gives 267 ngspice CPU-minutes, the macro 127.6 and access_strike 18.4 of them. That misses the aim of two thirds of the earlier CPU (about 193 minutes) and the 30-minute aim for the wall time (signoff/pending). Each time-out is at least twice the slowest corner on a machine half as fast (the macro's 120 minutes).
 
 ## Sign-off
 
