@@ -113,7 +113,7 @@ At the five range crossings that no corner holds (`make crossings`, doc/crossing
 
 ### Model
 
-model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec and replica with 16 extracted cells on the wordline, the column, and the sense amplifier with the split that the column's read current gives). It reads 1.1 to 4.5% short of the macro bench at every corner. Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.78 to 0.82 of the replica bitline's simulated fall to its trip point, and the detector's delay makes up the rest of t_WL→SAE.
+model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec and replica with 16 extracted cells on the wordline, the column, and the sense amplifier with the split that the column's read current gives). In the `.ci/run` of f0050e3 it reads 1.0 to 4.5% short of the macro bench at every corner (model against extracted array and schematic periphery). Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.78 to 0.82 of the replica bitline's simulated fall to its trip point, and the detector's delay makes up the rest of t_WL→SAE.
 
 The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC, 6 to 20% below the qcrit bench, and 5.7% below it at ss (doc/notes/model-upset.md).
 
@@ -123,7 +123,7 @@ rtl/march_bist.sv runs March C- (2,560 operations) over all 256 addresses, one o
 
 ### Charge sharing
 
-C_Q and C_X of the extracted cell, from the node_cap bench in the same `.ci/run` of 17b08bb (1 GHz small signal in hold, the side with the lesser ratio, extracted cell):
+C_Q and C_X of the extracted cell, from the node_cap bench in the `.ci/run` of f0050e3, the same values as in that of 17b08bb (1 GHz small signal in hold, the side with the lesser ratio, extracted cell):
 
 | stack | C_Q (fF) | C_X (fF) | C_Q/C_X | range over the five corners |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Failure
 
-- The first cut of benches/access_strike.sp printed `v_flip_mv = 4` and the same window at the flip level as at vdd/2, at tt. The log held `Error: RHS ... invalid` on every use of the flip level, yet the run printed every figure and was not voided.
+- The first cut of benches/access_strike.sp printed `v_flip_mv = 4` and the same window at the flip level as at vdd/2, at tt. The log held `Error: RHS ... invalid` on every use of the flip level, and signoff voided the run. A probe deck with the same error ahead of a printed figure is voided too, with or without a post script (`signoff sim`, 2026-12-23), so signoff's own check holds and benches/access_strike_check.py is an extra guard of this bench.
 - The strike of the write cases with state 0 was reported 2.6e9 ns after the wordline's rise, at tt.
 - The flip level read 377 mV at tt with an 8 ns ramp, and 222 mV at ss where a cell with q pulled to 151 mV still held.
 - Comparisons written with `<` wrote files named after the right operand and compared nothing.
