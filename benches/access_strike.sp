@@ -96,29 +96,110 @@ Rca3 low_src ca3 1000
 Vdd vdd 0 {vdd}
 
 * STRIKE DEVICES
-* One twin on each access device of row 15 in columns 0 and 1, the size of the device it crosses, with
-* its junctions near zero since the struck device already carries them. The selected twin is joined
-* through 1 ohm, the others are isolated by 1 Tohm. The gate rises at tstrike, which the control
-* below sets from the no-strike run.
-VGN gn 0 pulse(0 {vdd} {tstrike} 20p 20p 1n 100n)
+* Each twin is the size of the device it crosses, with its junctions near zero since the struck device
+* already carries them, and its gate turns on at tstrike for 1 ns, which the control below sets from the
+* no-strike run. Only the selected twin's gate moves, and only its drain is joined to the far node (1
+* ohm against 1 Tohm). Every other twin has its drain and source on the same node, so it carries no
+* current and leaves no node floating.
 .param tiny=1e-16
-.param rsw1={strike==1 ? 1 : 1e12}
-.param rsw2={strike==2 ? 1 : 1e12}
-.param rsw3={strike==3 ? 1 : 1e12}
-.param rsw4={strike==4 ? 1 : 1e12}
 
-XSA_C0 sa0d gn sa0s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
-RSA0D sa0d bl0 {rsw1}
-RSA0S sa0s xr15c0.q {rsw1}
-XSAB_C0 sab0d gn sab0s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
-RSAB0D sab0d blb0 {rsw2}
-RSAB0S sab0s xr15c0.qb {rsw2}
-XSA_C1 sa1d gn sa1s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
-RSA1D sa1d bl1 {rsw3}
-RSA1S sa1s xr15c1.q {rsw3}
-XSAB_C1 sab1d gn sab1s 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
-RSAB1D sab1d blb1 {rsw4}
-RSAB1S sab1s xr15c1.qb {rsw4}
+* row 15, access devices
+VG1 g1 0 pulse(0 {strike==1 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSA_R15C0 d1 g1 s1 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD1 d1 bl0 {strike==1 ? 1 : 1e12}
+RDS1 d1 xr15c0.q {strike==1 ? 1e12 : 1}
+RS1 s1 xr15c0.q 1
+
+VG2 g2 0 pulse(0 {strike==2 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSAB_R15C0 d2 g2 s2 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD2 d2 blb0 {strike==2 ? 1 : 1e12}
+RDS2 d2 xr15c0.qb {strike==2 ? 1e12 : 1}
+RS2 s2 xr15c0.qb 1
+
+VG3 g3 0 pulse(0 {strike==3 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSA_R15C1 d3 g3 s3 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD3 d3 bl1 {strike==3 ? 1 : 1e12}
+RDS3 d3 xr15c1.q {strike==3 ? 1e12 : 1}
+RS3 s3 xr15c1.q 1
+
+VG4 g4 0 pulse(0 {strike==4 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSAB_R15C1 d4 g4 s4 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD4 d4 blb1 {strike==4 ? 1 : 1e12}
+RDS4 d4 xr15c1.qb {strike==4 ? 1e12 : 1}
+RS4 s4 xr15c1.qb 1
+
+* row 0, access devices and pull-ups of the cells that the wordline holds in the read condition
+VG5 g5 0 pulse(0 {strike==5 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSA_R0C0 d5 g5 s5 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD5 d5 bl0 {strike==5 ? 1 : 1e12}
+RDS5 d5 xr0c0.q {strike==5 ? 1e12 : 1}
+RS5 s5 xr0c0.q 1
+
+VG6 g6 0 pulse(0 {strike==6 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSAB_R0C0 d6 g6 s6 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD6 d6 blb0 {strike==6 ? 1 : 1e12}
+RDS6 d6 xr0c0.qb {strike==6 ? 1e12 : 1}
+RS6 s6 xr0c0.qb 1
+
+VG7 g7 0 pulse({vdd} {strike==7 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP1_R0C0 d7 g7 s7 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD7 d7 xr0c0.xp {strike==7 ? 1 : 1e12}
+RDS7 d7 vdd {strike==7 ? 1e12 : 1}
+RS7 s7 vdd 1
+
+VG8 g8 0 pulse({vdd} {strike==8 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP2_R0C0 d8 g8 s8 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD8 d8 xr0c0.q {strike==8 ? 1 : 1e12}
+RDS8 d8 xr0c0.xp {strike==8 ? 1e12 : 1}
+RS8 s8 xr0c0.xp 1
+
+VG9 g9 0 pulse({vdd} {strike==9 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP1B_R0C0 d9 g9 s9 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD9 d9 xr0c0.xpb {strike==9 ? 1 : 1e12}
+RDS9 d9 vdd {strike==9 ? 1e12 : 1}
+RS9 s9 vdd 1
+
+VG10 g10 0 pulse({vdd} {strike==10 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP2B_R0C0 d10 g10 s10 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD10 d10 xr0c0.qb {strike==10 ? 1 : 1e12}
+RDS10 d10 xr0c0.xpb {strike==10 ? 1e12 : 1}
+RS10 s10 xr0c0.xpb 1
+
+VG11 g11 0 pulse(0 {strike==11 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSA_R0C1 d11 g11 s11 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD11 d11 bl1 {strike==11 ? 1 : 1e12}
+RDS11 d11 xr0c1.q {strike==11 ? 1e12 : 1}
+RS11 s11 xr0c1.q 1
+
+VG12 g12 0 pulse(0 {strike==12 ? vdd : 0} {tstrike} 20p 20p 1n 100n)
+XSAB_R0C1 d12 g12 s12 0 sg13_lv_nmos w=0.2u l=0.13u as={tiny} ad={tiny} ps=1n pd=1n
+RD12 d12 blb1 {strike==12 ? 1 : 1e12}
+RDS12 d12 xr0c1.qb {strike==12 ? 1e12 : 1}
+RS12 s12 xr0c1.qb 1
+
+VG13 g13 0 pulse({vdd} {strike==13 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP1_R0C1 d13 g13 s13 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD13 d13 xr0c1.xp {strike==13 ? 1 : 1e12}
+RDS13 d13 vdd {strike==13 ? 1e12 : 1}
+RS13 s13 vdd 1
+
+VG14 g14 0 pulse({vdd} {strike==14 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP2_R0C1 d14 g14 s14 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD14 d14 xr0c1.q {strike==14 ? 1 : 1e12}
+RDS14 d14 xr0c1.xp {strike==14 ? 1e12 : 1}
+RS14 s14 xr0c1.xp 1
+
+VG15 g15 0 pulse({vdd} {strike==15 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP1B_R0C1 d15 g15 s15 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD15 d15 xr0c1.xpb {strike==15 ? 1 : 1e12}
+RDS15 d15 vdd {strike==15 ? 1e12 : 1}
+RS15 s15 vdd 1
+
+VG16 g16 0 pulse({vdd} {strike==16 ? 0 : vdd} {tstrike} 20p 20p 1n 100n)
+XSP2B_R0C1 d16 g16 s16 vdd sg13_lv_pmos w=0.15u l=0.3u as={tiny} ad={tiny} ps=1n pd=1n
+RD16 d16 xr0c1.qb {strike==16 ? 1 : 1e12}
+RDS16 d16 xr0c1.xpb {strike==16 ? 1e12 : 1}
+RS16 s16 xr0c1.xpb 1
 
 * FLIP LEVEL
 * A lone cell storing 1 on q with its access twin held on, while its bitline falls from vdd to 0 in
@@ -134,11 +215,14 @@ Vfblb fblb 0 {vdd}
 * The struck cell of row 15 stores state and every other cell the opposite, and the data written is
 * the opposite too. The accessed cell of the struck column then pulls low the bitline beside the
 * struck cell's 1, or holds high the one beside its 0, and no other cell holds the low bitline up by
-* leakage. The struck cell's middle nodes start at their worst levels, PMOS at vdd and NMOS at 0.
+* leakage. The struck cells' middle nodes start at their worst levels, PMOS at vdd and NMOS at 0, in
+* row 15 and in the accessed cells of columns 0 and 1.
 .ic v(xr15c0.q)={vdd*s0} v(xr15c0.qb)={vdd*(1-s0)}
 + v(xr15c0.xp)={vdd} v(xr15c0.xn)=0 v(xr15c0.xpb)={vdd} v(xr15c0.xnb)=0
 .ic v(xr15c1.q)={vdd*s1} v(xr15c1.qb)={vdd*(1-s1)}
 + v(xr15c1.xp)={vdd} v(xr15c1.xn)=0 v(xr15c1.xpb)={vdd} v(xr15c1.xnb)=0
+.ic v(xr0c0.xp)={vdd} v(xr0c0.xn)=0 v(xr0c0.xpb)={vdd} v(xr0c0.xnb)=0
+.ic v(xr0c1.xp)={vdd} v(xr0c1.xn)=0 v(xr0c1.xpb)={vdd} v(xr0c1.xnb)=0
 .ic v(xr0c0.q)={vdd*other} v(xr0c0.qb)={vdd*state} v(xr1c0.q)={vdd*other} v(xr1c0.qb)={vdd*state}
 .ic v(xr2c0.q)={vdd*other} v(xr2c0.qb)={vdd*state} v(xr3c0.q)={vdd*other} v(xr3c0.qb)={vdd*state}
 .ic v(xr4c0.q)={vdd*other} v(xr4c0.qb)={vdd*state} v(xr5c0.q)={vdd*other} v(xr5c0.qb)={vdd*state}
@@ -168,15 +252,16 @@ Vfblb fblb 0 {vdd}
 
 .csparam vh={vdd}
 .save v(wl0) v(bl0) v(blb0) v(bl1) v(blb1) v(fbl) v(xflip.q) v(xflip.qb)
-.save v(xr15c0.q) v(xr15c0.qb) v(xr15c1.q) v(xr15c1.qb)
+.save v(xr15c0.q) v(xr15c0.qb) v(xr15c1.q) v(xr15c1.qb) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 .option reltol=1e-3 klu
 
 .control
 let vh = $&vh
-let held = 0*vector(4)
+let held = 0*vector(7)
 let window = 0*vector(8)
 let lowest = vh*(1 + 0*vector(4))
 let tstart = 0*vector(2)
+let tword = 0
 let vflip = 0
 
 * FLIP LEVEL
@@ -213,10 +298,13 @@ foreach acc 0 1
     let trail = v(wl0)[1,n-1]
     let up = (lead lt vh/2)*(trail ge vh/2)*inside
     let twl = vecmin(t0 + up*dt*(vh/2 - lead)/(abs(trail - lead) + 1e-9) + (1 - up))
+    let tword = twl
 
-    * Exposure of each column's low bitline (BL with state 1, BLB with state 0): its lowest level, the
-    * time it spends below vdd/2 and below the flip level, and the strike's start, where it falls
-    * through vdd/2 (at the wordline's rise if it stays above).
+    * Exposure of each column's low bitline (BL with state 1, BLB with state 0): its lowest level and
+    * the time it spends below vdd/2 and below the flip level. A strike on a cell in another row starts
+    * where that bitline falls through the flip level, so the 1 ns strike overlaps as much of the time
+    * below it as it can; a bitline that stays above the flip level is struck across its lowest point,
+    * from 0.5 ns before it.
     foreach c 0 1
       if $st = 1
         if $c = 0
@@ -255,19 +343,23 @@ foreach acc 0 1
         end
       end
 
-      let down = (lead gt vh/2)*(trail le vh/2)*inside
-      let tfall = vecmin(t0 + down*dt*(lead - vh/2)/(abs(trail - lead) + 1e-9) + (1 - down))
+      let down = (lead gt vflip)*(trail le vflip)*inside
+      let tfall = vecmin(t0 + down*dt*(lead - vflip)/(abs(trail - lead) + 1e-9) + (1 - down))
       if tfall gt 1
-        let tstart[$c] = twl
+        let bottom = (exposed + 10*(1 - late)) le least
+        let tstart[$c] = vecmin(time + (1 - bottom)) - 0.5e-9
+        set how = "across the lowest point"
       else
         let tstart[$c] = tfall
+        set how = "at the flip level"
       end
       let delay = 1e9*(tstart[$c] - twl)
-      echo "access $acc state $st column $c: strike $&delay ns after the wordline's rise"
+      echo "access $acc state $st column $c: strike $&delay ns after the wordline's rise, $how"
     end
     destroy all
 
-    * STRIKE CASES
+    * STRIKE CASES, ANOTHER ROW
+    * Either access device of the row 15 cell in columns 0 and 1.
     foreach c 0 1
       foreach side 0 1
         let struck = 1 + 2*$c + $side
@@ -330,6 +422,94 @@ foreach acc 0 1
         destroy all
       end
     end
+
+    * STRIKE CASES, READ CONDITION
+    * The accessed cells of row 0 that the open wordline holds in the read condition: the read cell in a
+    * read, and the cell of column 1 in reads and writes. Each is struck from the wordline's rise, where
+    * its bitline is highest and pushes hardest on the stored 0, on the access device beside the 0 and on
+    * both pull-up devices of the 0 side. Row 0 stores the opposite of state, so the 0 is on q with
+    * state 1 and on qb with state 0.
+    foreach c 0 1
+      let wanted = 1 - $acc*(1 - $c)
+      if wanted gt 0
+        foreach dev 0 1 2
+          if $st = 1
+            if $dev = 0
+              let offset = 0
+              set device = xa
+            end
+            if $dev = 1
+              let offset = 2
+              set device = xp1
+            end
+            if $dev = 2
+              let offset = 3
+              set device = xp2
+            end
+          else
+            if $dev = 0
+              let offset = 1
+              set device = xab
+            end
+            if $dev = 1
+              let offset = 4
+              set device = xp1b
+            end
+            if $dev = 2
+              let offset = 5
+              set device = xp2b
+            end
+          end
+          let struck = 5 + 6*$c + offset
+          let ts = tword
+          alterparam strike = $&struck
+          alterparam col = -1
+          alterparam tstrike = $&ts
+          reset
+          tran 100p 10n uic
+          rusage time
+
+          if $c = 0
+            let dq = v(xr0c0.q)
+            let dqb = v(xr0c0.qb)
+          else
+            let dq = v(xr0c1.q)
+            let dqb = v(xr0c1.qb)
+          end
+          if $st = 1
+            let high = dqb
+            let low = dq
+          else
+            let high = dq
+            let low = dqb
+          end
+          let late = time gt 3e-9
+          let exc = 1000*(vh - vecmin(high + 10*(1 - late)))
+          let rise = 1000*vecmax(low*late)
+          if rise gt exc
+            let exc = rise
+          end
+
+          if $c = 0
+            let g = 4
+            set group = read_cell
+          else
+            let g = 5 + $acc
+            if $acc = 0
+              set group = read_half_cell
+            else
+              set group = write_half_cell
+            end
+          end
+          let last = length(time) - 1
+          if high[last] - low[last] gt vh/2
+            let held[g] = held[g] + 1
+          end
+          echo "exc_{$group}_{$device}_s{$st}_mv = $&exc"
+          destroy all
+        end
+      end
+    end
   end
 end
 
@@ -342,6 +522,12 @@ let figure = held[2]
 echo "held_write_column = $&figure"
 let figure = held[3]
 echo "held_read_column = $&figure"
+let figure = held[4]
+echo "held_read_cell = $&figure"
+let figure = held[5]
+echo "held_read_half_cell = $&figure"
+let figure = held[6]
+echo "held_write_half_cell = $&figure"
 let figure = 1000*vflip
 echo "v_flip_mv = $&figure"
 let figure = 1000*lowest[1]
@@ -350,6 +536,8 @@ let figure = 1000*lowest[3]
 echo "bl_half_min_write_mv = $&figure"
 let figure = 1000*lowest[0]
 echo "bl_column_min_read_mv = $&figure"
+let figure = 1000*(lowest[0] - vflip)
+echo "read_column_margin_mv = $&figure"
 let figure = window[2]
 echo "window_read_half_ns = $&figure"
 let figure = window[3]

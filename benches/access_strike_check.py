@@ -4,12 +4,19 @@ import re
 import sys
 
 GROUPS = ("read_half", "write_half", "write_column", "read_column")
-RUNS = 1 + 4 * 5  # the flip run, then four no-strike runs of four cases each
+CELL_GROUPS = ("read_cell", "read_half_cell", "write_half_cell")
+CELL_DEVICES = {1: ("xa", "xp1", "xp2"), 0: ("xab", "xp1b", "xp2b")}  # beside the 0 of row 0, by state
+CASES = {**{group: 4 for group in GROUPS}, **{group: 6 for group in CELL_GROUPS}}
+# the flip run, four no-strike runs, and the cases of every group
+RUNS = 1 + 4 + sum(CASES.values())
 
 FIGURES = (
     [f"exc_{group}_{device}_s{state}_mv" for group in GROUPS for device in ("xa", "xab") for state in (1, 0)]
-    + [f"held_{group}" for group in GROUPS]
-    + ["v_flip_mv", "bl_half_min_read_mv", "bl_half_min_write_mv", "bl_column_min_read_mv"]
+    + [f"exc_{group}_{device}_s{state}_mv" for group in CELL_GROUPS
+       for state in (1, 0) for device in CELL_DEVICES[state]]
+    + [f"held_{group}" for group in CASES]
+    + ["v_flip_mv", "bl_half_min_read_mv", "bl_half_min_write_mv", "bl_column_min_read_mv",
+       "read_column_margin_mv"]
     + [f"window_{group}{level}_ns" for group in GROUPS for level in ("", "_flip")]
 )
 
@@ -61,10 +68,10 @@ def check(path):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    for group in GROUPS:
+    for group, cases in CASES.items():
         held = figures[f"held_{group}"]
-        if held not in (0, 1, 2, 3, 4):
-            raise MeasurementError(f"{path}: held_{group} = {held}, not a count of 4 cases")
+        if held not in range(cases + 1):
+            raise MeasurementError(f"{path}: held_{group} = {held}, not a count of {cases} cases")
     if len(seconds) != RUNS:
         raise MeasurementError(f"{path}: {len(seconds)} runs timed, expected {RUNS}")
     return sum(seconds)

@@ -52,7 +52,9 @@ def test_every_access_strike_twin_has_the_size_of_its_device():
     cell = read("cells/bitcell.spice")
     bench = read("benches/access_strike.sp")
     twins = devices(bench, "XS")
-    assert sorted(twins) == ["AB_C0", "AB_C1", "A_C0", "A_C1", "A_FLIP"]
+    assert sorted(twins) == sorted(
+        ["A_FLIP"] + [f"{device}_R15C{column}" for device in ("A", "AB") for column in (0, 1)]
+        + [f"{device}_R0C{column}" for device in ("A", "AB", "P1", "P2", "P1B", "P2B") for column in (0, 1)])
     assert placed_twin_differences(cell, bench) == []
 
 
