@@ -1,10 +1,11 @@
-array standby current: wordlines low, bitlines at vdd, checkerboard
+array standby current: wordlines and group selects idle, bitlines at vdd, checkerboard
 
 XARRAY bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 array16
++ gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7 gwl8 gwl9 gwl10 gwl11 gwl12 gwl13 gwl14 gwl15 gwlb0 gwlb1 gwlb2 gwlb3 gwlb4 gwlb5 gwlb6 gwlb7 gwlb8 gwlb9 gwlb10 gwlb11 gwlb12 gwlb13 gwlb14 gwlb15
++ gsb0 gsb1 gsb2 gsb3 vdd 0 array16
 
 * SUPPLIES
-* Each bitline has a source of its own so that its leakage is counted.
+* Every driven port has a source of its own so that its current is counted.
 VDD vdd 0 {vdd}
 VBL0 bl0 0 {vdd}
 VBL1 bl1 0 {vdd}
@@ -46,24 +47,44 @@ VBLB15 blb15 0 {vdd}
 VGPD gpd 0 {vdd}
 XGPD 0 gpd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=2
 
-* WORDLINES
-* Held low through about the on resistance of a wordline driver.
-RWL0 wl0 0 1k
-RWL1 wl1 0 1k
-RWL2 wl2 0 1k
-RWL3 wl3 0 1k
-RWL4 wl4 0 1k
-RWL5 wl5 0 1k
-RWL6 wl6 0 1k
-RWL7 wl7 0 1k
-RWL8 wl8 0 1k
-RWL9 wl9 0 1k
-RWL10 wl10 0 1k
-RWL11 wl11 0 1k
-RWL12 wl12 0 1k
-RWL13 wl13 0 1k
-RWL14 wl14 0 1k
-RWL15 wl15 0 1k
+* WORDLINES AND GROUP SELECTS
+* Idle: global wordlines at 0 V, their complements and the group selects' complements at vdd.
+VGWL0 gwl0 0 0
+VGWL1 gwl1 0 0
+VGWL2 gwl2 0 0
+VGWL3 gwl3 0 0
+VGWL4 gwl4 0 0
+VGWL5 gwl5 0 0
+VGWL6 gwl6 0 0
+VGWL7 gwl7 0 0
+VGWL8 gwl8 0 0
+VGWL9 gwl9 0 0
+VGWL10 gwl10 0 0
+VGWL11 gwl11 0 0
+VGWL12 gwl12 0 0
+VGWL13 gwl13 0 0
+VGWL14 gwl14 0 0
+VGWL15 gwl15 0 0
+VGWLB0 gwlb0 0 {vdd}
+VGWLB1 gwlb1 0 {vdd}
+VGWLB2 gwlb2 0 {vdd}
+VGWLB3 gwlb3 0 {vdd}
+VGWLB4 gwlb4 0 {vdd}
+VGWLB5 gwlb5 0 {vdd}
+VGWLB6 gwlb6 0 {vdd}
+VGWLB7 gwlb7 0 {vdd}
+VGWLB8 gwlb8 0 {vdd}
+VGWLB9 gwlb9 0 {vdd}
+VGWLB10 gwlb10 0 {vdd}
+VGWLB11 gwlb11 0 {vdd}
+VGWLB12 gwlb12 0 {vdd}
+VGWLB13 gwlb13 0 {vdd}
+VGWLB14 gwlb14 0 {vdd}
+VGWLB15 gwlb15 0 {vdd}
+VGSB0 gsb0 0 {vdd}
+VGSB1 gsb1 0 {vdd}
+VGSB2 gsb2 0 {vdd}
+VGSB3 gsb3 0 {vdd}
 
 * CHECKERBOARD
 * Cell (r, c) stores 1 when r + c is even. The operating point is solved with
@@ -198,16 +219,40 @@ RWL15 wl15 0 1k
 + v(xarray.xr15c14.q)=0 v(xarray.xr15c14.qb)={vdd} v(xarray.xr15c15.q)={vdd} v(xarray.xr15c15.qb)=0
 
 .save i(vdd) i(vbl0) i(vbl1) i(vbl2) i(vbl3) i(vbl4) i(vbl5) i(vbl6) i(vbl7) i(vbl8) i(vbl9) i(vbl10) i(vbl11) i(vbl12) i(vbl13) i(vbl14) i(vbl15)
-+ i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14) i(vblb15)
-+ i(vgpd)
++ i(vblb0) i(vblb1) i(vblb2) i(vblb3) i(vblb4) i(vblb5) i(vblb6) i(vblb7) i(vblb8) i(vblb9) i(vblb10) i(vblb11) i(vblb12) i(vblb13) i(vblb14)
++ i(vblb15) i(vgwl0) i(vgwl1) i(vgwl2) i(vgwl3) i(vgwl4) i(vgwl5) i(vgwl6) i(vgwl7) i(vgwl8) i(vgwl9) i(vgwl10) i(vgwl11) i(vgwl12) i(vgwl13)
++ i(vgwl14) i(vgwl15) i(vgwlb0) i(vgwlb1) i(vgwlb2) i(vgwlb3) i(vgwlb4) i(vgwlb5) i(vgwlb6) i(vgwlb7) i(vgwlb8) i(vgwlb9) i(vgwlb10) i(vgwlb11)
++ i(vgwlb12) i(vgwlb13) i(vgwlb14) i(vgwlb15) i(vgsb0) i(vgsb1) i(vgsb2) i(vgsb3) i(vgpd)
 * KLU: the extracted array's wire capacitors make the matrix the cost (25 s against 52 s at tt)
 .option klu
 
 .control
 tran 1n 200n
 
-* Array current and pull-down gate current, averaged over the last 100 ns
-let iarray = -i(vdd)
+* Array current, local gates' part and pull-down gate current, averaged over the last 100 ns
+* A GWL source at 0 V sinks what the well and the GSB lines deliver. Its magnitude is added,
+* which counts that part twice rather than hide it.
+let igate_local = abs(i(vgwl0)) - i(vgwlb0)
+let igate_local = igate_local + abs(i(vgwl1)) - i(vgwlb1)
+let igate_local = igate_local + abs(i(vgwl2)) - i(vgwlb2)
+let igate_local = igate_local + abs(i(vgwl3)) - i(vgwlb3)
+let igate_local = igate_local + abs(i(vgwl4)) - i(vgwlb4)
+let igate_local = igate_local + abs(i(vgwl5)) - i(vgwlb5)
+let igate_local = igate_local + abs(i(vgwl6)) - i(vgwlb6)
+let igate_local = igate_local + abs(i(vgwl7)) - i(vgwlb7)
+let igate_local = igate_local + abs(i(vgwl8)) - i(vgwlb8)
+let igate_local = igate_local + abs(i(vgwl9)) - i(vgwlb9)
+let igate_local = igate_local + abs(i(vgwl10)) - i(vgwlb10)
+let igate_local = igate_local + abs(i(vgwl11)) - i(vgwlb11)
+let igate_local = igate_local + abs(i(vgwl12)) - i(vgwlb12)
+let igate_local = igate_local + abs(i(vgwl13)) - i(vgwlb13)
+let igate_local = igate_local + abs(i(vgwl14)) - i(vgwlb14)
+let igate_local = igate_local + abs(i(vgwl15)) - i(vgwlb15)
+let igate_local = igate_local - i(vgsb0)
+let igate_local = igate_local - i(vgsb1)
+let igate_local = igate_local - i(vgsb2)
+let igate_local = igate_local - i(vgsb3)
+let iarray = igate_local - i(vdd)
 let iarray = iarray - i(vbl0) - i(vblb0)
 let iarray = iarray - i(vbl1) - i(vblb1)
 let iarray = iarray - i(vbl2) - i(vblb2)
@@ -225,9 +270,12 @@ let iarray = iarray - i(vbl13) - i(vblb13)
 let iarray = iarray - i(vbl14) - i(vblb14)
 let iarray = iarray - i(vbl15) - i(vblb15)
 let igate = -i(vgpd)
-linearize iarray igate
+linearize iarray igate_local igate
 let i_ua = 1e6*mean(iarray[100,200])
 echo "i_ua = $&i_ua"
+
+let i_gates_na = 1e9*mean(igate_local[100,200])
+echo "i_gates_na = $&i_gates_na"
 
 let ig_pd_na = 1e9*mean(igate[100,200])
 echo "ig_pd_na = $&ig_pd_na"
