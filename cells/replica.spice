@@ -1,7 +1,8 @@
 .subckt replica WLEN PREB SAE VDD VSS
 
 * REPLICA WORDLINE
-* The gate and driver are a copy of one row of the decoder, with its two predecode inputs tied high.
+* The gate and drivers are a copy of one row of the decoder, with its two predecode inputs tied high, so
+* the replica's wordline rises with the real ones.
 XMGN1 selb WLEN n1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMGN2 n1 VDD n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMGN3 n2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -9,15 +10,34 @@ XMGP1 selb WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMGP2 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMGP3 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 
-XMD1N d1 selb VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XMD1P d1 selb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMD2N d2 d1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMD2P d2 d1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMD3N rwl d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMD3P rwl d2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XMD1N d1 selb VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMD1P d1 selb VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMD2N d2 d1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMD2P d2 d1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMD3N rgwl d2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMD3P rgwl d2 VDD VDD sg13_lv_pmos w=3.2u l=0.13u
+XMBN rgwlb d1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XMBP rgwlb d1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 
-XMWLD VSS rwl VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=28  $ the 28 access gates of a row beyond the replica cells
-CRWL rwl VSS 37.5f                                        $ wordline wire of a drawn row, as extracted
+* GLOBAL LOAD
+* The three closed groups' pull-ups, gates on their group selects at VDD and drains on their held local wordlines.
+XMJ1 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
+XMJ2 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
+XMJ3 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
+CRGWL rgwl VSS 37.5f                                      $ global wordline wire, a drawn row's length
+CRGWLB rgwlb VSS 2f                                       $ a few um to the one gate below, estimated
+
+* The real complement carries a row's wire, but it is low before GWL is half up, so the light copy here
+* moves the replica's rise very little.
+
+* LOCAL WORDLINE GATE
+* A copy of the local gate whose group select is tied low, so the replica's group is always open.
+XMLP rwl VSS rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
+XMLNS rwl VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u      $ the group select's pull-down, held off
+XMLNW rwl rgwlb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+XMWLD VSS rwl VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=4   $ the 4 access gates of a group beyond the replica cells
+CRWL rwl VSS 9.4f                                         $ a quarter of a drawn row's wordline wire, as extracted
 
 * REPLICA CELLS
 * Four cells hold 0 on the bitline side: access device, then the two-device pull-down stack with its gates
