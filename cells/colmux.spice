@@ -1,6 +1,6 @@
 .subckt colmux BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2
-+ BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 CAQ0 CAQ1 CAQ2 CAQ3 WLEN DL
-+ DLB VDD VSS
++ BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 CAQ0 CAQ1 CAQ2 CAQ3 WLEN
++ PREB DL DLB GSB0 GSB1 GSB2 GSB3 VDD VSS
 
 * ADDRESS COMPLEMENTS
 XMAN0 caqb0 CAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ drives two NOR inputs
@@ -13,168 +13,220 @@ XMAN3 caqb3 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMAP3 caqb3 CAQ3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * PREDECODE
-XMPL0N0 pre_low0 CAQ0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ drives four NAND3 inputs
-XMPL0N1 pre_low0 CAQ1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL0P0 pre_low0_p CAQ0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ series pair at twice the width
-XMPL0P1 pre_low0 CAQ1 pre_low0_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL1N0 pre_low1 caqb0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL1N1 pre_low1 CAQ1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL1P0 pre_low1_p caqb0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL1P1 pre_low1 CAQ1 pre_low1_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL2N0 pre_low2 CAQ0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL2N1 pre_low2 caqb1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL2P0 pre_low2_p CAQ0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL2P1 pre_low2 caqb1 pre_low2_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL3N0 pre_low3 caqb0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL3N1 pre_low3 caqb1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPL3P0 pre_low3_p caqb0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPL3P1 pre_low3 caqb1 pre_low3_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH0N0 pre_high0 CAQ2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH0N1 pre_high0 CAQ3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH0P0 pre_high0_p CAQ2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH0P1 pre_high0 CAQ3 pre_high0_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH1N0 pre_high1 caqb2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH1N1 pre_high1 CAQ3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH1P0 pre_high1_p caqb2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH1P1 pre_high1 CAQ3 pre_high1_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH2N0 pre_high2 CAQ2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH2N1 pre_high2 caqb3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH2P0 pre_high2_p CAQ2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH2P1 pre_high2 caqb3 pre_high2_p VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH3N0 pre_high3 caqb2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH3N1 pre_high3 caqb3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMPH3P0 pre_high3_p caqb2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XMPH3P1 pre_high3 caqb3 pre_high3_p VDD sg13_lv_pmos w=1.2u l=0.13u
+* The lower pair is active low for the NOR2 in each column, the upper pair active high for the
+* group gates.
+XMPL0N0 low_b0 caqb1 pl0 VSS sg13_lv_nmos w=0.8u l=0.13u  $ four NOR2 inputs and the line wire
+XMPL0N1 pl0 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL0P0 low_b0 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL0P1 low_b0 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL1N0 low_b1 caqb1 pl1 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL1N1 pl1 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL1P0 low_b1 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL1P1 low_b1 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL2N0 low_b2 CAQ1 pl2 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL2N1 pl2 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL2P0 low_b2 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL2P1 low_b2 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL3N0 low_b3 CAQ1 pl3 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL3N1 pl3 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL3P0 low_b3 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL3P1 low_b3 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH0N0 pre_high0 CAQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ two gate inputs
+XMPH0N1 pre_high0 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH0P0 pre_high0_p CAQ2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ series pair at twice the width
+XMPH0P1 pre_high0 CAQ3 pre_high0_p VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH1N0 pre_high1 caqb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH1N1 pre_high1 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH1P0 pre_high1_p caqb2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH1P1 pre_high1 CAQ3 pre_high1_p VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH2N0 pre_high2 CAQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH2N1 pre_high2 caqb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH2P0 pre_high2_p CAQ2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH2P1 pre_high2 caqb3 pre_high2_p VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH3N0 pre_high3 caqb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH3N1 pre_high3 caqb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMPH3P0 pre_high3_p caqb2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPH3P1 pre_high3 caqb3 pre_high3_p VDD sg13_lv_pmos w=0.6u l=0.13u
+CLOW0 low_b0 VSS 21f  $ columns i, i+4, i+8 and i+12: 13 pitches of 8.01 um at 0.2 fF/um, estimated
+CLOW1 low_b1 VSS 21f
+CLOW2 low_b2 VSS 21f
+CLOW3 low_b3 VSS 21f
 
-* COLUMN SELECT, OPEN ONLY WHILE WLEN IS HIGH
-XMS0N0 selb0 WLEN s0a VSS sg13_lv_nmos w=0.6u l=0.13u  $ three in series, 1.5 times the inverter's width
-XMS0N1 s0a pre_high0 s0b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS0N2 s0b pre_low0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS0P0 selb0 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS0P1 selb0 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS0P2 selb0 pre_low0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI0N sel0 selb0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ drives two 0.8 um mux gates
-XMI0P sel0 selb0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS1N0 selb1 WLEN s1a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS1N1 s1a pre_high0 s1b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS1N2 s1b pre_low1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS1P0 selb1 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS1P1 selb1 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS1P2 selb1 pre_low1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI1N sel1 selb1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI1P sel1 selb1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS2N0 selb2 WLEN s2a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS2N1 s2a pre_high0 s2b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS2N2 s2b pre_low2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS2P0 selb2 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS2P1 selb2 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS2P2 selb2 pre_low2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI2N sel2 selb2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI2P sel2 selb2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS3N0 selb3 WLEN s3a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS3N1 s3a pre_high0 s3b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS3N2 s3b pre_low3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS3P0 selb3 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS3P1 selb3 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS3P2 selb3 pre_low3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI3N sel3 selb3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI3P sel3 selb3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS4N0 selb4 WLEN s4a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS4N1 s4a pre_high1 s4b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS4N2 s4b pre_low0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS4P0 selb4 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS4P1 selb4 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS4P2 selb4 pre_low0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI4N sel4 selb4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI4P sel4 selb4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS5N0 selb5 WLEN s5a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS5N1 s5a pre_high1 s5b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS5N2 s5b pre_low1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS5P0 selb5 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS5P1 selb5 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS5P2 selb5 pre_low1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI5N sel5 selb5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI5P sel5 selb5 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS6N0 selb6 WLEN s6a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS6N1 s6a pre_high1 s6b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS6N2 s6b pre_low2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS6P0 selb6 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS6P1 selb6 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS6P2 selb6 pre_low2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI6N sel6 selb6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI6P sel6 selb6 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS7N0 selb7 WLEN s7a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS7N1 s7a pre_high1 s7b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS7N2 s7b pre_low3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS7P0 selb7 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS7P1 selb7 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS7P2 selb7 pre_low3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI7N sel7 selb7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI7P sel7 selb7 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS8N0 selb8 WLEN s8a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS8N1 s8a pre_high2 s8b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS8N2 s8b pre_low0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS8P0 selb8 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS8P1 selb8 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS8P2 selb8 pre_low0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI8N sel8 selb8 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI8P sel8 selb8 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS9N0 selb9 WLEN s9a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS9N1 s9a pre_high2 s9b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS9N2 s9b pre_low1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS9P0 selb9 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS9P1 selb9 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS9P2 selb9 pre_low1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI9N sel9 selb9 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI9P sel9 selb9 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS10N0 selb10 WLEN s10a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS10N1 s10a pre_high2 s10b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS10N2 s10b pre_low2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS10P0 selb10 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS10P1 selb10 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS10P2 selb10 pre_low2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI10N sel10 selb10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI10P sel10 selb10 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS11N0 selb11 WLEN s11a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS11N1 s11a pre_high2 s11b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS11N2 s11b pre_low3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS11P0 selb11 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS11P1 selb11 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS11P2 selb11 pre_low3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI11N sel11 selb11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI11P sel11 selb11 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS12N0 selb12 WLEN s12a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS12N1 s12a pre_high3 s12b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS12N2 s12b pre_low0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS12P0 selb12 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS12P1 selb12 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS12P2 selb12 pre_low0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI12N sel12 selb12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI12P sel12 selb12 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS13N0 selb13 WLEN s13a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS13N1 s13a pre_high3 s13b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS13N2 s13b pre_low1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS13P0 selb13 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS13P1 selb13 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS13P2 selb13 pre_low1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI13N sel13 selb13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI13P sel13 selb13 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS14N0 selb14 WLEN s14a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS14N1 s14a pre_high3 s14b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS14N2 s14b pre_low2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS14P0 selb14 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS14P1 selb14 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS14P2 selb14 pre_low2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI14N sel14 selb14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI14P sel14 selb14 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS15N0 selb15 WLEN s15a VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS15N1 s15a pre_high3 s15b VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS15N2 s15b pre_low3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMS15P0 selb15 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS15P1 selb15 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMS15P2 selb15 pre_low3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMI15N sel15 selb15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMI15P sel15 selb15 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+* ACCESS LATCH
+* open rises with WLEN and falls only when PREB falls, after every local wordline is off. PREB low
+* holds it low whatever its state, so the mux powers up closed.
+XMLN1 open_b PREB ln VSS sg13_lv_nmos w=0.3u l=0.13u  $ OAI21
+XMLN2 ln WLEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMLN3 ln open VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMLP1 open_b PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMLP2 open_b WLEN lp VDD sg13_lv_pmos w=0.3u l=0.13u
+XMLP3 lp open VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMOIN open open_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ five gate inputs
+XMOIP open open_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* GROUP SELECTS
+* GSBg falls while WLEN is high and group g is addressed, and idles at VDD.
+XMG0N0 gsn0 WLEN gn0 VSS sg13_lv_nmos w=0.4u l=0.13u  $ light on WLEN
+XMG0N1 gn0 pre_high0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG0P0 gsn0 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG0P1 gsn0 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG0AN gs0 gsn0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG0AP gs0 gsn0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMG0BN GSB0 gs0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ 16 local gates (0.6 and 0.15 um) and 30 um of strip wire, about 30 fF
+XMG0BP GSB0 gs0 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMG1N0 gsn1 WLEN gn1 VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG1N1 gn1 pre_high1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG1P0 gsn1 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG1P1 gsn1 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG1AN gs1 gsn1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG1AP gs1 gsn1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMG1BN GSB1 gs1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XMG1BP GSB1 gs1 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMG2N0 gsn2 WLEN gn2 VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG2N1 gn2 pre_high2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG2P0 gsn2 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG2P1 gsn2 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG2AN gs2 gsn2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG2AP gs2 gsn2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMG2BN GSB2 gs2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XMG2BP GSB2 gs2 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XMG3N0 gsn3 WLEN gn3 VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG3N1 gn3 pre_high3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMG3P0 gsn3 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG3P1 gsn3 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG3AN gs3 gsn3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG3AP gs3 gsn3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XMG3BN GSB3 gs3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XMG3BP GSB3 gs3 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+
+* GROUP ENABLES
+* Low from WLEN's rise to the end of the access pulse while the group is addressed.
+XMEN0NA group_b0 WLEN en0 VSS sg13_lv_nmos w=0.9u l=0.13u  $ OAI21 on four NOR2 inputs and their wire
+XMEN0NO group_b0 open en0 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN0NH en0 pre_high0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN0PA group_b0 WLEN ep0 VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN0PO ep0 open VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN0PH group_b0 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+CGROUP0 group_b0 VSS 5f  $ four adjacent columns at 0.2 fF/um, estimated
+XMEN1NA group_b1 WLEN en1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN1NO group_b1 open en1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN1NH en1 pre_high1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN1PA group_b1 WLEN ep1 VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN1PO ep1 open VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN1PH group_b1 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+CGROUP1 group_b1 VSS 5f
+XMEN2NA group_b2 WLEN en2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN2NO group_b2 open en2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN2NH en2 pre_high2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN2PA group_b2 WLEN ep2 VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN2PO ep2 open VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN2PH group_b2 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+CGROUP2 group_b2 VSS 5f
+XMEN3NA group_b3 WLEN en3 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN3NO group_b3 open en3 VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN3NH en3 pre_high3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XMEN3PA group_b3 WLEN ep3 VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN3PO ep3 open VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMEN3PH group_b3 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+CGROUP3 group_b3 VSS 5f
+
+* COLUMN SELECT
+XMS0N0 sel0 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ NOR2 on two 0.8 um mux gates and an inverter
+XMS0N1 sel0 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS0P0 s0 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ series pair, its rise opens the column
+XMS0P1 sel0 group_b0 s0 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI0N selb0 sel0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ two 0.8 um mux gates
+XMI0P selb0 sel0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS1N0 sel1 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS1N1 sel1 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS1P0 s1 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS1P1 sel1 group_b0 s1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI1N selb1 sel1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI1P selb1 sel1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS2N0 sel2 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS2N1 sel2 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS2P0 s2 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS2P1 sel2 group_b0 s2 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI2N selb2 sel2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI2P selb2 sel2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS3N0 sel3 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS3N1 sel3 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS3P0 s3 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS3P1 sel3 group_b0 s3 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI3N selb3 sel3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI3P selb3 sel3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS4N0 sel4 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS4N1 sel4 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS4P0 s4 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS4P1 sel4 group_b1 s4 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI4N selb4 sel4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI4P selb4 sel4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS5N0 sel5 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS5N1 sel5 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS5P0 s5 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS5P1 sel5 group_b1 s5 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI5N selb5 sel5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI5P selb5 sel5 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS6N0 sel6 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS6N1 sel6 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS6P0 s6 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS6P1 sel6 group_b1 s6 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI6N selb6 sel6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI6P selb6 sel6 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS7N0 sel7 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS7N1 sel7 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS7P0 s7 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS7P1 sel7 group_b1 s7 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI7N selb7 sel7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI7P selb7 sel7 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS8N0 sel8 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS8N1 sel8 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS8P0 s8 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS8P1 sel8 group_b2 s8 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI8N selb8 sel8 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI8P selb8 sel8 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS9N0 sel9 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS9N1 sel9 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS9P0 s9 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS9P1 sel9 group_b2 s9 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI9N selb9 sel9 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI9P selb9 sel9 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS10N0 sel10 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS10N1 sel10 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS10P0 s10 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS10P1 sel10 group_b2 s10 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI10N selb10 sel10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI10P selb10 sel10 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS11N0 sel11 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS11N1 sel11 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS11P0 s11 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS11P1 sel11 group_b2 s11 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI11N selb11 sel11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI11P selb11 sel11 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS12N0 sel12 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS12N1 sel12 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS12P0 s12 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS12P1 sel12 group_b3 s12 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI12N selb12 sel12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI12P selb12 sel12 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS13N0 sel13 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS13N1 sel13 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS13P0 s13 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS13P1 sel13 group_b3 s13 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI13N selb13 sel13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI13P selb13 sel13 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS14N0 sel14 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS14N1 sel14 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS14P0 s14 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS14P1 sel14 group_b3 s14 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI14N selb14 sel14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI14P selb14 sel14 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS15N0 sel15 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS15N1 sel15 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS15P0 s15 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS15P1 sel15 group_b3 s15 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMI15N selb15 sel15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMI15P selb15 sel15 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 
 * TRANSMISSION GATES
 XMTN0 BL0 sel0 DL VSS sg13_lv_nmos w=0.8u l=0.13u  $ write path pulls the bitline to ground
