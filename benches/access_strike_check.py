@@ -3,10 +3,12 @@ import os
 import re
 import sys
 
-GROUPS = ("read_half", "write_half", "write_column", "read_column")
-CELL_GROUPS = ("read_cell", "read_half_cell", "write_half_cell")
+GROUPS = ("read_held", "write_held", "write_column", "read_column")
+CELL_GROUPS = ("read_cell", "read_held_cell", "write_held_cell")
 CELL_DEVICES = {1: ("xa", "xp1", "xp2"), 0: ("xab", "xp1b", "xp2b")}  # beside the 0 of row 0, by state
-CASES = {**{group: 4 for group in GROUPS}, **{group: 6 for group in CELL_GROUPS}}
+SINGLE_CASES = {"closed": "xa", "local_gate": "xmp"}  # one write with state 1 each
+CASES = {**{group: 4 for group in GROUPS}, **{group: 6 for group in CELL_GROUPS},
+         **{group: 1 for group in SINGLE_CASES}}
 # the flip run, four no-strike runs, and the cases of every group
 RUNS = 1 + 4 + sum(CASES.values())
 
@@ -14,10 +16,11 @@ FIGURES = (
     [f"exc_{group}_{device}_s{state}_mv" for group in GROUPS for device in ("xa", "xab") for state in (1, 0)]
     + [f"exc_{group}_{device}_s{state}_mv" for group in CELL_GROUPS
        for state in (1, 0) for device in CELL_DEVICES[state]]
+    + [f"exc_{group}_{device}_s1_mv" for group, device in SINGLE_CASES.items()]
     + [f"held_{group}" for group in CASES]
-    + ["v_flip_mv", "bl_half_min_read_mv", "bl_half_min_write_mv", "bl_column_min_read_mv",
+    + ["v_flip_mv", "bl_held_min_read_pct", "bl_held_min_write_pct", "bl_column_min_read_mv",
        "read_column_margin_mv"]
-    + [f"window_{group}{level}_ns" for group in GROUPS for level in ("", "_flip")]
+    + [f"window_{group}{level}_ns" for group in ("write_column", "read_column") for level in ("", "_flip")]
 )
 
 # ngspice goes on after a failed expression in the control section and prints the

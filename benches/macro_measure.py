@@ -174,7 +174,9 @@ def measure(waves, cells, vdd, accesses=None):
         end = start + access.length_ns * 1e-9
         sign = 1 if access.data else -1
 
-        others = [waves[f"v(x1.wl{r})"] for r in range(pattern.ROWS) if r != access.row]
+        opened = (access.row, pattern.group_of(access.column))
+        others = [waves[f"v({pattern.local_wordline(r, g)})"] for r in range(pattern.ROWS)
+                  for g in range(pattern.GROUPS) if (r, g) != opened]
         wl_unselected = max(wl_unselected, max(float(window(time, w, edge, end).max()) for w in others))
 
         if access.kind == "read":
@@ -189,7 +191,7 @@ def measure(waves, cells, vdd, accesses=None):
             splits.append(sign * split)
         else:
             dout_changes += len(crossings(time, waves["v(dout)"], half, edge, end))
-            wordline = waves[f"v(x1.wl{access.row})"]
+            wordline = waves[f"v({pattern.local_wordline(*opened)})"]
             close = crossings(time, wordline, half, edge, end, -1)
             if not close:
                 raise MeasurementError(f"no wordline close in the write at {start * 1e9:.1f} ns")

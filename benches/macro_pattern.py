@@ -10,6 +10,8 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
+GROUP_COLUMNS = 4  # an access opens the local wordline of the group that holds its column
+GROUPS = COLUMNS // GROUP_COLUMNS
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 FIRST_EDGE_NS = 5.0
@@ -142,6 +144,14 @@ def cell_node(row, column, node):
     return f"x1.xarr.xr{row}c{column}_{node}"
 
 
+def local_wordline(row, group):
+    return f"x1.xarr.lwl{row}g{group}"
+
+
+def group_of(column):
+    return column // GROUP_COLUMNS
+
+
 def deck(accesses):
     ports = ["CLK"] + [f"RA{b}" for b in range(4)] + [f"CA{b}" for b in range(4)] + ["WE", "DIN"]
     lines = [
@@ -180,7 +190,8 @@ def deck(accesses):
 
     written = sorted({(a.row, a.column) for a in accesses if a.kind == "write"})
     saved = ["v(clk)", "v(dout)", "v(x1.sae)", "v(x1.dl)", "v(x1.dlb)", "i(vdd)"]
-    saved += [f"v(x1.wl{r})" for r in range(ROWS)]
+    saved += [f"v(x1.gwl{r})" for r in range(ROWS)]
+    saved += [f"v({local_wordline(r, g)})" for r in range(ROWS) for g in range(GROUPS)]
     saved += [f"v(x1.bl{c})" for c in range(COLUMNS)] + [f"v(x1.blb{c})" for c in range(COLUMNS)]
     saved += [f"v({cell_node(r, c, n)})" for r, c in written for n in ("q", "qb")]
     every_q = [f"v({cell_node(r, c, 'q')})" for r in range(ROWS) for c in range(COLUMNS)]

@@ -18,7 +18,10 @@ def precharged_lines():
 
 
 def wordlines():
-    return [f"v(x1.wl{r})" for r in range(pattern.ROWS)] + ["v(x1.xrep.rwl)"]
+    """Every global and local wordline, the replica's too."""
+    lines = [f"v(x1.gwl{r})" for r in range(pattern.ROWS)]
+    lines += [f"v({pattern.local_wordline(r, g)})" for r in range(pattern.ROWS) for g in range(pattern.GROUPS)]
+    return lines + ["v(x1.xrep.rgwl)", "v(x1.xrep.rwl)"]
 
 
 POWERUP_COST = {"Transient iterations": "newton_iterations",

@@ -9,8 +9,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from macro_pattern import (COLUMNS, DOUT_LOAD_FF, EDGE_NS, PERIOD_NS, ROWS, SOURCE_OHMS,  # noqa: E402
-                           cell_node, pwl, source_lines)
+from macro_pattern import (COLUMNS, DOUT_LOAD_FF, EDGE_NS, GROUPS, PERIOD_NS, ROWS, SOURCE_OHMS,  # noqa: E402
+                           cell_node, local_wordline, pwl, source_lines)
 
 # The ramp is 100 times the slowest settling in the control (either timer, about 2 ns at ss), so every
 # driven node follows the supply. A slower ramp would differ only by leakage, which the forced starts
@@ -115,7 +115,8 @@ def saved_nodes():
     nodes = ["v(vdd)", "v(clk)", "v(dout)", "v(x1.dl)", "v(x1.dlb)", "v(x1.xrep.rbl)", "v(x1.xrep.rwl)",
              "v(x1.sae)", "v(x1.sadone)", "v(x1.weq)", "v(x1.xctrl.pulse)", "v(x1.xctrl.wdone)",
              "v(x1.xctrl.done)", "v(x1.xctrl.rdone)"]
-    nodes += [f"v(x1.wl{r})" for r in range(ROWS)]
+    nodes += ["v(x1.xrep.rgwl)"] + [f"v(x1.gwl{r})" for r in range(ROWS)]
+    nodes += [f"v({local_wordline(r, g)})" for r in range(ROWS) for g in range(GROUPS)]
     nodes += [f"v(x1.bl{c})" for c in range(COLUMNS)] + [f"v(x1.blb{c})" for c in range(COLUMNS)]
     for access in ACCESSES:
         if access.kind == "write":

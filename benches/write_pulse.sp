@@ -1,4 +1,7 @@
 write pulse: pulse delivered by the control, and whether it writes the cell
+* Wire of the drawn array's global wordline, its complement and a group select, as extracted from the
+* drawn array, and the rest of the written row's local wordline (three more cells and the strip's wire).
+.param c_gwl_wire=22f c_gwlb_wire=28f c_gsb_wire=14.4f c_lwl_rest=8f
 
 * COLUMN BEHIND THE CONTROL
 * One column of 16 cells behind the real control, decoder, replica, precharge,
@@ -6,33 +9,86 @@ write pulse: pulse delivered by the control, and whether it writes the cell
 XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
 + weq dinq preb wlen wen vdd 0 ctrl
 XREP wlen preb sae vdd 0 replica
-XDEC raq0 raq1 raq2 raq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 rowdec
+XDEC raq0 raq1 raq2 raq3 wlen gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7 gwl8 gwl9 gwl10 gwl11 gwl12
++ gwl13 gwl14 gwl15 gwlb0 gwlb1 gwlb2 gwlb3 gwlb4 gwlb5 gwlb6 gwlb7 gwlb8 gwlb9 gwlb10 gwlb11 gwlb12
++ gwlb13 gwlb14 gwlb15 vdd 0 rowdec
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb wen dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
++ dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
-+ colmux
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
++ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
-Cdl dl 0 25.6f
-Cdlb dlb 0 25.6f
-XA0 bl0 blb0 wl0 vdd 0 bitcell
-XA1 bl0 blb0 wl1 vdd 0 bitcell
-XA2 bl0 blb0 wl2 vdd 0 bitcell
-XA3 bl0 blb0 wl3 vdd 0 bitcell
-XA4 bl0 blb0 wl4 vdd 0 bitcell
-XA5 bl0 blb0 wl5 vdd 0 bitcell
-XA6 bl0 blb0 wl6 vdd 0 bitcell
-XA7 bl0 blb0 wl7 vdd 0 bitcell
-XA8 bl0 blb0 wl8 vdd 0 bitcell
-XA9 bl0 blb0 wl9 vdd 0 bitcell
-XA10 bl0 blb0 wl10 vdd 0 bitcell
-XA11 bl0 blb0 wl11 vdd 0 bitcell
-XA12 bl0 blb0 wl12 vdd 0 bitcell
-XA13 bl0 blb0 wl13 vdd 0 bitcell
-XA14 bl0 blb0 wl14 vdd 0 bitcell
-XA15 bl0 blb0 wl15 vdd 0 bitcell
+Cdl dl 0 27.5f
+Cdlb dlb 0 27.5f
+* local gates of group 0, and the drawn array's wire on the global lines
+XL0 gwl0 gwlb0 gsb0 lwl0 vdd 0 wl_gate
+XL1 gwl1 gwlb1 gsb0 lwl1 vdd 0 wl_gate
+XL2 gwl2 gwlb2 gsb0 lwl2 vdd 0 wl_gate
+XL3 gwl3 gwlb3 gsb0 lwl3 vdd 0 wl_gate
+XL4 gwl4 gwlb4 gsb0 lwl4 vdd 0 wl_gate
+XL5 gwl5 gwlb5 gsb0 lwl5 vdd 0 wl_gate
+XL6 gwl6 gwlb6 gsb0 lwl6 vdd 0 wl_gate
+XL7 gwl7 gwlb7 gsb0 lwl7 vdd 0 wl_gate
+XL8 gwl8 gwlb8 gsb0 lwl8 vdd 0 wl_gate
+XL9 gwl9 gwlb9 gsb0 lwl9 vdd 0 wl_gate
+XL10 gwl10 gwlb10 gsb0 lwl10 vdd 0 wl_gate
+XL11 gwl11 gwlb11 gsb0 lwl11 vdd 0 wl_gate
+XL12 gwl12 gwlb12 gsb0 lwl12 vdd 0 wl_gate
+XL13 gwl13 gwlb13 gsb0 lwl13 vdd 0 wl_gate
+XL14 gwl14 gwlb14 gsb0 lwl14 vdd 0 wl_gate
+XL15 gwl15 gwlb15 gsb0 lwl15 vdd 0 wl_gate
+Cgwl0 gwl0 0 {c_gwl_wire}
+Cgwlb0 gwlb0 0 {c_gwlb_wire}
+Cgwl1 gwl1 0 {c_gwl_wire}
+Cgwlb1 gwlb1 0 {c_gwlb_wire}
+Cgwl2 gwl2 0 {c_gwl_wire}
+Cgwlb2 gwlb2 0 {c_gwlb_wire}
+Cgwl3 gwl3 0 {c_gwl_wire}
+Cgwlb3 gwlb3 0 {c_gwlb_wire}
+Cgwl4 gwl4 0 {c_gwl_wire}
+Cgwlb4 gwlb4 0 {c_gwlb_wire}
+Cgwl5 gwl5 0 {c_gwl_wire}
+Cgwlb5 gwlb5 0 {c_gwlb_wire}
+Cgwl6 gwl6 0 {c_gwl_wire}
+Cgwlb6 gwlb6 0 {c_gwlb_wire}
+Cgwl7 gwl7 0 {c_gwl_wire}
+Cgwlb7 gwlb7 0 {c_gwlb_wire}
+Cgwl8 gwl8 0 {c_gwl_wire}
+Cgwlb8 gwlb8 0 {c_gwlb_wire}
+Cgwl9 gwl9 0 {c_gwl_wire}
+Cgwlb9 gwlb9 0 {c_gwlb_wire}
+Cgwl10 gwl10 0 {c_gwl_wire}
+Cgwlb10 gwlb10 0 {c_gwlb_wire}
+Cgwl11 gwl11 0 {c_gwl_wire}
+Cgwlb11 gwlb11 0 {c_gwlb_wire}
+Cgwl12 gwl12 0 {c_gwl_wire}
+Cgwlb12 gwlb12 0 {c_gwlb_wire}
+Cgwl13 gwl13 0 {c_gwl_wire}
+Cgwlb13 gwlb13 0 {c_gwlb_wire}
+Cgwl14 gwl14 0 {c_gwl_wire}
+Cgwlb14 gwlb14 0 {c_gwlb_wire}
+Cgwl15 gwl15 0 {c_gwl_wire}
+Cgwlb15 gwlb15 0 {c_gwlb_wire}
+Cgsb0 gsb0 0 {c_gsb_wire}
+XA0 bl0 blb0 lwl0 vdd 0 bitcell
+Clwl0 lwl0 0 {c_lwl_rest}
+XA1 bl0 blb0 lwl1 vdd 0 bitcell
+XA2 bl0 blb0 lwl2 vdd 0 bitcell
+XA3 bl0 blb0 lwl3 vdd 0 bitcell
+XA4 bl0 blb0 lwl4 vdd 0 bitcell
+XA5 bl0 blb0 lwl5 vdd 0 bitcell
+XA6 bl0 blb0 lwl6 vdd 0 bitcell
+XA7 bl0 blb0 lwl7 vdd 0 bitcell
+XA8 bl0 blb0 lwl8 vdd 0 bitcell
+XA9 bl0 blb0 lwl9 vdd 0 bitcell
+XA10 bl0 blb0 lwl10 vdd 0 bitcell
+XA11 bl0 blb0 lwl11 vdd 0 bitcell
+XA12 bl0 blb0 lwl12 vdd 0 bitcell
+XA13 bl0 blb0 lwl13 vdd 0 bitcell
+XA14 bl0 blb0 lwl14 vdd 0 bitcell
+XA15 bl0 blb0 lwl15 vdd 0 bitcell
 
 Vclk clk_src 0 pwl(0 0 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0)
 Rclk clk_src clk 1000
@@ -64,14 +120,14 @@ Vdd vdd 0 {vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0
 
 .csparam vh={vdd/2}
-.save v(wl0) v(xa0.q) v(xa0.qb)
+.save v(lwl0) v(xa0.q) v(xa0.qb)
 .option reltol=1e-3 klu
 .tran 20p 14n uic
 
 .control
 run
-meas tran wl_rise when v(wl0)=$&vh rise=1 td=3n
-meas tran wl_fall when v(wl0)=$&vh fall=1 td=3n
+meas tran wl_rise when v(lwl0)=$&vh rise=1 td=3n
+meas tran wl_fall when v(lwl0)=$&vh fall=1 td=3n
 meas tran q_end find v(xa0.q) at=13.9n
 meas tran qb_end find v(xa0.qb) at=13.9n
 let width = (wl_fall - wl_rise) * 1e9

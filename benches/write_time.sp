@@ -1,5 +1,8 @@
 write time: pulse delivered by the control against the shortest pulse that writes
 .param pw=2
+* Wire of the drawn array's global wordline, its complement and a group select, as extracted from the
+* drawn array, and the rest of the written row's local wordline (three more cells and the strip's wire).
+.param c_gwl_wire=22f c_gwlb_wire=28f c_gsb_wire=14.4f c_lwl_rest=8f
 
 * DELIVERED PULSE
 * One column of 16 cells behind the real control, decoder, replica, precharge,
@@ -7,33 +10,86 @@ write time: pulse delivered by the control against the shortest pulse that write
 XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
 + weq dinq preb wlen wen vdd 0 ctrl
 XREP wlen preb sae vdd 0 replica
-XDEC raq0 raq1 raq2 raq3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 rowdec
+XDEC raq0 raq1 raq2 raq3 wlen gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7 gwl8 gwl9 gwl10 gwl11 gwl12
++ gwl13 gwl14 gwl15 gwlb0 gwlb1 gwlb2 gwlb3 gwlb4 gwlb5 gwlb6 gwlb7 gwlb8 gwlb9 gwlb10 gwlb11 gwlb12
++ gwlb13 gwlb14 gwlb15 vdd 0 rowdec
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb wen dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
++ dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
-+ colmux
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
++ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
-Cdl dl 0 25.6f
-Cdlb dlb 0 25.6f
-XA0 bl0 blb0 wl0 vdd 0 bitcell
-XA1 bl0 blb0 wl1 vdd 0 bitcell
-XA2 bl0 blb0 wl2 vdd 0 bitcell
-XA3 bl0 blb0 wl3 vdd 0 bitcell
-XA4 bl0 blb0 wl4 vdd 0 bitcell
-XA5 bl0 blb0 wl5 vdd 0 bitcell
-XA6 bl0 blb0 wl6 vdd 0 bitcell
-XA7 bl0 blb0 wl7 vdd 0 bitcell
-XA8 bl0 blb0 wl8 vdd 0 bitcell
-XA9 bl0 blb0 wl9 vdd 0 bitcell
-XA10 bl0 blb0 wl10 vdd 0 bitcell
-XA11 bl0 blb0 wl11 vdd 0 bitcell
-XA12 bl0 blb0 wl12 vdd 0 bitcell
-XA13 bl0 blb0 wl13 vdd 0 bitcell
-XA14 bl0 blb0 wl14 vdd 0 bitcell
-XA15 bl0 blb0 wl15 vdd 0 bitcell
+Cdl dl 0 27.5f
+Cdlb dlb 0 27.5f
+* local gates of group 0, and the drawn array's wire on the global lines
+XL0 gwl0 gwlb0 gsb0 lwl0 vdd 0 wl_gate
+XL1 gwl1 gwlb1 gsb0 lwl1 vdd 0 wl_gate
+XL2 gwl2 gwlb2 gsb0 lwl2 vdd 0 wl_gate
+XL3 gwl3 gwlb3 gsb0 lwl3 vdd 0 wl_gate
+XL4 gwl4 gwlb4 gsb0 lwl4 vdd 0 wl_gate
+XL5 gwl5 gwlb5 gsb0 lwl5 vdd 0 wl_gate
+XL6 gwl6 gwlb6 gsb0 lwl6 vdd 0 wl_gate
+XL7 gwl7 gwlb7 gsb0 lwl7 vdd 0 wl_gate
+XL8 gwl8 gwlb8 gsb0 lwl8 vdd 0 wl_gate
+XL9 gwl9 gwlb9 gsb0 lwl9 vdd 0 wl_gate
+XL10 gwl10 gwlb10 gsb0 lwl10 vdd 0 wl_gate
+XL11 gwl11 gwlb11 gsb0 lwl11 vdd 0 wl_gate
+XL12 gwl12 gwlb12 gsb0 lwl12 vdd 0 wl_gate
+XL13 gwl13 gwlb13 gsb0 lwl13 vdd 0 wl_gate
+XL14 gwl14 gwlb14 gsb0 lwl14 vdd 0 wl_gate
+XL15 gwl15 gwlb15 gsb0 lwl15 vdd 0 wl_gate
+Cgwl0 gwl0 0 {c_gwl_wire}
+Cgwlb0 gwlb0 0 {c_gwlb_wire}
+Cgwl1 gwl1 0 {c_gwl_wire}
+Cgwlb1 gwlb1 0 {c_gwlb_wire}
+Cgwl2 gwl2 0 {c_gwl_wire}
+Cgwlb2 gwlb2 0 {c_gwlb_wire}
+Cgwl3 gwl3 0 {c_gwl_wire}
+Cgwlb3 gwlb3 0 {c_gwlb_wire}
+Cgwl4 gwl4 0 {c_gwl_wire}
+Cgwlb4 gwlb4 0 {c_gwlb_wire}
+Cgwl5 gwl5 0 {c_gwl_wire}
+Cgwlb5 gwlb5 0 {c_gwlb_wire}
+Cgwl6 gwl6 0 {c_gwl_wire}
+Cgwlb6 gwlb6 0 {c_gwlb_wire}
+Cgwl7 gwl7 0 {c_gwl_wire}
+Cgwlb7 gwlb7 0 {c_gwlb_wire}
+Cgwl8 gwl8 0 {c_gwl_wire}
+Cgwlb8 gwlb8 0 {c_gwlb_wire}
+Cgwl9 gwl9 0 {c_gwl_wire}
+Cgwlb9 gwlb9 0 {c_gwlb_wire}
+Cgwl10 gwl10 0 {c_gwl_wire}
+Cgwlb10 gwlb10 0 {c_gwlb_wire}
+Cgwl11 gwl11 0 {c_gwl_wire}
+Cgwlb11 gwlb11 0 {c_gwlb_wire}
+Cgwl12 gwl12 0 {c_gwl_wire}
+Cgwlb12 gwlb12 0 {c_gwlb_wire}
+Cgwl13 gwl13 0 {c_gwl_wire}
+Cgwlb13 gwlb13 0 {c_gwlb_wire}
+Cgwl14 gwl14 0 {c_gwl_wire}
+Cgwlb14 gwlb14 0 {c_gwlb_wire}
+Cgwl15 gwl15 0 {c_gwl_wire}
+Cgwlb15 gwlb15 0 {c_gwlb_wire}
+Cgsb0 gsb0 0 {c_gsb_wire}
+XA0 bl0 blb0 lwl0 vdd 0 bitcell
+Clwl0 lwl0 0 {c_lwl_rest}
+XA1 bl0 blb0 lwl1 vdd 0 bitcell
+XA2 bl0 blb0 lwl2 vdd 0 bitcell
+XA3 bl0 blb0 lwl3 vdd 0 bitcell
+XA4 bl0 blb0 lwl4 vdd 0 bitcell
+XA5 bl0 blb0 lwl5 vdd 0 bitcell
+XA6 bl0 blb0 lwl6 vdd 0 bitcell
+XA7 bl0 blb0 lwl7 vdd 0 bitcell
+XA8 bl0 blb0 lwl8 vdd 0 bitcell
+XA9 bl0 blb0 lwl9 vdd 0 bitcell
+XA10 bl0 blb0 lwl10 vdd 0 bitcell
+XA11 bl0 blb0 lwl11 vdd 0 bitcell
+XA12 bl0 blb0 lwl12 vdd 0 bitcell
+XA13 bl0 blb0 lwl13 vdd 0 bitcell
+XA14 bl0 blb0 lwl14 vdd 0 bitcell
+XA15 bl0 blb0 lwl15 vdd 0 bitcell
 
 Vclk clk_src 0 pwl(0 0 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0)
 Rclk clk_src clk 1000
@@ -53,32 +109,86 @@ Rca3 low_src ca3 1000
 * SHORTEST PULSE
 * The same column with its decoder, precharge and mux, driven from sources:
 * WLEN and WEN open for pw ns, precharge off around them.
-XDECS s_low s_low s_low s_low s_wlen s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9
-+ s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 vdd 0 rowdec
+XDECS s_low s_low s_low s_low s_wlen s_gwl0 s_gwl1 s_gwl2 s_gwl3 s_gwl4 s_gwl5 s_gwl6 s_gwl7 s_gwl8
++ s_gwl9 s_gwl10 s_gwl11 s_gwl12 s_gwl13 s_gwl14 s_gwl15 s_gwlb0 s_gwlb1 s_gwlb2 s_gwlb3 s_gwlb4
++ s_gwlb5 s_gwlb6 s_gwlb7 s_gwlb8 s_gwlb9 s_gwlb10 s_gwlb11 s_gwlb12 s_gwlb13 s_gwlb14 s_gwlb15 vdd
++ 0 rowdec
 XPWDS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
 + s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
-+ s_blb12 s_blb13 s_blb14 s_blb15 s_dl s_dlb s_preb s_wlen s_dinq vdd 0 prech_wd
++ s_blb12 s_blb13 s_blb14 s_blb15 s_dl s_dlb s_preb s_low s_low s_low s_low s_wlen s_dinq vdd 0
++ prech_wd
 XMUXS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
 + s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
-+ s_blb12 s_blb13 s_blb14 s_blb15 s_low s_low s_low s_low s_wlen s_dl s_dlb vdd 0 colmux
-Cdls s_dl 0 25.6f
-Cdlbs s_dlb 0 25.6f
-XB0 s_bl0 s_blb0 s_wl0 vdd 0 bitcell
-XB1 s_bl0 s_blb0 s_wl1 vdd 0 bitcell
-XB2 s_bl0 s_blb0 s_wl2 vdd 0 bitcell
-XB3 s_bl0 s_blb0 s_wl3 vdd 0 bitcell
-XB4 s_bl0 s_blb0 s_wl4 vdd 0 bitcell
-XB5 s_bl0 s_blb0 s_wl5 vdd 0 bitcell
-XB6 s_bl0 s_blb0 s_wl6 vdd 0 bitcell
-XB7 s_bl0 s_blb0 s_wl7 vdd 0 bitcell
-XB8 s_bl0 s_blb0 s_wl8 vdd 0 bitcell
-XB9 s_bl0 s_blb0 s_wl9 vdd 0 bitcell
-XB10 s_bl0 s_blb0 s_wl10 vdd 0 bitcell
-XB11 s_bl0 s_blb0 s_wl11 vdd 0 bitcell
-XB12 s_bl0 s_blb0 s_wl12 vdd 0 bitcell
-XB13 s_bl0 s_blb0 s_wl13 vdd 0 bitcell
-XB14 s_bl0 s_blb0 s_wl14 vdd 0 bitcell
-XB15 s_bl0 s_blb0 s_wl15 vdd 0 bitcell
++ s_blb12 s_blb13 s_blb14 s_blb15 s_low s_low s_low s_low s_wlen s_preb s_dl s_dlb s_gsb0 s_gsb1
++ s_gsb2 s_gsb3 vdd 0 colmux
+Cdls s_dl 0 27.5f
+Cdlbs s_dlb 0 27.5f
+XLS0 s_gwl0 s_gwlb0 s_gsb0 s_lwl0 vdd 0 wl_gate
+XLS1 s_gwl1 s_gwlb1 s_gsb0 s_lwl1 vdd 0 wl_gate
+XLS2 s_gwl2 s_gwlb2 s_gsb0 s_lwl2 vdd 0 wl_gate
+XLS3 s_gwl3 s_gwlb3 s_gsb0 s_lwl3 vdd 0 wl_gate
+XLS4 s_gwl4 s_gwlb4 s_gsb0 s_lwl4 vdd 0 wl_gate
+XLS5 s_gwl5 s_gwlb5 s_gsb0 s_lwl5 vdd 0 wl_gate
+XLS6 s_gwl6 s_gwlb6 s_gsb0 s_lwl6 vdd 0 wl_gate
+XLS7 s_gwl7 s_gwlb7 s_gsb0 s_lwl7 vdd 0 wl_gate
+XLS8 s_gwl8 s_gwlb8 s_gsb0 s_lwl8 vdd 0 wl_gate
+XLS9 s_gwl9 s_gwlb9 s_gsb0 s_lwl9 vdd 0 wl_gate
+XLS10 s_gwl10 s_gwlb10 s_gsb0 s_lwl10 vdd 0 wl_gate
+XLS11 s_gwl11 s_gwlb11 s_gsb0 s_lwl11 vdd 0 wl_gate
+XLS12 s_gwl12 s_gwlb12 s_gsb0 s_lwl12 vdd 0 wl_gate
+XLS13 s_gwl13 s_gwlb13 s_gsb0 s_lwl13 vdd 0 wl_gate
+XLS14 s_gwl14 s_gwlb14 s_gsb0 s_lwl14 vdd 0 wl_gate
+XLS15 s_gwl15 s_gwlb15 s_gsb0 s_lwl15 vdd 0 wl_gate
+Cgwls0 s_gwl0 0 {c_gwl_wire}
+Cgwlbs0 s_gwlb0 0 {c_gwlb_wire}
+Cgwls1 s_gwl1 0 {c_gwl_wire}
+Cgwlbs1 s_gwlb1 0 {c_gwlb_wire}
+Cgwls2 s_gwl2 0 {c_gwl_wire}
+Cgwlbs2 s_gwlb2 0 {c_gwlb_wire}
+Cgwls3 s_gwl3 0 {c_gwl_wire}
+Cgwlbs3 s_gwlb3 0 {c_gwlb_wire}
+Cgwls4 s_gwl4 0 {c_gwl_wire}
+Cgwlbs4 s_gwlb4 0 {c_gwlb_wire}
+Cgwls5 s_gwl5 0 {c_gwl_wire}
+Cgwlbs5 s_gwlb5 0 {c_gwlb_wire}
+Cgwls6 s_gwl6 0 {c_gwl_wire}
+Cgwlbs6 s_gwlb6 0 {c_gwlb_wire}
+Cgwls7 s_gwl7 0 {c_gwl_wire}
+Cgwlbs7 s_gwlb7 0 {c_gwlb_wire}
+Cgwls8 s_gwl8 0 {c_gwl_wire}
+Cgwlbs8 s_gwlb8 0 {c_gwlb_wire}
+Cgwls9 s_gwl9 0 {c_gwl_wire}
+Cgwlbs9 s_gwlb9 0 {c_gwlb_wire}
+Cgwls10 s_gwl10 0 {c_gwl_wire}
+Cgwlbs10 s_gwlb10 0 {c_gwlb_wire}
+Cgwls11 s_gwl11 0 {c_gwl_wire}
+Cgwlbs11 s_gwlb11 0 {c_gwlb_wire}
+Cgwls12 s_gwl12 0 {c_gwl_wire}
+Cgwlbs12 s_gwlb12 0 {c_gwlb_wire}
+Cgwls13 s_gwl13 0 {c_gwl_wire}
+Cgwlbs13 s_gwlb13 0 {c_gwlb_wire}
+Cgwls14 s_gwl14 0 {c_gwl_wire}
+Cgwlbs14 s_gwlb14 0 {c_gwlb_wire}
+Cgwls15 s_gwl15 0 {c_gwl_wire}
+Cgwlbs15 s_gwlb15 0 {c_gwlb_wire}
+Cgsbs0 s_gsb0 0 {c_gsb_wire}
+XB0 s_bl0 s_blb0 s_lwl0 vdd 0 bitcell
+Clwls0 s_lwl0 0 {c_lwl_rest}
+XB1 s_bl0 s_blb0 s_lwl1 vdd 0 bitcell
+XB2 s_bl0 s_blb0 s_lwl2 vdd 0 bitcell
+XB3 s_bl0 s_blb0 s_lwl3 vdd 0 bitcell
+XB4 s_bl0 s_blb0 s_lwl4 vdd 0 bitcell
+XB5 s_bl0 s_blb0 s_lwl5 vdd 0 bitcell
+XB6 s_bl0 s_blb0 s_lwl6 vdd 0 bitcell
+XB7 s_bl0 s_blb0 s_lwl7 vdd 0 bitcell
+XB8 s_bl0 s_blb0 s_lwl8 vdd 0 bitcell
+XB9 s_bl0 s_blb0 s_lwl9 vdd 0 bitcell
+XB10 s_bl0 s_blb0 s_lwl10 vdd 0 bitcell
+XB11 s_bl0 s_blb0 s_lwl11 vdd 0 bitcell
+XB12 s_bl0 s_blb0 s_lwl12 vdd 0 bitcell
+XB13 s_bl0 s_blb0 s_lwl13 vdd 0 bitcell
+XB14 s_bl0 s_blb0 s_lwl14 vdd 0 bitcell
+XB15 s_bl0 s_blb0 s_lwl15 vdd 0 bitcell
 
 Vswlen s_wlen_src 0 pwl(0 0 4n 0 4.1n {vdd} {4n+pw*1n} {vdd} {4.1n+pw*1n} 0)
 Rswlen s_wlen_src s_wlen 200
@@ -110,7 +220,7 @@ Vdd vdd 0 {vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0
 
 .csparam vh={vdd/2}
-.save v(wl0) v(s_wl0) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb)
+.save v(lwl0) v(s_lwl0) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb)
 .option reltol=1e-3 klu
 * The run starts from the start state (uic): an operating point of the two
 * columns took about a minute of gmin stepping for every step of the search.
@@ -118,8 +228,8 @@ Vdd vdd 0 {vdd}
 
 .control
 run
-meas tran wl_rise when v(wl0)=$&vh rise=1 td=3n
-meas tran wl_fall when v(wl0)=$&vh fall=1 td=3n
+meas tran wl_rise when v(lwl0)=$&vh rise=1 td=3n
+meas tran wl_fall when v(lwl0)=$&vh fall=1 td=3n
 meas tran delivered_q find v(xa0.q) at=13.9n
 let width = (wl_fall - wl_rise) * 1e9
 set delivered = "$&width"
@@ -143,8 +253,8 @@ while $step < 8
   meas tran flipped_q find v(xb0.q) at=13.9n
   if flipped_q > $&vh
     set high = $middle
-    meas tran s_rise when v(s_wl0)=$&vh rise=1 td=3n
-    meas tran s_fall when v(s_wl0)=$&vh fall=1 td=3n
+    meas tran s_rise when v(s_lwl0)=$&vh rise=1 td=3n
+    meas tran s_fall when v(s_lwl0)=$&vh fall=1 td=3n
     let width = (s_fall - s_rise) * 1e9
     set shortest = "$&width"
   else

@@ -24,7 +24,7 @@ XMBP rgwlb d1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
 XMJ1 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
 XMJ2 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
 XMJ3 VSS VDD rgwl VDD sg13_lv_pmos w=0.6u l=0.13u
-CRGWL rgwl VSS 37.5f                                      $ global wordline wire, a drawn row's length
+CRGWL rgwl VSS 22f                                        $ global wordline wire of a drawn row, as extracted
 CRGWLB rgwlb VSS 2f                                       $ a few um to the one gate below, estimated
 
 * The real complement carries a row's wire, but it is low before GWL is half up, so the light copy here
@@ -83,7 +83,7 @@ XMPD rdl PREB VDD VDD sg13_lv_pmos w=1.0u l=0.13u        $ same as the data line
 XMEQD rdl PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u       $ the data-line equalizer
 XMWD rdl VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u         $ the write driver's enable device, off in reads
 XMSA VSS rdl VSS VSS sg13_lv_nmos w=2.0u l=0.15u         $ one input of the sense amplifier
-CRDL rdl VSS 25.6f                                        $ data-line wire across 16 drawn columns of 8.01 um, estimated
+CRDL rdl VSS 27.5f                                        $ data-line wire across the drawn array's 137.5 um, estimated
 
 * DETECTOR
 XMI1N det rbl VSS VSS sg13_lv_nmos w=0.2u l=0.13u        $ weak pull-down, trips above mid-rail

@@ -17,26 +17,28 @@ def write_log(folder, text):
 
 def test_a_whole_run_gives_its_analysis_seconds(tmp_path):
     path = write_log(tmp_path, case_text("access_strike_tt.log"))
-    assert access_strike_check.check(path) == pytest.approx(385.5)
+    assert access_strike_check.check(path) == pytest.approx(405.5)
 
 
 def test_the_seconds_are_summed_not_the_last_or_largest(tmp_path):
     text = case_text("access_strike_tt.log").replace(
         "Total analysis time (seconds) = 5.5", "Total analysis time (seconds) = 40", 1)
-    assert access_strike_check.check(write_log(tmp_path, text)) == pytest.approx(420)
+    assert access_strike_check.check(write_log(tmp_path, text)) == pytest.approx(440)
 
 
 @pytest.mark.parametrize("change", [
     lambda text: text + "Error: RHS \"(vflip - mid + spread)/(2*spread)\" invalid\n",
     lambda text: text.replace("v_flip_mv", "Warning from checkvalid: vector vflip is not available\nv_flip_mv", 1),
-    lambda text: text.replace("held_read_half = 2\n", ""),
-    lambda text: text.replace("held_read_half = 2\n", "held_read_half = 2\nheld_read_half = 2\n"),
-    lambda text: text.replace("held_read_half = 2", "held_read_half = two"),
-    lambda text: text.replace("held_read_half = 2", "held_read_half = 2.5"),
-    lambda text: text.replace("held_write_half = 2", "held_write_half = 5"),
+    lambda text: text.replace("held_read_held = 4\n", ""),
+    lambda text: text.replace("held_read_held = 4\n", "held_read_held = 4\nheld_read_held = 4\n"),
+    lambda text: text.replace("held_read_held = 4", "held_read_held = four"),
+    lambda text: text.replace("held_read_held = 4", "held_read_held = 3.5"),
+    lambda text: text.replace("held_write_held = 4", "held_write_held = 5"),
     lambda text: text.replace("held_read_cell = 6", "held_read_cell = 7"),
     lambda text: text.replace("exc_read_cell_xp2b_s0_mv", "exc_read_cell_xp2_s0_mv"),
-    lambda text: text.replace("window_read_half_ns = 1.11722", "window_read_half_ns = nan"),
+    lambda text: text.replace("held_closed = 1", "held_closed = 2"),
+    lambda text: text.replace("exc_local_gate_xmp_s1_mv", "exc_local_gate_xmp_s0_mv"),
+    lambda text: text.replace("window_write_column_ns = 1.35993", "window_write_column_ns = nan"),
     lambda text: text.replace("Total analysis time (seconds) = 5.5\n", ""),
     lambda text: text + "Total analysis time (seconds) = 10\n",
     lambda text: "",
@@ -62,4 +64,4 @@ def test_main_prints_the_seconds(tmp_path, monkeypatch, capsys):
     write_log(tmp_path, case_text("access_strike_tt.log"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert access_strike_check.main() == 0
-    assert capsys.readouterr().out == "cpu_s = 385.5\n"
+    assert capsys.readouterr().out == "cpu_s = 405.5\n"

@@ -33,7 +33,8 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
     time = np.arange(0, stop, 0.01 * NS)
     waves = {"time": time, "v(clk)": np.zeros_like(time), "i(vdd)": np.zeros_like(time)}
     for r in range(pattern.ROWS):
-        waves[f"v(x1.wl{r})"] = np.zeros_like(time)
+        for g in range(pattern.GROUPS):
+            waves[f"v({pattern.local_wordline(r, g)})"] = np.zeros_like(time)
     for c in range(pattern.COLUMNS):
         waves[f"v(x1.bl{c})"] = np.full_like(time, VDD)
         waves[f"v(x1.blb{c})"] = np.full_like(time, VDD)
@@ -53,7 +54,8 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
         pulse = (time >= edge + 0.5 * NS) & (time < edge + 2.5 * NS)
         waves["v(clk)"] = np.maximum(waves["v(clk)"], np.where(
             (time >= edge) & (time < edge + access.high_ns * NS), ramp(time, edge, 0, VDD), 0))
-        waves[f"v(x1.wl{access.row})"] = np.where(pulse, VDD, waves[f"v(x1.wl{access.row})"])
+        opened = f"v({pattern.local_wordline(access.row, pattern.group_of(access.column))})"
+        waves[opened] = np.where(pulse, VDD, waves[opened])
         if access.kind == "write":
             q = f"v({pattern.cell_node(access.row, access.column, 'q')})"
             qb = f"v({pattern.cell_node(access.row, access.column, 'qb')})"
@@ -76,7 +78,9 @@ def synthetic(accesses, delays=(1.5, 3.0), splits=(0.10, 0.15), glitch=0.05, dip
             waves["i(vdd)"] = np.where(inside, read_current, waves["i(vdd)"])
             reads += 1
     waves["v(dout)"] = dout
-    waves["v(x1.wl7)"] = np.where((time > edges[0] + 1 * NS) & (time < edges[0] + 2 * NS), glitch, 0)
+    # a closed group's local wordline in the first access's row
+    waves[f"v({pattern.local_wordline(accesses[0].row, 3)})"] = np.where(
+        (time > edges[0] + 1 * NS) & (time < edges[0] + 2 * NS), glitch, 0)
     held = [edge for access, edge in zip(accesses, edges) if access.high_ns > pattern.PERIOD_NS / 2]
     if held:
         dipped = (time > held[0] + 15 * NS) & (time < held[0] + 16 * NS)

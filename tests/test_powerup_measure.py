@@ -19,7 +19,7 @@ def ramp(time, at, low, high, edge=0.05 * NS):
 
 
 def synthetic(start, pulse_close=2.0, wdone_rise=1.0, idle_from=4.0, low_line="v(x1.bl3)", low_level=0.97,
-              high_line="v(x1.wl7)", high_level=0.03, dout_start=0.0, reads=((1, 1.5), (0, 2.5))):
+              high_line="v(x1.xarr.lwl7g2)", high_level=0.03, dout_start=0.0, reads=((1, 1.5), (0, 2.5))):
     """Waves of an ideal macro: the forced pulse closes at pulse_close ns and the lines are precharged
     from idle_from ns, or from the end of the ramp; each read moves DOUT at its delay, or not at all
     if the delay is None."""
@@ -81,11 +81,13 @@ def test_worst_line_in_either_order():
     two = measure.measure(synthetic("read_start", low_line="v(x1.xrep.rbl)", low_level=0.95), VDD, "read_start")
     assert one["bl_min_pct"] == pytest.approx(95, abs=0.01)
     assert two["bl_min_pct"] == pytest.approx(95, abs=0.01)
-    one = measure.measure(synthetic("ramp", high_line="v(x1.wl0)", high_level=0.2), VDD, "ramp")
+    one = measure.measure(synthetic("ramp", high_line="v(x1.gwl0)", high_level=0.2), VDD, "ramp")
     two = measure.measure(synthetic("ramp", high_line="v(x1.xrep.rwl)", high_level=0.2), VDD, "ramp")
+    three = measure.measure(synthetic("ramp", high_line="v(x1.xarr.lwl15g0)", high_level=0.2), VDD, "ramp")
     assert one["wl_max_pct"] == pytest.approx(20, abs=0.01)
     assert two["wl_max_pct"] == pytest.approx(20, abs=0.01)
-    under = measure.measure(synthetic("ramp", high_line="v(x1.wl5)", high_level=-0.05), VDD, "ramp")
+    assert three["wl_max_pct"] == pytest.approx(20, abs=0.01)
+    under = measure.measure(synthetic("ramp", high_line="v(x1.xarr.lwl5g3)", high_level=-0.05), VDD, "ramp")
     assert under["wl_max_pct"] == pytest.approx(5, abs=0.01)
 
 

@@ -50,12 +50,15 @@ def test_every_twin_has_the_size_of_its_device():
 
 def test_every_access_strike_twin_has_the_size_of_its_device():
     cell = read("cells/bitcell.spice")
+    gate = read("cells/wl_gate.spice")
+    assert len(devices(gate, "X")) == 3
     bench = read("benches/access_strike.sp")
     twins = devices(bench, "XS")
     assert sorted(twins) == sorted(
-        ["A_FLIP"] + [f"{device}_R15C{column}" for device in ("A", "AB") for column in (0, 1)]
+        ["A_FLIP", "A_R0C4", "MP_L15G0"]
+        + [f"{device}_R15C{column}" for device in ("A", "AB") for column in (0, 1)]
         + [f"{device}_R0C{column}" for device in ("A", "AB", "P1", "P2", "P1B", "P2B") for column in (0, 1)])
-    assert placed_twin_differences(cell, bench) == []
+    assert placed_twin_differences(cell + gate, bench) == []
 
 
 CELL = """

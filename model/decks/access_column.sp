@@ -17,10 +17,11 @@ XR13 bl0 blb0 wl13 vdd 0 bitcell
 XR14 bl0 blb0 wl14 vdd 0 bitcell
 XR15 bl0 blb0 wl15 vdd 0 bitcell
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb wen dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
++ dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen dl dlb vdd 0
-+ colmux
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
++ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
 
 * DATA LINES
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
@@ -98,6 +99,9 @@ Vrbl xrep.rbl 0 {vdd} ac {probe == 4 ? 1 : 0}
 .nodeset v(xr11.q)={(1 - data) * vdd} v(xr11.qb)={data * vdd} v(xr12.q)={(1 - data) * vdd} v(xr12.qb)={data * vdd}
 .nodeset v(xr13.q)={(1 - data) * vdd} v(xr13.qb)={data * vdd} v(xr14.q)={(1 - data) * vdd} v(xr14.qb)={data * vdd}
 .nodeset v(xr15.q)={(1 - data) * vdd} v(xr15.qb)={data * vdd}
+
+* The column latch of the mux follows the mux parameter, where WLEN and PREB alone would leave it free.
+.nodeset v(xmux.open)={mux * vdd} v(xmux.open_b)={(1 - mux) * vdd}
 
 .csparam omega={2 * 3.14159265358979 * 1e6}
 .csparam vsup={vdd}
