@@ -8,16 +8,16 @@ write pulse: pulse delivered by the control, and whether it writes the cell
 * mux and sense amplifier; row 0, column 0 is written from 0 to 1.
 XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
 + weq dinq preb wlen wen vdd 0 ctrl
-XREP wlen preb sae vdd 0 replica
+XREP wlen weq preb sae vdd 0 replica
 XDEC raq0 raq1 raq2 raq3 wlen gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7 gwl8 gwl9 gwl10 gwl11 gwl12
 + gwl13 gwl14 gwl15 gwlb0 gwlb1 gwlb2 gwlb3 gwlb4 gwlb5 gwlb6 gwlb7 gwlb8 gwlb9 gwlb10 gwlb11 gwlb12
 + gwlb13 gwlb14 gwlb15 vdd 0 rowdec
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
-+ dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb lowb0 lowb1 lowb2 lowb3
++ caq2 caq3 wen dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
 + blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
-+ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
++ gsb0 gsb1 gsb2 gsb3 lowb0 lowb1 lowb2 lowb3 vdd 0 colmux
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 27.5f

@@ -9,16 +9,16 @@ write time: pulse delivered by the control against the shortest pulse that write
 * mux and sense amplifier; row 0, column 0 is written from 0 to 1.
 XCTRL clk ra0 ra1 ra2 ra3 ca0 ca1 ca2 ca3 we din sae sadone raq0 raq1 raq2 raq3 caq0 caq1 caq2 caq3
 + weq dinq preb wlen wen vdd 0 ctrl
-XREP wlen preb sae vdd 0 replica
+XREP wlen weq preb sae vdd 0 replica
 XDEC raq0 raq1 raq2 raq3 wlen gwl0 gwl1 gwl2 gwl3 gwl4 gwl5 gwl6 gwl7 gwl8 gwl9 gwl10 gwl11 gwl12
 + gwl13 gwl14 gwl15 gwlb0 gwlb1 gwlb2 gwlb3 gwlb4 gwlb5 gwlb6 gwlb7 gwlb8 gwlb9 gwlb10 gwlb11 gwlb12
 + gwlb13 gwlb14 gwlb15 vdd 0 rowdec
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
-+ dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb lowb0 lowb1 lowb2 lowb3
++ caq2 caq3 wen dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
 + blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
-+ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
++ gsb0 gsb1 gsb2 gsb3 lowb0 lowb1 lowb2 lowb3 vdd 0 colmux
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 27.5f
@@ -115,12 +115,12 @@ XDECS s_low s_low s_low s_low s_wlen s_gwl0 s_gwl1 s_gwl2 s_gwl3 s_gwl4 s_gwl5 s
 + 0 rowdec
 XPWDS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
 + s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
-+ s_blb12 s_blb13 s_blb14 s_blb15 s_dl s_dlb s_preb s_low s_low s_low s_low s_wlen s_dinq vdd 0
-+ prech_wd
++ s_blb12 s_blb13 s_blb14 s_blb15 s_dl s_dlb s_preb s_lowb0 s_lowb1 s_lowb2 s_lowb3 s_low s_low
++ s_wlen s_dinq vdd 0 prech_wd
 XMUXS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
 + s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
 + s_blb12 s_blb13 s_blb14 s_blb15 s_low s_low s_low s_low s_wlen s_preb s_dl s_dlb s_gsb0 s_gsb1
-+ s_gsb2 s_gsb3 vdd 0 colmux
++ s_gsb2 s_gsb3 s_lowb0 s_lowb1 s_lowb2 s_lowb3 vdd 0 colmux
 Cdls s_dl 0 27.5f
 Cdlbs s_dlb 0 27.5f
 XLS0 s_gwl0 s_gwlb0 s_gsb0 s_lwl0 vdd 0 wl_gate

@@ -1,6 +1,6 @@
 .subckt colmux BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2
 + BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 CAQ0 CAQ1 CAQ2 CAQ3 WLEN
-+ PREB DL DLB GSB0 GSB1 GSB2 GSB3 VDD VSS
++ PREB DL DLB GSB0 GSB1 GSB2 GSB3 LOWB0 LOWB1 LOWB2 LOWB3 VDD VSS
 
 * ADDRESS COMPLEMENTS
 XMAN0 caqb0 CAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ drives two NOR inputs
@@ -13,24 +13,24 @@ XMAN3 caqb3 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMAP3 caqb3 CAQ3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * PREDECODE
-* The lower pair is active low for the NOR2 in each column, the upper pair active high for the
-* group gates.
-XMPL0N0 low_b0 caqb1 pl0 VSS sg13_lv_nmos w=0.8u l=0.13u  $ four NOR2 inputs and the line wire
+* The lower pair is active low for the NOR2 in each column, here and in prech_wd, which shares these
+* lines; the upper pair is active high for the group gates.
+XMPL0N0 LOWB0 caqb1 pl0 VSS sg13_lv_nmos w=0.8u l=0.13u  $ eight NOR2 inputs and the line wire
 XMPL0N1 pl0 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMPL0P0 low_b0 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL0P1 low_b0 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL1N0 low_b1 caqb1 pl1 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL0P0 LOWB0 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL0P1 LOWB0 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL1N0 LOWB1 caqb1 pl1 VSS sg13_lv_nmos w=0.8u l=0.13u
 XMPL1N1 pl1 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMPL1P0 low_b1 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL1P1 low_b1 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL2N0 low_b2 CAQ1 pl2 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL1P0 LOWB1 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL1P1 LOWB1 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL2N0 LOWB2 CAQ1 pl2 VSS sg13_lv_nmos w=0.8u l=0.13u
 XMPL2N1 pl2 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMPL2P0 low_b2 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL2P1 low_b2 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL3N0 low_b3 CAQ1 pl3 VSS sg13_lv_nmos w=0.8u l=0.13u
+XMPL2P0 LOWB2 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL2P1 LOWB2 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL3N0 LOWB3 CAQ1 pl3 VSS sg13_lv_nmos w=0.8u l=0.13u
 XMPL3N1 pl3 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMPL3P0 low_b3 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPL3P1 low_b3 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL3P0 LOWB3 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMPL3P1 LOWB3 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPH0N0 pre_high0 CAQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ two gate inputs
 XMPH0N1 pre_high0 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPH0P0 pre_high0_p CAQ2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ series pair at twice the width
@@ -47,10 +47,10 @@ XMPH3N0 pre_high3 caqb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPH3N1 pre_high3 caqb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMPH3P0 pre_high3_p caqb2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPH3P1 pre_high3 caqb3 pre_high3_p VDD sg13_lv_pmos w=0.6u l=0.13u
-CLOW0 low_b0 VSS 21f  $ columns i, i+4, i+8 and i+12: 13 pitches of 8.01 um at 0.2 fF/um, estimated
-CLOW1 low_b1 VSS 21f
-CLOW2 low_b2 VSS 21f
-CLOW3 low_b3 VSS 21f
+CLOW0 LOWB0 VSS 21f  $ columns i, i+4, i+8 and i+12: 13 pitches of 8.01 um at 0.2 fF/um, estimated
+CLOW1 LOWB1 VSS 21f
+CLOW2 LOWB2 VSS 21f
+CLOW3 LOWB3 VSS 21f
 
 * ACCESS LATCH
 * open rises with WLEN and falls only when PREB falls, after every local wordline is off. PREB low
@@ -132,98 +132,98 @@ CGROUP3 group_b3 VSS 5f
 
 * COLUMN SELECT
 XMS0N0 sel0 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ NOR2 on two 0.8 um mux gates and an inverter
-XMS0N1 sel0 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS0P0 s0 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ series pair, its rise opens the column
+XMS0N1 sel0 LOWB0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS0P0 s0 LOWB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ series pair, its rise opens the column
 XMS0P1 sel0 group_b0 s0 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI0N selb0 sel0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ two 0.8 um mux gates
 XMI0P selb0 sel0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS1N0 sel1 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS1N1 sel1 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS1P0 s1 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS1N1 sel1 LOWB1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS1P0 s1 LOWB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS1P1 sel1 group_b0 s1 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI1N selb1 sel1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI1P selb1 sel1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS2N0 sel2 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS2N1 sel2 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS2P0 s2 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS2N1 sel2 LOWB2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS2P0 s2 LOWB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS2P1 sel2 group_b0 s2 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI2N selb2 sel2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI2P selb2 sel2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS3N0 sel3 group_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS3N1 sel3 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS3P0 s3 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS3N1 sel3 LOWB3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS3P0 s3 LOWB3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS3P1 sel3 group_b0 s3 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI3N selb3 sel3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI3P selb3 sel3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS4N0 sel4 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS4N1 sel4 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS4P0 s4 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS4N1 sel4 LOWB0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS4P0 s4 LOWB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS4P1 sel4 group_b1 s4 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI4N selb4 sel4 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI4P selb4 sel4 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS5N0 sel5 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS5N1 sel5 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS5P0 s5 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS5N1 sel5 LOWB1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS5P0 s5 LOWB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS5P1 sel5 group_b1 s5 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI5N selb5 sel5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI5P selb5 sel5 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS6N0 sel6 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS6N1 sel6 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS6P0 s6 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS6N1 sel6 LOWB2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS6P0 s6 LOWB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS6P1 sel6 group_b1 s6 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI6N selb6 sel6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI6P selb6 sel6 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS7N0 sel7 group_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS7N1 sel7 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS7P0 s7 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS7N1 sel7 LOWB3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS7P0 s7 LOWB3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS7P1 sel7 group_b1 s7 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI7N selb7 sel7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI7P selb7 sel7 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS8N0 sel8 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS8N1 sel8 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS8P0 s8 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS8N1 sel8 LOWB0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS8P0 s8 LOWB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS8P1 sel8 group_b2 s8 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI8N selb8 sel8 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI8P selb8 sel8 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS9N0 sel9 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS9N1 sel9 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS9P0 s9 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS9N1 sel9 LOWB1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS9P0 s9 LOWB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS9P1 sel9 group_b2 s9 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI9N selb9 sel9 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI9P selb9 sel9 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS10N0 sel10 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS10N1 sel10 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS10P0 s10 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS10N1 sel10 LOWB2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS10P0 s10 LOWB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS10P1 sel10 group_b2 s10 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI10N selb10 sel10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI10P selb10 sel10 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS11N0 sel11 group_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS11N1 sel11 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS11P0 s11 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS11N1 sel11 LOWB3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS11P0 s11 LOWB3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS11P1 sel11 group_b2 s11 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI11N selb11 sel11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI11P selb11 sel11 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS12N0 sel12 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS12N1 sel12 low_b0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS12P0 s12 low_b0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS12N1 sel12 LOWB0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS12P0 s12 LOWB0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS12P1 sel12 group_b3 s12 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI12N selb12 sel12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI12P selb12 sel12 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS13N0 sel13 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS13N1 sel13 low_b1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS13P0 s13 low_b1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS13N1 sel13 LOWB1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS13P0 s13 LOWB1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS13P1 sel13 group_b3 s13 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI13N selb13 sel13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI13P selb13 sel13 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS14N0 sel14 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS14N1 sel14 low_b2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS14P0 s14 low_b2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS14N1 sel14 LOWB2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS14P0 s14 LOWB2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS14P1 sel14 group_b3 s14 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI14N selb14 sel14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI14P selb14 sel14 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS15N0 sel15 group_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS15N1 sel15 low_b3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMS15P0 s15 low_b3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMS15N1 sel15 LOWB3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMS15P0 s15 LOWB3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMS15P1 sel15 group_b3 s15 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMI15N selb15 sel15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMI15P selb15 sel15 VDD VDD sg13_lv_pmos w=0.8u l=0.13u

@@ -1,35 +1,16 @@
 .subckt prech_wd BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1
-+ BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 DL DLB PREB CAQ0 CAQ1
-+ CAQ2 CAQ3 WEN DINQ VDD VSS
++ BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 DL DLB PREB LOWB0 LOWB1
++ LOWB2 LOWB3 CAQ2 CAQ3 WEN DINQ VDD VSS
 
 * ADDRESS COMPLEMENTS
-XMAN0 caqb0 CAQ0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ drives two NAND2 inputs
-XMAP0 caqb0 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMAN1 caqb1 CAQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMAP1 caqb1 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMAN2 caqb2 CAQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMAN2 caqb2 CAQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ drives two NAND2 inputs
 XMAP2 caqb2 CAQ2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMAN3 caqb3 CAQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMAP3 caqb3 CAQ3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* PREDECODE
-* Active low, so that a NOR2 in each column completes the decode.
-XMLO0N0 low_b0 caqb1 lo0 VSS sg13_lv_nmos w=0.8u l=0.13u  $ four NOR2 inputs and the line wire
-XMLO0N1 lo0 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO0P0 low_b0 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO0P1 low_b0 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO1N0 low_b1 caqb1 lo1 VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO1N1 lo1 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO1P0 low_b1 caqb1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO1P1 low_b1 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO2N0 low_b2 CAQ1 lo2 VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO2N1 lo2 caqb0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO2P0 low_b2 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO2P1 low_b2 caqb0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO3N0 low_b3 CAQ1 lo3 VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO3N1 lo3 CAQ0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMLO3P0 low_b3 CAQ1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMLO3P1 low_b3 CAQ0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* GROUP PREDECODE
+* Active low, so that a NOR2 in each column completes the decode with colmux's lower predecode lines
+* LOWB, which run past both blocks. A second set of those lines cost about 60 fJ an address change.
 XMHI0N0 high_b0 caqb3 hi0 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMHI0N1 hi0 caqb2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMHI0P0 high_b0 caqb3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
@@ -46,79 +27,75 @@ XMHI3N0 high_b3 CAQ3 hi3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMHI3N1 hi3 CAQ2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMHI3P0 high_b3 CAQ3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMHI3P1 high_b3 CAQ2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-CLOW0 low_b0 VSS 21f  $ columns i, i+4, i+8 and i+12: 13 pitches of 8.01 um at 0.2 fF/um, estimated
-CLOW1 low_b1 VSS 21f
-CLOW2 low_b2 VSS 21f
-CLOW3 low_b3 VSS 21f
-CHIGH0 high_b0 VSS 5f  $ four adjacent columns, estimated likewise
+CHIGH0 high_b0 VSS 5f  $ four adjacent columns at 0.2 fF/um, estimated
 CHIGH1 high_b1 VSS 5f
 CHIGH2 high_b2 VSS 5f
 CHIGH3 high_b3 VSS 5f
 
 * COLUMN DECODE
-XMS0N0 sel0 low_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ NOR2 on the held precharge gates
+XMS0N0 sel0 LOWB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ NOR2 on the held precharge gates
 XMS0N1 sel0 high_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS0P0 s0 low_b0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ series pair, its rise turns the held precharge off
+XMS0P0 s0 LOWB0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ series pair, its rise turns the held precharge off
 XMS0P1 sel0 high_b0 s0 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS1N0 sel1 low_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS1N0 sel1 LOWB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS1N1 sel1 high_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS1P0 s1 low_b1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS1P0 s1 LOWB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS1P1 sel1 high_b0 s1 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS2N0 sel2 low_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS2N0 sel2 LOWB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS2N1 sel2 high_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS2P0 s2 low_b2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS2P0 s2 LOWB2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS2P1 sel2 high_b0 s2 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS3N0 sel3 low_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS3N0 sel3 LOWB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS3N1 sel3 high_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS3P0 s3 low_b3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS3P0 s3 LOWB3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS3P1 sel3 high_b0 s3 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS4N0 sel4 low_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS4N0 sel4 LOWB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS4N1 sel4 high_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS4P0 s4 low_b0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS4P0 s4 LOWB0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS4P1 sel4 high_b1 s4 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS5N0 sel5 low_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS5N0 sel5 LOWB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS5N1 sel5 high_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS5P0 s5 low_b1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS5P0 s5 LOWB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS5P1 sel5 high_b1 s5 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS6N0 sel6 low_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS6N0 sel6 LOWB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS6N1 sel6 high_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS6P0 s6 low_b2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS6P0 s6 LOWB2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS6P1 sel6 high_b1 s6 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS7N0 sel7 low_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS7N0 sel7 LOWB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS7N1 sel7 high_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS7P0 s7 low_b3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS7P0 s7 LOWB3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS7P1 sel7 high_b1 s7 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS8N0 sel8 low_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS8N0 sel8 LOWB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS8N1 sel8 high_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS8P0 s8 low_b0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS8P0 s8 LOWB0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS8P1 sel8 high_b2 s8 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS9N0 sel9 low_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS9N0 sel9 LOWB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS9N1 sel9 high_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS9P0 s9 low_b1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS9P0 s9 LOWB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS9P1 sel9 high_b2 s9 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS10N0 sel10 low_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS10N0 sel10 LOWB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS10N1 sel10 high_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS10P0 s10 low_b2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS10P0 s10 LOWB2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS10P1 sel10 high_b2 s10 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS11N0 sel11 low_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS11N0 sel11 LOWB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS11N1 sel11 high_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS11P0 s11 low_b3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS11P0 s11 LOWB3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS11P1 sel11 high_b2 s11 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS12N0 sel12 low_b0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS12N0 sel12 LOWB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS12N1 sel12 high_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS12P0 s12 low_b0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS12P0 s12 LOWB0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS12P1 sel12 high_b3 s12 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS13N0 sel13 low_b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS13N0 sel13 LOWB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS13N1 sel13 high_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS13P0 s13 low_b1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS13P0 s13 LOWB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS13P1 sel13 high_b3 s13 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS14N0 sel14 low_b2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS14N0 sel14 LOWB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS14N1 sel14 high_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS14P0 s14 low_b2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS14P0 s14 LOWB2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS14P1 sel14 high_b3 s14 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMS15N0 sel15 low_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMS15N0 sel15 LOWB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMS15N1 sel15 high_b3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMS15P0 s15 low_b3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XMS15P0 s15 LOWB3 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMS15P1 sel15 high_b3 s15 VDD sg13_lv_pmos w=0.8u l=0.13u
 
 * BITLINE PRECHARGE AND EQUALIZE

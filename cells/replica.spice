@@ -1,13 +1,16 @@
-.subckt replica WLEN PREB SAE VDD VSS
+.subckt replica WLEN WEQ PREB SAE VDD VSS
 
 * REPLICA WORDLINE
-* The gate and drivers are a copy of one row of the decoder, with its two predecode inputs tied high, so
-* the replica's wordline rises with the real ones.
+* The gate and drivers are a copy of one row of the decoder. One predecode input is tied high and the
+* other is WE's complement, so the replica fires in reads only: a write ends on its own timer, and a
+* replica bitline discharged in every write cost about 0.23 pJ a write at tt.
+XMWN weqb WEQ VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ static through the access
+XMWP weqb WEQ VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMGN1 selb WLEN n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMGN2 n1 VDD n2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMGN2 n1 weqb n2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMGN3 n2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XMGP1 selb WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMGP2 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMGP2 selb weqb VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 XMGP3 selb VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 
 XMD1N d1 selb VSS VSS sg13_lv_nmos w=0.4u l=0.13u

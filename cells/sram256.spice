@@ -3,7 +3,7 @@
 * CONTROL AND TIMING
 XCTRL CLK RA0 RA1 RA2 RA3 CA0 CA1 CA2 CA3 WE DIN SAE SADONE RAQ0 RAQ1 RAQ2 RAQ3 CAQ0 CAQ1 CAQ2 CAQ3
 + WEQ DINQ PREB WLEN WEN VDD VSS ctrl
-XREP WLEN PREB SAE VDD VSS replica
+XREP WLEN WEQ PREB SAE VDD VSS replica
 
 * ROWS
 * rowdec drives a global wordline and its complement per row; the local gates in the array open the
@@ -18,11 +18,11 @@ XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 
 
 * COLUMNS AND DATA PATH
 XPWD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4
-+ BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 DL DLB PREB CAQ0 CAQ1 CAQ2 CAQ3 WEN
-+ DINQ VDD VSS prech_wd
++ BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 DL DLB PREB LOWB0 LOWB1 LOWB2 LOWB3
++ CAQ2 CAQ3 WEN DINQ VDD VSS prech_wd
 XMUX BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4
 + BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 CAQ0 CAQ1 CAQ2 CAQ3 WLEN PREB DL DLB
-+ GSB0 GSB1 GSB2 GSB3 VDD VSS colmux
++ GSB0 GSB1 GSB2 GSB3 LOWB0 LOWB1 LOWB2 LOWB3 VDD VSS colmux
 XSA DL DLB SAE WEQ DOUT SADONE VDD VSS sense_amp
 
 * DATA-LINE WIRE

@@ -17,11 +17,11 @@ XR13 bl0 blb0 wl13 vdd 0 bitcell
 XR14 bl0 blb0 wl14 vdd 0 bitcell
 XR15 bl0 blb0 wl15 vdd 0 bitcell
 XPWD bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
-+ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb caq0 caq1 caq2 caq3 wen
-+ dinq vdd 0 prech_wd
++ blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 dl dlb preb lowb0 lowb1 lowb2 lowb3
++ caq2 caq3 wen dinq vdd 0 prech_wd
 XMUX bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4
 + blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 caq0 caq1 caq2 caq3 wlen preb dl dlb
-+ gsb0 gsb1 gsb2 gsb3 vdd 0 colmux
++ gsb0 gsb1 gsb2 gsb3 lowb0 lowb1 lowb2 lowb3 vdd 0 colmux
 
 * DATA LINES
 XSA dl dlb sae weq dout sadone vdd 0 sense_amp
@@ -31,7 +31,7 @@ Cdlb dlb 0 {c_dlb_wire}
 
 * REPLICA
 * Its own enable stays low, so only its bitline and data line are probed.
-XREP rwlen preb rsae vdd 0 replica
+XREP rwlen weq preb rsae vdd 0 replica
 Rrwlen rwlen 0 1k
 
 * SUPPLY AND INPUTS

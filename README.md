@@ -3,30 +3,22 @@
 sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 (sg13_lv devices, 1.0 to 1.32 V, -40 to 125 C) for the configuration store of a safety controller. Its cell is a stacked 10T latch: every pull-up and pull-down is two devices in series, so a single device struck on only shares charge between a storage node and the middle node of its stack, V_Q = C_Q·Vdd/(C_Q + C_X) ("Novel SEU hardened PD SOI SRAM cell", section 3). The rest of the macro is a plain single-port design, written as hand-made SPICE subcircuits, one block a file.
 
 ```
- CLK ─► ctrl ─ PREB, WLEN, WEN ───────────────────────────────────────────┐
- RA[3:0] ─► latches ─► rowdec ─ WL[15:0] ─► array16 (16 x 16 bitcell) ─ BL/BLB[15:0]
- CA[3:0] ─► latches ─► colmux (decoder gated by WLEN) ◄────────────────────────┤
- WE, DIN ─► latches ─► prech_wd (precharge, write driver) ─ DL/DLB ─► sense_amp ─► DOUT
-                     replica (RWL, RBL) ─► SAE ─► ctrl, sense_amp (reads only)
+ CLK ─► ctrl ─ PREB, WLEN, WEN ──────────────────────────────────────────────────────┐
+ RA[3:0] ─► latches ─► rowdec ─ GWL/GWLB[15:0] ─► array16 (16 x 16 bitcell, 64 wl_gate) ─ BL/BLB[15:0]
+ CA[3:0] ─► latches ─► colmux (group selects GSB[3:0], mux held to the pulse's end) ◄──────┤
+ CA[3:0] ─► latches ─► prech_wd (column-wise precharge, write driver) ─ DL/DLB ─► sense_amp ─► DOUT
+ WE, DIN ─► latches ─► prech_wd
+                     replica (RGWL, local gate copy, RWL, RBL) ─► SAE ─► ctrl, sense_amp (reads only)
                      sense_amp ─► SADONE ─► ctrl (precharge returns after the decision)
 ```
-
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| CLK | in | rising edge starts an access |
-| RA[3:0], CA[3:0] | in | row and column address, captured at the rising edge |
-| WE | in | 1 writes DIN, 0 reads |
-| DIN | in | write data |
-| DOUT | out | read data, held through writes and idle cycles |
-| VDD, VSS | supply | 1.0 to 1.32 V |
 
 ## Operation
 
 Every bitline, the data lines and the replica bitline are precharged whenever no access pulse is open, whatever the clock level. The input latches are open while the clock is low and no access pulse is open. The rising clock edge closes them and sets the access pulse flop, and they stay closed until the access has ended. WLEN opens after a copy of the slowest address path (predecoder and line driver), so no wordline or column opens on the old address.
 
-- Read: the selected wordline and the replica wordline rise together. Four replica cells discharge the replica bitline, and its detector raises SAE. SAE closes WLEN and clocks the StrongARM latch, which is gated off in writes. The latch raises SADONE once it has resolved, and only then does precharge return, so SAE can't fall before the decision. An SR latch holds DOUT.
+The wordline is divided. rowdec drives a global wordline GWL and its complement GWLB for each row, and colmux drives a group select complement GSB for each group of four adjacent columns. A local gate for each row and group (cells/wl_gate.spice) raises the local wordline of its four cells only while GWL is high and GSB is low, so an access opens four cells: the addressed cell and three held cells. Only the addressed column's precharge turns off in an access. The other three columns of the open group keep theirs on, so their accessed cells sit in the read condition with the bitline held above 85% of vdd, and the twelve columns of the closed groups stay precharged with their cells closed. The local gate's pull-up takes its source from GWL, so in every other row a struck pull-up meets 0 V.
+
+- Read: the selected local wordline and the replica's rise together, since the replica wordline passes through a copy of the local gate with a group's load. Four replica cells discharge the replica bitline, and its detector raises SAE. SAE closes WLEN and clocks the StrongARM latch, which is gated off in writes. The latch raises SADONE once it has resolved, and only then does precharge return, so SAE can't fall before the decision. An SR latch holds DOUT. The column mux opens with WLEN and stays open until the access pulse ends, after every local wordline is off, so the read column never drains alone. An NMOS clamp on every bitline of the groups not being written stops a bitline near vdd - Vtn, above the level at which a struck access device writes a cell (doc/notes/prech_wd-read-column-clamp.md).
 - Write: the write driver pulls DL or DLB low through the selected transmission gate for as long as WLEN is open. The pulse ends on a write timer of its own, never on the read replica: three dynamic stages, reset between writes, whose two long devices set the wordline near twice the shortest pulse that writes at sf.
 - A read timer, built like the write timer and started by SAE in reads, ends a read whose sense amplifier never decides. Its delay from SAE (1.9 ns at ss) is at least twice the slowest decision, so a normal read always ends on SADONE first and the timer never moves.
 
@@ -39,12 +31,13 @@ The macro has no reset pin. After a supply ramp from 0 V with the clock held low
 | block | file | content |
 |---|---|---|
 | bitcell | cells/bitcell.spice, layout/bitcell.py | stacked 10T cell, drawn; the netlist is the LVS reference |
-| array16 | cells/array16.spice, layout/array16.py | 16 x 16 drawn cells, mirrored in rows and columns |
-| rowdec | cells/rowdec.spice | 2-bit predecoders, NAND3 per row gated by WLEN, inverter-chain drivers |
-| prech_wd | cells/prech_wd.spice | bitline and data-line precharge and equalize, NMOS write drivers |
-| colmux | cells/colmux.spice | column decoder gated by WLEN, 16:1 transmission-gate mux |
+| array16 | cells/array16.spice, layout/array16.py | 16 x 16 drawn cells, mirrored in rows and columns, with the 64 local gates in two strips |
+| wl_gate | cells/wl_gate.spice, layout/wl_gate.py | local wordline gate: pull-up from GWL gated by GSB, pull-downs on GSB and GWLB |
+| rowdec | cells/rowdec.spice | 2-bit predecoders, NAND3 per row gated by WLEN, inverter-chain drivers of GWL and GWLB |
+| prech_wd | cells/prech_wd.spice | column decoder, column-wise precharge and equalize held through the access, bitline clamps, data-line precharge, NMOS write drivers |
+| colmux | cells/colmux.spice | group selects gated by WLEN, a latch that holds the mux open until the pulse ends, 16:1 transmission-gate mux |
 | sense_amp | cells/sense_amp.spice | StrongARM latch clocked in reads only, SR latch, DOUT driver, SADONE |
-| replica | cells/replica.spice | replica wordline and bitline, k = 4 cells, SAE detector |
+| replica | cells/replica.spice | replica global wordline, a copy of the local gate with a group's load, replica bitline, k = 4 cells, SAE detector |
 | ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write and read timers, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
 | march_bist | rtl/march_bist.sv | March C- self-test controller, SystemVerilog |
