@@ -356,7 +356,7 @@ foreach acc 0 1
     alterparam strike = 0
     alterparam col = -1
     reset
-    tran 100p 10n uic
+    tran 100p 12n uic
     rusage time
 
     * Crossings are interpolated within each step, from 3 ns on.
@@ -439,7 +439,7 @@ foreach acc 0 1
         alterparam col = $c
         alterparam tstrike = $&ts
         reset
-        tran 100p 10n uic
+        tran 100p 12n uic
         rusage time
 
         if $c = 0
@@ -537,7 +537,7 @@ foreach acc 0 1
           alterparam col = -1
           alterparam tstrike = $&ts
           reset
-          tran 100p 10n uic
+          tran 100p 12n uic
           rusage time
 
           if $c = 0
@@ -608,7 +608,7 @@ foreach acc 0 1
           alterparam col = $&colv
           alterparam tstrike = $&ts
           reset
-          tran 100p 10n uic
+          tran 100p 12n uic
           rusage time
 
           if $case = 7

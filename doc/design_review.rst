@@ -274,15 +274,15 @@ Review of the built specification
        precharge is off, in reads and writes alike, so a struck access device
        beside a stored 1 in another cell of such a column writes it.
      - serious
-     - Open (pending key ``access_phase_hardness``). The divided wordline is
-       the fix, next in the order of work. Until it lands the exposure is
-       measured and stated: the access_strike bench holds 2 of 4 half-selected cases in
-       reads and in writes at tt, ff and fs and at the ff, 1.0 V, 125 C
-       crossing, and 4 of 4 at ss and sf. The lost cases are exactly the
-       access device beside the stored 1.
-     - ``access_strike`` bench at every corner (stretch rows
-       ``access_strike_*``), and ``make strike-access-crossing`` at ff,
-       1.0 V, 125 C; doc/strike_bitline_low.md.
+     - Closed by the divided wordline with column-wise precharge: an access
+       opens one group of four columns, the other three columns of the group
+       stay precharged above 85% of vdd and the other twelve stay closed.
+       Before it, timed by the flip level, the bench held 2 of 4 half-selected
+       cases in reads at every corner (commit 29df412).
+     - ``access_strike`` at every corner, gating rows ``access_strike_read_held``,
+       ``access_strike_write_held``, ``access_strike_closed``,
+       ``held_bitline_read`` and ``held_bitline_write`` (CI_RUN);
+       doc/strike_bitline_low.md.
    * - H2
      - Power-up was never simulated. A pulse flop that powers up set with WE
        latched 0 leaves the data lines unprecharged, so SADONE never rises
@@ -384,21 +384,26 @@ Review of the plan beyond the specification
      - Half-selected bitlines fall to 0 V in reads too, and stay low until
        precharge returns after SADONE.
      - serious
-     - Open with H1. The read window is measured apart from the write window.
-     - ``access_strike`` groups ``read_half`` and ``write_half``.
+     - Closed with H1: the held columns stay precharged in reads and writes.
+     - ``access_strike`` groups ``read_held`` and ``write_held`` (CI_RUN).
    * - Q2
      - Holding all 15 half-selected columns precharged would cost about
        1.0 pJ more a write at tt and break the 1.5 pJ row.
      - serious
-     - Open: the divided wordline opens fewer cells, next work.
-     - energy row at tt, after the divided wordline.
+     - The divided wordline holds three columns, not fifteen. With the
+       replica fired in reads only and one column predecode shared by
+       colmux and prech_wd, the energy row holds; the design's aim of 1.35 pJ
+       is missed (signoff/pending, ``energy_aim``).
+     - ``energy`` row at tt (CI_RUN).
    * - Q3
      - A held half-selected bitline would be budgeted at the wrong corner:
        the cell current is largest at fs and at ff, 1.0 V, 125 C.
      - serious
-     - Open with the divided wordline. The access-phase bench already runs
-       at fs and at that crossing.
-     - ``access_strike`` at fs; ``make strike-access-crossing``.
+     - The held precharge is sized at fs and at ff, 1.0 V, 125 C: 0.6 um
+       devices on each bitline and a 0.3 um equalizer beside the pulse's
+       precharge, 86.8% of vdd at fs.
+     - ``held_bitline_read``, ``held_bitline_write`` and
+       ``held_bitline_write_fs`` (CI_RUN); ``make strike-access-crossing``.
    * - Q4
      - Power-up can leave a read pulse that never ends.
      - serious
@@ -433,7 +438,79 @@ Found in the access-phase runs
        exposed as the written column's are in writes. Every case held, the
        worst with a storage-node excursion of 666 mV at ff.
      - minor
-     - Open: the column decoder can close on a copy of the wordline's fall
-       (doc/notes/read-column-bitline-low.md).
-     - ``access_strike`` group ``read_column`` (stretch rows
-       ``access_strike_read_column`` and ``exposure_read_column*``).
+     - Closed: the mux is held open by a latch from WLEN's rise until the
+       access pulse ends, after every local wordline is off, and a clamp on
+       each bitline stops the read column near vdd - Vtn
+       (doc/notes/prech_wd-read-column-clamp.md). A copy of the wordline's
+       fall was not used (W4).
+     - gating rows ``access_strike_read_column`` and ``read_column_margin``
+       (CI_RUN).
+
+Review of the measured access windows and the divided-wordline plan
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The access-phase bench started each strike where the bitline fell
+       through vdd/2, at the start of the exposure. Started 0.5 ns later, a
+       half-selected case is lost at ss and sf too.
+     - serious
+     - A strike on a cell in another row starts where the low bitline of the
+       no-strike run falls through the flip level, or is centred on its lowest
+       point where it never does. Rerun on the first-cut design: 2 of 4
+       half-selected read cases at every corner (commit 29df412).
+     - ``access_strike`` at every corner; doc/strike_bitline_low.md.
+   * - W2
+     - No cell that the open wordline holds in the read condition was
+       struck.
+     - serious
+     - The read cell and the accessed cell of a held column, in reads and
+       writes, are struck from the wordline's rise on the access device
+       beside the 0 and both pull-ups of the 0 side, both states. Every case
+       held on both designs.
+     - gating rows ``access_strike_read_cell``,
+       ``access_strike_read_held_cell`` and ``access_strike_write_held_cell``
+       (CI_RUN).
+   * - W3
+     - The local gates' idle leakage would not be counted by the standby
+       bench, and complements made in the strips would take the array past
+       1 uA.
+     - serious
+     - GWLB comes from rowdec and GSB from colmux; nothing in the strips is
+       tied to VDD but the well; the pull-downs are 0.15 um. The standby bench
+       feeds every GWL, GWLB and GSB port from a source of its own and counts
+       its current: 0.916 uA at ff, the local gates' part 7.6 nA.
+     - ``standby`` in signoff/array16.toml and signoff/sram256.toml.
+   * - W4
+     - A mux closed on a copy of one wordline's fall would race the other 63.
+     - serious
+     - The mux closes only when the access pulse ends.
+     - ``read_column_margin`` (CI_RUN).
+   * - W5
+     - The planned cases would triple the access-phase bench's cost.
+     - serious
+     - One start time a case, one case in a closed group, one on a local
+       gate: 41 runs a corner. The bench took 55 ngspice CPU-minutes over the
+       five corners on this machine, against the 30-minute target (signoff/pending,
+       ``access_strike_cpu``).
+     - README, simulation cost.
+   * - W6
+     - One local strip a group would push the array past its area budget.
+     - minor
+     - Two strips of 4.56 um, each serving two groups mirrored about its
+       centre: 137.5 x 30.5 um, 4,196 um² against 4,300.
+     - ``array16.area_um2`` in signoff/array16.toml.
+   * - W7
+     - A local pull-up sourced from the group select could open another row
+       of the open group while the written column is at 0 V.
+     - serious
+     - The pull-up takes its source from GWL and its gate from GSB.
+     - gating row ``access_strike_local_gate`` (CI_RUN).
