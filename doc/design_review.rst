@@ -281,7 +281,7 @@ Review of the built specification
        cases in reads at every corner (commit 29df412).
      - ``access_strike`` at every corner, gating rows ``access_strike_read_held``,
        ``access_strike_write_held``, ``access_strike_closed``,
-       ``held_bitline_read`` and ``held_bitline_write`` (CI_RUN);
+       ``held_bitline_read`` and ``held_bitline_write`` (the ``.ci/run`` of 9314c41);
        doc/strike_bitline_low.md.
    * - H2
      - Power-up was never simulated. A pulse flop that powers up set with WE
@@ -331,8 +331,8 @@ Review of the built specification
        read-path decks, a 1 ns step limit on the macro and power-up decks,
        coarser margins and sa_offset searches within stated tolerances, and
        the planted timer fault aimed at a one-run bench
-       (doc/notes/simulation-cost-klu.md). The macro's time-out is 120
-       minutes. The two-thirds CPU aim of Q5 is not met (signoff/pending,
+       (doc/notes/simulation-cost-klu.md). The macro's time-out is 130
+       minutes, twice its slowest run in the ``.ci/run`` of 9314c41. The two-thirds CPU aim of Q5 is not met (signoff/pending,
        ``ci_cpu_budget``).
      - README, simulation cost: ngspice's CPU minutes per bench from the run
        (doc/bench_cost.py), and the run's own CPU and wall time.
@@ -385,7 +385,7 @@ Review of the plan beyond the specification
        precharge returns after SADONE.
      - serious
      - Closed with H1: the held columns stay precharged in reads and writes.
-     - ``access_strike`` groups ``read_held`` and ``write_held`` (CI_RUN).
+     - ``access_strike`` groups ``read_held`` and ``write_held`` (the ``.ci/run`` of 9314c41).
    * - Q2
      - Holding all 15 half-selected columns precharged would cost about
        1.0 pJ more a write at tt and break the 1.5 pJ row.
@@ -394,7 +394,7 @@ Review of the plan beyond the specification
        replica fired in reads only and one column predecode shared by
        colmux and prech_wd, the energy row holds; the design's aim of 1.35 pJ
        is missed (signoff/pending, ``energy_aim``).
-     - ``energy`` row at tt (CI_RUN).
+     - ``energy`` row at tt (the ``.ci/run`` of 9314c41).
    * - Q3
      - A held half-selected bitline would be budgeted at the wrong corner:
        the cell current is largest at fs and at ff, 1.0 V, 125 C.
@@ -403,7 +403,7 @@ Review of the plan beyond the specification
        devices on each bitline and a 0.3 um equalizer beside the pulse's
        precharge, 86.8% of vdd at fs.
      - ``held_bitline_read``, ``held_bitline_write`` and
-       ``held_bitline_write_fs`` (CI_RUN); ``make strike-access-crossing``.
+       ``held_bitline_write_fs`` (the ``.ci/run`` of 9314c41); ``make strike-access-crossing``.
    * - Q4
      - Power-up can leave a read pulse that never ends.
      - serious
@@ -444,7 +444,7 @@ Found in the access-phase runs
        (doc/notes/prech_wd-read-column-clamp.md). A copy of the wordline's
        fall was not used (W4).
      - gating rows ``access_strike_read_column`` and ``read_column_margin``
-       (CI_RUN).
+       (the ``.ci/run`` of 9314c41).
 
 Review of the measured access windows and the divided-wordline plan
 -------------------------------------------------------------------
@@ -478,7 +478,7 @@ Review of the measured access windows and the divided-wordline plan
        held on both designs.
      - gating rows ``access_strike_read_cell``,
        ``access_strike_read_held_cell`` and ``access_strike_write_held_cell``
-       (CI_RUN).
+       (the ``.ci/run`` of 9314c41).
    * - W3
      - The local gates' idle leakage would not be counted by the standby
        bench, and complements made in the strips would take the array past
@@ -493,14 +493,15 @@ Review of the measured access windows and the divided-wordline plan
      - A mux closed on a copy of one wordline's fall would race the other 63.
      - serious
      - The mux closes only when the access pulse ends.
-     - ``read_column_margin`` (CI_RUN).
+     - ``read_column_margin`` (the ``.ci/run`` of 9314c41).
    * - W5
      - The planned cases would triple the access-phase bench's cost.
      - serious
      - One start time a case, one case in a closed group, one on a local
-       gate: 41 runs a corner. The bench took 55 ngspice CPU-minutes over the
-       five corners on this machine, against the 30-minute target (signoff/pending,
-       ``access_strike_cpu``).
+       gate: 41 runs a corner. The bench took 89.3 ngspice CPU-minutes over the
+       five corners in the ``.ci/run`` of 9314c41, about 45 at the speed of the
+       machine of the earlier runs, against the 30-minute target
+       (signoff/pending, ``access_strike_cpu``).
      - README, simulation cost.
    * - W6
      - One local strip a group would push the array past its area budget.
@@ -513,4 +514,4 @@ Review of the measured access windows and the divided-wordline plan
        of the open group while the written column is at 0 V.
      - serious
      - The pull-up takes its source from GWL and its gate from GSB.
-     - gating row ``access_strike_local_gate`` (CI_RUN).
+     - gating row ``access_strike_local_gate`` (the ``.ci/run`` of 9314c41).

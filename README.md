@@ -24,7 +24,7 @@ The wordline is divided. rowdec drives a global wordline GWL and its complement 
 
 ### Power-up
 
-The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.7 to 4.1 ns after the supply is up (ff to ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. Every run gives two idle cycles of 10 ns with the clock low before the first access. The slowest forced start needs less than half of one, but only two were run. CI runs the three power-up benches at ss and ff, and `make powerup-corners` ran them at tt, sf and fs on commit 599e738 (extracted array, schematic periphery). At all five corners every start left the highest wordline below 0.01% of vdd and the lowest bitline, data line and replica bitline above 99.9% in the half period before the first clock edge, and both reads after two writes were right.
+The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.2 to 3.9 ns after the supply is up (ff to ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. Every run gives two idle cycles of 10 ns with the clock low before the first access. The slowest forced start needs less than half of one, but only two were run. CI runs the three power-up benches at ss and ff: in the `.ci/run` of 9314c41 every start left every global, local and replica wordline below 0.04% of vdd and the lowest bitline, data line and replica bitline above 98.3% (bitline 0 at ff) in the half period before the first clock edge, and both reads after two writes were right. `make powerup-corners` ran them at tt, sf and fs on commit 599e738, before the wordline was divided, with the same outcome; it has not been run on the divided wordline.
 
 ## Blocks
 
@@ -45,7 +45,7 @@ The macro has no reset pin. After a supply ramp from 0 V with the clock held low
 
 ## Layout
 
-The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell uses the kit's ordinary logic rules with no SRAM exemption. signoff's DRC runs the kit's KLayout deck with its front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules, and the kit's maximal rule deck, and finds no error in either block. Antenna rules are not run, and density rules are not run on either block, since neither is marked for density (a block this small sits inside a macro's fill). Its pitch is 8.01 x 1.85 um (14.8 um²), and the array at that pitch is 128.2 x 29.6 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2, array16.area_um2 = 3911, drawn layout, in the `.ci/run` of 17b08bb).
+The bitcell and the array are drawn by two short klayout.db scripts, and `make layout` writes build/gds/bitcell.gds and build/gds/array16.gds (no GDS is committed). The cell uses the kit's ordinary logic rules with no SRAM exemption. signoff's DRC runs the kit's KLayout deck with its front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules, and the kit's maximal rule deck, and finds no error in either block. Antenna rules are not run, and density rules are not run on either block, since neither is marked for density (a block this small sits inside a macro's fill). Its pitch is 8.01 x 1.85 um (14.8 um²). The array holds the 16 x 16 cells and two strips of 4.56 um with the 64 local wordline gates, and measures 137.5 x 30.5 um. signoff's area figures are the bounding boxes, which take in the shared heads and the well's overhang (bitcell.area_um2 = 22.2 in the `.ci/run` of 17b08bb, array16.area_um2 = 4196 against the design's 4,300 in the `.ci/run` of 9314c41, drawn layout).
 
 ![bitcell](doc/bitcell.png)
 
@@ -53,7 +53,10 @@ The bitcell and the array are drawn by two short klayout.db scripts, and `make l
 - Each pull-down is two 0.3 um fingers with the middle node in the shared centre diffusion, which keeps C_X small.
 - Bitlines and the supply straps run on Metal2, the wordline and the supply rails on Metal3. The bitline contact, the VSS ends of N1 and the well and substrate ties are shared across the row edge.
 - The ports and the inner nodes q, qb, xn, xp, xnb and xpb are labelled in the top cell, so benches and a layout fault's probes reach them.
-- The array mirrors the cell in rows and columns, and every port of cells/array16.spice is labelled at its edge. A cell's nodes in the flat extracted array are named xr{row}c{column}_{node}.
+- The array mirrors the cell in rows and columns, and every port of cells/array16.spice is labelled at its edge. A cell's nodes in the flat extracted array are named xr{row}c{column}_{node}, and the local wordlines lwl{row}g{group}.
+- layout/wl_gate.py draws the local gate, and each strip holds the gates of the group on its left and, mirrored, of the group on its right, with the pull-ups of both in one well down its centre and a well tie at every VDD row edge. The cell's Metal3 wordline is the local wordline of its group, and a 0.21 um gap between groups 1 and 2 keeps their local wordlines apart. GWL and GWLB run on Metal4 over each row, and each GSB runs on Metal2 down its strip (doc/notes/array16-local-gates.md).
+
+![array16](doc/array16.png)
 
 doc/plot_layout.py draws the two PNGs from the GDS.
 
@@ -69,40 +72,44 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of commit f0050e3 (empty HOME), unless the row says otherwise. All three configurations ended SIGNOFF PASS, in 46 minutes of wall time, and a second clean-clone run of e3f8378 gave the same verdicts and values in 42.5 minutes. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
+Every figure below comes from the `.ci/run` of commit 9314c41 on a clean clone (empty HOME, PYTHON_EXE unset, 2026-12-24), unless the row says otherwise. All three configurations ended SIGNOFF PASS, with every planted fault caught, in 100.4 minutes of wall time on a machine about twice as slow as the one of the earlier runs (see Simulation cost). The commits after it change documents, the time-outs and the order of the benches in signoff/sram256.toml. Its benches simulate the extracted cell and array (parasitics "c", Magic through signoff), with the periphery (ctrl, replica, rowdec, prech_wd, colmux, sense_amp) as schematic with estimated junctions and wire loads. The source column names what was simulated: the model's figures come from its own block simulations in the same run. Mismatch rows take 200 fixed-seed samples. doc/datasheet.md holds every figure at every corner.
 
 | row | limit | result | corner | source |
 |---|---|---|---|---|
 | pattern read back, typical | 32 of 32 | 32 | tt | extracted array, schematic periphery |
 | pattern read back, every corner | 32 of 32 | 32 at each | tt, ss, ff, sf, fs | extracted array, schematic periphery |
-| read access, clock edge to DOUT | at most 8 ns | 3.63 ns | ss (tt 1.66, ff 1.22, sf 2.76, fs 2.55) | extracted array, schematic periphery |
-| read access from the model | within 10% of the macro's | 3.47 ns, -4.5% | ss (tt 1.65, ff 1.21, sf 2.64, fs 2.47; at most 4.5% short) | model |
-| bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 119 mV (split 165, offset mean -2.1, sigma 11.0) | ss | split: extracted array; offset: schematic sense amplifier |
-| read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 149.9, ss 189.7, sf 190.5, fs 84.6) | extracted cell |
+| read access, clock edge to DOUT | at most 8 ns | 3.76 ns | ss (tt 1.74, ff 1.27, sf 2.84, fs 2.66) | extracted array, schematic periphery |
+| read access from the model | within 10% of the macro's | 3.60 ns, -4.4% | ss (tt 1.71, ff 1.25, sf 2.74, fs 2.58; at most 4.4% short) | model |
+| bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 90 mV (split 136, offset mean -2.2, sigma 11.0) | ss | split: extracted array; offset: schematic sense amplifier |
+| read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 149.9, ss 189.6, sf 190.5, fs 84.6) | extracted cell |
 | wordline write margin, mean - 4 sigma, 1.0 V | at least 100 mV | 212.8 mV | worst at ss (tt 301.6, ff 410.2, sf 218.6, fs 406.9) | extracted cell |
-| model sigma over the 200-run sigma, 1.0 V (project goal) | 0.8 to 1.2 | read 0.99 to 1.01, write 0.92 to 0.97 | every corner | model, extracted cell |
 | device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs | extracted cell |
-| array standby current | at most 1 uA | 0.897 uA | ff, 1.32 V, 125 C | extracted array |
-| energy per read or write | at most 1.5 pJ | 1.351 pJ (read; write 1.348) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
-| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC (model 5.33) | ss | extracted cell; model |
-| read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | worst at ff | extracted cell |
-| power-up, ramp and both forced starts: highest wordline, lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most 0.003%, at least 99.95%, 2 at each | ss, ff | extracted array, schematic periphery |
-| access-phase strike cases held, of 4: half-selected column in a read and in a write, written column, read column (stretch) | 4 (none for the written column) | 2, 2, 2, 4 at tt, ff and fs; 4, 4, 2, 4 at ss and sf | every corner | extracted cell, schematic periphery |
+| array standby current, every array port counted | at most 1 uA | 0.916 uA (local gates 7.6 nA) | ff, 1.32 V, 125 C | extracted array |
+| energy per read or write | at most 1.5 pJ | 1.480 pJ (read; write 1.273) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
+| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC | ss | extracted cell |
+| power-up, ramp and both forced starts: highest wordline (global, local, replica), lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most 0.04%, at least 98.3%, 2 at each | ss, ff | extracted array, schematic periphery |
+| access-phase strike cases held: held column in a read and a write, read column (of 4), read cell and held cell in a read and a write (of 6), closed group and local gate (of 1) | all | all at each | tt, ss, ff, sf, fs | extracted cell, schematic periphery |
+| lowest held bitline, read and write | at least 85% of vdd | 86.8% | fs (tt 87.8, ss 91.8, ff 88.3, sf 93.0) | extracted cell, schematic periphery |
+| read column's lowest bitline above the flip level | at least 100 mV | 112 mV | ss (tt 126, ff 278, sf 139, fs 125) | extracted cell, schematic periphery |
+| written column's strike cases (stretch, a stated window) | | 2 of 4 at each; below the flip level 0.97 to 2.17 ns a write | tt, ss, ff, sf, fs | extracted cell, schematic periphery |
+| array bounding box (signoff/array16.toml) | at most 4,300 um² | 4,196 um² | geometry | drawn array |
 | stack separation (signoff/bitcell.toml) | at least 1 um | 1.05 um (NMOS), 1.18 um (PMOS) | geometry | drawn cell |
 | self-test bench: failures, addresses, unknown outputs after reset | 0, 256, 0 | 0, 256, 0 | once | RTL in Icarus |
 | controller through the stock flow: violations, setup and hold slack | 0 violations, no negative slack at 10 ns and 5% derate | 0; setup 1.026 ns (slow), 1.598 (fast); hold 0.329 (slow), 0.137 (fast) | kit's slow and fast Liberty | routed |
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 916 mV the right way when its wordline closes (sf), no unselected wordline above 3.3% of vdd (ff), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.53 times the shortest pulse that writes at sf and 1.79 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners. The shortest pulse at sf grew from 0.50 ns on the schematic cell to 0.77 ns with the extracted cell, whose storage node carries 1.7 fF of wire against the 0.8 fF estimate, and the drawn array's wider data line (25.6 fF against 11.5 fF). The two causes were not run apart.
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 859 mV the right way when its local wordline closes (sf), no unselected or closed local wordline above 1.31% of vdd (sf), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.56 times the shortest pulse that writes at sf and 1.80 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners.
 
 | write_time | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| delivered pulse (ns) | 1.01 | 1.53 | 0.89 | 1.18 | 1.76 |
-| shortest pulse that writes (ns) | 0.40 | 0.85 | 0.32 | 0.77 | 0.55 |
-| ratio | 2.55 | 1.79 | 2.81 | 1.53 | 3.20 |
+| delivered pulse (ns) | 0.96 | 1.45 | 0.85 | 1.12 | 1.66 |
+| shortest pulse that writes (ns) | 0.36 | 0.80 | 0.28 | 0.72 | 0.50 |
+| ratio | 2.65 | 1.80 | 3.07 | 1.56 | 3.34 |
 
-signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,560 devices and 50 ports for the array), strike 20 of 20 at every corner on the extracted cell, standby 0.897 uA at ff on the extracted array, and both planted layout faults caught. The three planted faults of signoff/sram256.toml were caught too. Against the run of 17b08bb, the read timer raised the energy from 1.323 pJ, since its input and long gate switch in every access, and lengthened the write pulse by about 1%. The other figures of the table moved by less than 0.1%.
+The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer is unchanged, so the delivered pulse is 0.05 ns shorter at tt and the read access 0.08 ns (tt) to 0.13 ns (ss) longer than in the `.ci/run` of f0050e3.
 
-At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array, before the read timer and the access-phase and power-up benches) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
+signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,752 devices and 70 ports for the array with its local gates), strike 20 of 20 at every corner on the extracted cell, standby 0.916 uA at ff on the extracted array, the array within its area, and both planted layout faults caught. The four planted faults of signoff/sram256.toml were caught too.
+
+At the five range crossings that no corner holds (`make crossings`, doc/crossings.md, extracted cell and array, before the read timer, the access-phase and power-up benches and the divided wordline) every read, strike case and review check holds, read access is at most 3.33 ns (ss, 1.0 V, 125 C), and the write pulse is at least 2.24 times the shortest. Energy at 1.32 V reaches 1.64 pJ, outside the row's condition of 1.2 V.
 
 ### Model
 
@@ -125,39 +132,38 @@ C_Q and C_X of the extracted cell, from the node_cap bench in the `.ci/run` of f
 
 The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 MHz, doc/notes/bitcell-design.md). The drawn cell's storage nodes and middle nodes both carry more wire than estimated, and its PMOS heads are twice the estimated diffusion, so the PMOS ratio fell most. At 1 MHz the extracted cell gave 3.71 and 6.08 at tt (an earlier node_cap run of 2026-12-23, before the bench moved to 1 GHz). A struck N2 then leaves q at about C_Q/(C_Q + C_X) = 79% of vdd before the on stack restores it (the model's 78.8% at tt in the same run).
 
-### Strike while a bitline is low
+### Strike during an access
 
-An access turns precharge off, and the wordline opens the accessed row's cell in all 16 columns. In the 15 half-selected columns that cell drains one bitline to about 0 V, the write driver holds one bitline of the written column at 0 V, and the read column's bitline falls to 40 to 175 mV once the mux has closed while the wordline is still open (doc/notes/read-column-bitline-low.md). A strike on the access device beside a stored 1 in another row of such a column then meets the low bitline with no stacked device in the path. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery, commit b0b6ad8) gives, of 4 cases a group:
+An access opens four cells, one group's local wordline, and turns only the addressed column's precharge off. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery) strikes cells in every phase of a read and a write: cells in another row of the held, read and written columns from the moment their bitline falls through the flip level, the cells that the open wordline holds in the read condition from its rise, a closed group's cell and another row's local gate. In the `.ci/run` of 9314c41 every case outside the written column held at every corner: 4 of 4 in the held and read columns in reads and writes, 6 of 6 for the read cell and for the held cells in reads and writes, and the closed group's and the local gate's case. The held bitlines stayed at 86.8% of vdd or more (fs) and the read column's at least 112 mV above the flip level (ss).
 
-| corner | half-selected, read | half-selected, write | written column | read column |
-|---|---|---|---|---|
-| tt, ff, fs, and ff at 1.0 V, 125 C | 2 | 2 | 2 | 4 |
-| ss, sf | 4 | 4 | 2 | 4 |
-
-The lost cases are exactly the access device beside the stored 1. The half-selected bitlines stay below vdd/2 for 0.81 to 2.41 ns of a read and 1.01 to 2.17 ns of a write, and the written column's for 1.19 to 2.55 ns. doc/strike_bitline_low.md has every window and excursion, and `make strike-access-crossing` runs the ff, 1.0 V, 125 C crossing. The planned divided wordline closes the half-selected columns (signoff's stretch rows access_strike_*, exposure_* and half_selected_bitline_min_* follow it).
+The written column keeps its window: the write driver holds one of its bitlines at 0 V, and a struck access device beside a stored 1 in another row writes that cell, 2 of 4 cases at every corner. A cell's access devices are single, so no periphery can close it. Before the wordline was divided, a read lost 2 of 4 half-selected cases at every corner with the strike timed by the flip level (commit 29df412). doc/strike_bitline_low.md has the bench, every figure before and after, and the windows.
 
 ## Simulation cost
 
-The extracted array holds 3,584 devices and about 13,400 wire capacitors. The macro, write_time, standby and the model's column and read-path decks run with KLU, which gives the same Newton iterations and timepoints as Sparse and the same figures. On the macro the gain is smaller than first measured: 1.32 times at tt on an idle share of this machine (36.9 to 28.0 minutes), because device evaluation is 86% of the analysis once KLU factors the matrix (doc/notes/simulation-cost-klu.md). The first six accesses of the macro deck at tt took 245 s of analysis with Sparse on this machine against 552 s in the earlier measurement of the same stretch, but this machine is about as fast as the one behind the earlier cost table: that table's whole run at tt took 41 ms a Newton iteration, this machine's stretch 51 ms.
+The extracted array holds 3,584 cell devices, 192 local gate devices and about 2,200 fF of extracted wire. The macro, write_time, standby and the model's column and read-path decks run with KLU, which gives the same Newton iterations and timepoints as Sparse and the same figures (doc/notes/simulation-cost-klu.md).
 
-Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench. The figures below come from the `.ci/run` of f0050e3 (8 cores, nothing else running), against the earlier table from the run of 17b08bb, whose minutes came from the run folders' file times. Under the full load of CI every ngspice run takes longer than alone, by 10 to 30% on the benches measured both ways.
+Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench (and `.../faults/NAME/run` for a planted fault). The figures below come from the `.ci/run` of 9314c41 (8 cores, all busy), against the `.ci/run` of f0050e3. The benches whose decks and cells this work left alone took 1.6 (margins) to 2.0 times (sa_offset, setup, strike) their CPU of f0050e3, so this run's machine was about twice as slow, and the last column divides by 2.0.
 
-| configuration | bench | runs | CPU minutes, 17b08bb | CPU minutes, f0050e3 | longest run |
-|---|---|---|---|---|---|
-| sram256 | macro | 5 | 167.8 | 135.7 | 30.5 |
-| sram256 | write_time | 5 | 19.8 | 22.5 | 5.0 |
-| sram256 | model | 5 | 19.7 | 21.8 | 4.6 |
-| sram256 | margins | 2,000 | 20.8 | 19.3 | under 0.1 |
-| sram256 | access_strike | 5 | | 16.0 | 3.4 |
-| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | | 16.4 | 4.3 |
-| sram256 | sa_offset | 200 | 14.3 | 13.8 | 0.1 |
-| sram256 | setup | 5 | 8.0 | 10.7 | 2.3 |
-| sram256 | strike | 5 | 3.8 | 4.9 | 1.1 |
-| sram256 | qcrit, standby, write_pulse, node_cap | 16 | about 3 | 3.5 | 0.4 |
-| sram256 | planted faults (model at ss, write_pulse at 5 corners; write_time at 5 corners before) | 6 | about 24 | 5.0 | 3.9 |
-| bitcell, array16 | strike, standby, and the layout fault that reruns strike | 11 | | 10.5 | 1.1 |
+| configuration | bench | runs | CPU minutes, f0050e3 | CPU minutes, 9314c41 | longest run | 9314c41 / 2.0 |
+|---|---|---|---|---|---|---|
+| sram256 | macro | 5 | 135.7 | 269.3 | 62.9 | 134.7 |
+| sram256 | access_strike | 5 | 16.0 | 89.3 | 18.6 | 44.7 |
+| sram256 | write_time | 5 | 22.5 | 46.4 | 10.6 | 23.2 |
+| sram256 | model | 5 | 21.8 | 37.0 | 7.9 | 18.5 |
+| sram256 | margins | 2,000 | 19.3 | 30.1 | under 0.1 | 15.1 |
+| sram256 | sa_offset | 200 | 13.8 | 27.6 | 0.2 | 13.8 |
+| sram256 | setup | 5 | 10.7 | 21.5 | 4.6 | 10.8 |
+| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | 16.4 | 35.2 | 9.0 | 17.6 |
+| sram256 | strike | 5 | 4.9 | 9.9 | 2.3 | 5.0 |
+| sram256 | qcrit, standby, write_pulse, node_cap | 16 | 3.5 | 6.3 | 0.7 | 3.2 |
+| sram256 | planted faults (held precharge: access_strike at fs; replica: model at ss; timer: write_pulse at 5 corners) | 7 | 5.0 | 20.8 | 12.4 | 10.4 |
+| bitcell, array16 | strike, standby, and the layout faults that rerun strike | 11 | 10.5 | 21.3 | 2.2 | 10.7 |
+| all | | | 280.1 | 614.7 | | 307 |
 
-access_strike prints its analysis time and the power-up benches theirs (cpu_s, cpu_seconds); their decks carry the status line from the commit after f0050e3. The whole `.ci/run` took 45.7 minutes of wall time and 290.8 CPU-minutes by its own count (bash's `times` over every process it ran, Magic, KLayout, OpenROAD and pip included). The benches added to 280 ngspice CPU-minutes, against about 290 before, 32 of them in the new benches. A second clean-clone run, of e3f8378 (whose changes are those status lines and documents), ended SIGNOFF PASS in all three configurations with every value of sram256 identical, in 42.5 minutes of wall time and 271.1 CPU-minutes. `doc/bench_cost.py` over all its run folders, faults included, gives 267 ngspice CPU-minutes, the macro 127.6 and access_strike 18.4 of them. That misses the aim of two thirds of the earlier CPU (about 193 minutes) and the 30-minute aim for the wall time (signoff/pending). Each time-out is at least twice the slowest corner on a machine half as fast (the macro's 120 minutes).
+- The divided wordline left the macro's cost as it was: 57,307 Newton iterations at tt, and 134.7 CPU-minutes at the earlier machine's speed against 135.7.
+- The access-phase bench grew from 21 to 41 runs a corner (doc/strike_bitline_low.md), about 29 CPU-minutes more at the earlier machine's speed, and its planted fault reruns it at fs. The run misses the target of 15 CPU-minutes over the 267 of the `.ci/run` of e3f8378 and the bench's own target of 30 (signoff/pending, ci_cpu_budget and access_strike_cpu).
+- The whole `.ci/run` took 100.4 minutes of wall time and 622.3 CPU-minutes by its own count (bash's `times` over every process it ran). The macro's five runs took 45 to 63 minutes each, and signoff then started the access-phase bench after them. The benches are now listed longest first in signoff/sram256.toml, so that the access-phase bench shares the cores with the macro's runs; that order has not been run whole yet. CI's limit is 120 minutes (signoff/pending, ci_wall_time).
+- Each time-out is at least twice the bench's slowest run in this run.
 
 ## Sign-off
 
@@ -182,7 +188,8 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
 | write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.43 ns delivered at sf, not written) |
-| replica_wordline_narrow: the replica wordline's last PMOS at 0.16 um, not 1.6 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.47 to 5.45 ns) |
+| replica_wordline_narrow: the replica global wordline's driver PMOS at 0.32 um, not 3.2 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.60 to 4.85 ns, commit aefac8e) |
+| held_precharge_on_pulse: every column's held precharge takes its gate from PREB | sram256 | held_bitline_write_fs (0.16% of vdd at fs, commit aefac8e) |
 | bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |
 
 ## Benches
@@ -195,9 +202,9 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | margins | one bitcell, one mismatch sample a run | rsnm_mv, wm_mv |
 | sa_offset | the sense amplifier behind a mux gate, one mismatch sample a run | offset_mv |
 | strike | the bitcell in a 16-cell column, 10 devices x 2 states, each twin the size of its device | held and each case's excursion |
-| access_strike | ctrl, replica, rowdec, prech_wd, colmux and sense_amp with the accessed and a half-selected column of 16 extracted cells and the accessed row whole; each access device struck in both states while a read or a write holds its bitline low | held per group, each case's excursion, flip level, lowest half-selected bitline, exposure windows, cpu_s |
+| access_strike | ctrl, replica, rowdec, prech_wd, colmux and sense_amp with the local gates, the accessed and a held column of 16 extracted cells, and row 0 whole in groups 0 and 1; 36 strike cases in every phase of a read and a write (doc/strike_bitline_low.md) | held per group, each case's excursion, flip level, lowest held and read-column bitlines, the written column's windows, cpu_s |
 | qcrit | the bitcell | qcrit_fc, least of both nodes in both states |
-| standby | array16, idle | i_ua, and ig_pd_na from a kit device of the pull-down's size |
+| standby | array16, idle, every bitline, GWL, GWLB and GSB port on a source of its own | i_ua (VDD and every port counted), i_gates_na (the GWL, GWLB and GSB sources), and ig_pd_na from a kit device of the pull-down's size |
 | node_cap | the bitcell in hold | C_Q, C_X and their ratio for both stacks |
 | separation | the bitcell's GDS and simulated netlist (command bench) | each stack's separation, stacks, separation_um |
 | setup | the control's input latch against the clock edge | setup_ns, hold_ns, by bisection |

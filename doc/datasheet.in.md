@@ -61,7 +61,7 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | energy per write | 1.5 pJ | {{ energy_write :.3f }} pJ | tt, 10 ns cycle | extracted |
 | array standby current | 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C, gate current included | extracted array |
 
-Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes.
+Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open.
 
 ## Power-up
 
@@ -125,24 +125,30 @@ The failure probability of one cell is P = Φ(-μ/σ), from the model's margin a
 
 ### During an access
 
-Precharge is off while an access pulse is open, and the wordline opens the accessed row's cell in all 16 columns. In the 15 half-selected columns that cell drains the bitline on its 0 side, the write driver holds one bitline of the written column at 0 V, and the read column's bitline falls further once its mux has closed (doc/notes/read-column-bitline-low.md). A strike on the access device beside a stored 1 in another row of such a column then meets the low bitline with no stacked device in the path. The access-phase strike bench (benches/access_strike.sp) strikes both access devices of such a cell, in both states, while a read or a write elsewhere holds the bitline low, 4 cases a group:
+An access opens the local wordline of one group of four columns. Only the addressed column's precharge turns off; the other three columns of the group (held) keep their precharge through the access, so their accessed cells sit in the read condition with the bitline held near vdd, and the twelve columns of the other groups (closed) stay precharged with their cells closed. The column mux stays open until the access pulse ends, and a clamp stops the read column's bitline near vdd - Vtn. The access-phase strike bench (benches/access_strike.sp) strikes cells in every phase: a cell in another row of a held, read or written column on either access device, in both states, from the moment its low bitline falls through the flip level (or across its lowest point if it never does); the read cell and the accessed cell of a held column from the wordline's rise on the access device beside the 0 and both pull-ups of the 0 side; the accessed row's cell of a closed group; and another row's local gate pull-up in the open group.
 
 | figure | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|
-| half-selected column in a read, held of 4 | {{ access_strike_read_half__tt :.0f }} | {{ access_strike_read_half__ss :.0f }} | {{ access_strike_read_half__ff :.0f }} | {{ access_strike_read_half__sf :.0f }} | {{ access_strike_read_half__fs :.0f }} | extracted cell |
-| half-selected column in a write, held of 4 | {{ access_strike_write_half__tt :.0f }} | {{ access_strike_write_half__ss :.0f }} | {{ access_strike_write_half__ff :.0f }} | {{ access_strike_write_half__sf :.0f }} | {{ access_strike_write_half__fs :.0f }} | extracted cell |
-| written column, held of 4 | {{ access_strike_write_column__tt :.0f }} | {{ access_strike_write_column__ss :.0f }} | {{ access_strike_write_column__ff :.0f }} | {{ access_strike_write_column__sf :.0f }} | {{ access_strike_write_column__fs :.0f }} | extracted cell |
-| read column, held of 4 | {{ access_strike_read_column__tt :.0f }} | {{ access_strike_read_column__ss :.0f }} | {{ access_strike_read_column__ff :.0f }} | {{ access_strike_read_column__sf :.0f }} | {{ access_strike_read_column__fs :.0f }} | extracted cell |
-| half-selected bitline below vdd/2 in a read (ns) | {{ exposure_read_half__tt :.2f }} | {{ exposure_read_half__ss :.2f }} | {{ exposure_read_half__ff :.2f }} | {{ exposure_read_half__sf :.2f }} | {{ exposure_read_half__fs :.2f }} | extracted cell |
-| half-selected bitline below vdd/2 in a write (ns) | {{ exposure_write_half__tt :.2f }} | {{ exposure_write_half__ss :.2f }} | {{ exposure_write_half__ff :.2f }} | {{ exposure_write_half__sf :.2f }} | {{ exposure_write_half__fs :.2f }} | extracted cell |
-| written column's bitline below vdd/2 (ns) | {{ exposure_write_column__tt :.2f }} | {{ exposure_write_column__ss :.2f }} | {{ exposure_write_column__ff :.2f }} | {{ exposure_write_column__sf :.2f }} | {{ exposure_write_column__fs :.2f }} | extracted cell |
-| read column's bitline below vdd/2 (ns) | {{ exposure_read_column__tt :.2f }} | {{ exposure_read_column__ss :.2f }} | {{ exposure_read_column__ff :.2f }} | {{ exposure_read_column__sf :.2f }} | {{ exposure_read_column__fs :.2f }} | extracted cell |
-| bitline level below which a struck access device writes the cell (mV) | {{ access_strike_flip_level__tt :.0f }} | {{ access_strike_flip_level__ss :.0f }} | {{ access_strike_flip_level__ff :.0f }} | {{ access_strike_flip_level__sf :.0f }} | {{ access_strike_flip_level__fs :.0f }} | extracted cell |
+| held column in a read, held of 4 | {{ access_strike_read_held__tt :.0f }} | {{ access_strike_read_held__ss :.0f }} | {{ access_strike_read_held__ff :.0f }} | {{ access_strike_read_held__sf :.0f }} | {{ access_strike_read_held__fs :.0f }} | extracted cell, schematic periphery |
+| held column in a write, held of 4 | {{ access_strike_write_held__tt :.0f }} | {{ access_strike_write_held__ss :.0f }} | {{ access_strike_write_held__ff :.0f }} | {{ access_strike_write_held__sf :.0f }} | {{ access_strike_write_held__fs :.0f }} | extracted cell, schematic periphery |
+| read column, held of 4 | {{ access_strike_read_column__tt :.0f }} | {{ access_strike_read_column__ss :.0f }} | {{ access_strike_read_column__ff :.0f }} | {{ access_strike_read_column__sf :.0f }} | {{ access_strike_read_column__fs :.0f }} | extracted cell, schematic periphery |
+| read cell, held of 6 | {{ access_strike_read_cell__tt :.0f }} | {{ access_strike_read_cell__ss :.0f }} | {{ access_strike_read_cell__ff :.0f }} | {{ access_strike_read_cell__sf :.0f }} | {{ access_strike_read_cell__fs :.0f }} | extracted cell, schematic periphery |
+| accessed cell of a held column in a read, held of 6 | {{ access_strike_read_held_cell__tt :.0f }} | {{ access_strike_read_held_cell__ss :.0f }} | {{ access_strike_read_held_cell__ff :.0f }} | {{ access_strike_read_held_cell__sf :.0f }} | {{ access_strike_read_held_cell__fs :.0f }} | extracted cell, schematic periphery |
+| accessed cell of a held column in a write, held of 6 | {{ access_strike_write_held_cell__tt :.0f }} | {{ access_strike_write_held_cell__ss :.0f }} | {{ access_strike_write_held_cell__ff :.0f }} | {{ access_strike_write_held_cell__sf :.0f }} | {{ access_strike_write_held_cell__fs :.0f }} | extracted cell, schematic periphery |
+| accessed row's cell in a closed group, held of 1 | {{ access_strike_closed__tt :.0f }} | {{ access_strike_closed__ss :.0f }} | {{ access_strike_closed__ff :.0f }} | {{ access_strike_closed__sf :.0f }} | {{ access_strike_closed__fs :.0f }} | extracted cell, schematic periphery |
+| local gate pull-up of another row, held of 1 | {{ access_strike_local_gate__tt :.0f }} | {{ access_strike_local_gate__ss :.0f }} | {{ access_strike_local_gate__ff :.0f }} | {{ access_strike_local_gate__sf :.0f }} | {{ access_strike_local_gate__fs :.0f }} | extracted cell, schematic periphery |
+| written column, held of 4 | {{ access_strike_write_column__tt :.0f }} | {{ access_strike_write_column__ss :.0f }} | {{ access_strike_write_column__ff :.0f }} | {{ access_strike_write_column__sf :.0f }} | {{ access_strike_write_column__fs :.0f }} | extracted cell, schematic periphery |
+| lowest held bitline in a read (% of vdd, at least 85) | {{ held_bitline_read__tt :.1f }} | {{ held_bitline_read__ss :.1f }} | {{ held_bitline_read__ff :.1f }} | {{ held_bitline_read__sf :.1f }} | {{ held_bitline_read__fs :.1f }} | extracted cell, schematic periphery |
+| lowest held bitline in a write (% of vdd, at least 85) | {{ held_bitline_write__tt :.1f }} | {{ held_bitline_write__ss :.1f }} | {{ held_bitline_write__ff :.1f }} | {{ held_bitline_write__sf :.1f }} | {{ held_bitline_write__fs :.1f }} | extracted cell, schematic periphery |
+| read column's lowest bitline above the flip level (mV, at least 100) | {{ read_column_margin__tt :.0f }} | {{ read_column_margin__ss :.0f }} | {{ read_column_margin__ff :.0f }} | {{ read_column_margin__sf :.0f }} | {{ read_column_margin__fs :.0f }} | extracted cell, schematic periphery |
+| written column's bitline below vdd/2 (ns) | {{ exposure_write_column__tt :.2f }} | {{ exposure_write_column__ss :.2f }} | {{ exposure_write_column__ff :.2f }} | {{ exposure_write_column__sf :.2f }} | {{ exposure_write_column__fs :.2f }} | extracted cell, schematic periphery |
+| written column's bitline below the flip level (ns) | {{ exposure_write_column_flip__tt :.2f }} | {{ exposure_write_column_flip__ss :.2f }} | {{ exposure_write_column_flip__ff :.2f }} | {{ exposure_write_column_flip__sf :.2f }} | {{ exposure_write_column_flip__fs :.2f }} | extracted cell, schematic periphery |
+| bitline level below which a struck access device writes the cell (mV) | {{ access_strike_flip_level__tt :.0f }} | {{ access_strike_flip_level__ss :.0f }} | {{ access_strike_flip_level__ff :.0f }} | {{ access_strike_flip_level__sf :.0f }} | {{ access_strike_flip_level__fs :.0f }} | extracted cell, schematic periphery |
 
-- Every lost case is the access device beside the stored 1. The access device beside the stored 0 only pulls a node that is already low.
-- The cells exposed in an access are, in each column whose bitline is low, the cells of the other 15 rows that store the opposite of the accessed cell of that column (for the written column, the opposite of the data being written). In a read that is up to 225 cells of the 15 half-selected columns and up to 15 of the read column, and in a write up to 225 and 15 of the written column. Each is exposed only to a strike on one access device, and only for the window in the table. The read column's cells held at every corner.
-- The strike lasts 1 ns from the moment the bitline falls through vdd/2. Where the half-selected cases hold (ss and sf) they hold narrowly, since the window there is longer than the strike.
-- Idle cycles have no window. The divided wordline, the next step of the design, keeps the half-selected columns closed.
+- The cells exposed in an access are the 15 other cells of the written column that store 1 beside the bitline that the write driver holds at 0 V, each only to a strike on that one access device, and only for the window in the table. Every lost case is that device: a cell's access devices are single, so no periphery can close this window, and it lasts for every write with any wordline.
+- No cell outside the written column is exposed: every case in the held columns, the read column, a closed group and the local gates held at every corner, and so did every cell held in the read condition.
+- Before the wordline was divided, each access drained one bitline in all 15 half-selected columns and a read lost 2 of 4 half-selected cases at every corner (doc/strike_bitline_low.md, commit 29df412).
+- Idle cycles have no window: precharge is on whenever no access pulse is open.
 
 ![upset against charge](datasheet_upset.png)
 
@@ -177,7 +183,7 @@ march_bist runs March C- over all 256 addresses, one operation a clock cycle: �
 
 ## Layout
 
-The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8 um²), and the array of 16 x 16 cells, mirrored in rows and columns, measures 128.2 x 29.6 um. The kit's KLayout DRC deck (front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules) and its maximal rule deck find no error in either block. Antenna and density rules are not run on them. The two devices of every stack sit in separate active regions, 1.05 um apart for the NMOS stacks and 1.18 um for the PMOS stacks, so that one strike can't turn on both (separation bench of signoff/bitcell.toml in the same run).
+The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8 um²). The array of 16 x 16 cells, mirrored in rows and columns, holds its 64 local wordline gates in two strips of 4.56 um, each serving the groups on either side, and measures 137.5 x 30.5 um (4,196 um² bounding box, the figure array16.area_um2 of signoff/array16.toml in the same run). The kit's KLayout DRC deck (front-end and back-end rules, off-grid, angle, pin, forbidden-layer and recommended rules) and its maximal rule deck find no error in either block. Antenna and density rules are not run on them. The two devices of every stack sit in separate active regions, 1.05 um apart for the NMOS stacks and 1.18 um for the PMOS stacks, so that one strike can't turn on both (separation bench of signoff/bitcell.toml in the same run).
 
 ![bitcell](bitcell.png)
 ![array16](array16.png)

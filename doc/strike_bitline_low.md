@@ -59,4 +59,29 @@ Exposure windows in ns, below vdd/2 and below the flip level, the worse side:
 
 ## Runs with the divided wordline
 
-RESULTS_DIVIDED
+Every figure below comes from the `.ci/run` of commit 9314c41 on a clean clone (2026-12-24), the access_strike bench at the five corners, extracted cell, schematic periphery with the drawn array's extracted wire on the global lines. doc/datasheet.md holds the same rows.
+
+| corner | held column, read | held column, write | read column | written column | read cell, of 6 | held cell in a read, of 6 | in a write, of 6 | closed group, of 1 | local gate, of 1 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 4 | 4 | 2 | 6 | 6 | 6 | 1 | 1 |
+| ss | 4 | 4 | 4 | 2 | 6 | 6 | 6 | 1 | 1 |
+| ff | 4 | 4 | 4 | 2 | 6 | 6 | 6 | 1 | 1 |
+| sf | 4 | 4 | 4 | 2 | 6 | 6 | 6 | 1 | 1 |
+| fs | 4 | 4 | 4 | 2 | 6 | 6 | 6 | 1 | 1 |
+
+| corner | lowest held bitline, read / write (% of vdd) | read column's lowest bitline (mV) | flip level (mV) | margin (mV) | written column below vdd/2 / below the flip level (ns) |
+|---|---|---|---|---|---|
+| tt | 87.8 / 87.9 | 534 | 408 | 126 | 1.34 / 1.24 |
+| ss | 91.8 / 91.8 | 338 | 226 | 112 | 2.28 / 1.82 |
+| ff | 88.5 / 88.3 | 700 | 422 | 278 | 1.09 / 0.97 |
+| sf | 93.0 / 93.1 | 375 | 236 | 139 | 1.69 / 1.23 |
+| fs | 86.8 / 86.8 | 457 | 332 | 125 | 2.33 / 2.17 |
+
+- The only lost cases are the written column's access device beside the stored 1, in both states, at every corner; the storage node went to the other rail.
+- In a held column the access device beside the stored 1 moved its storage node by at most 32 mV (ff) and the one beside the stored 0 by at most 217 mV (ff), the hold state's figure. The read column's cases moved by at most 214 mV (ff), and the read-condition cases by at most 337 mV (ff, the held cell in a write, access device beside the 0).
+- The closed group's case moved by at most 218 mV (ff) and the local gate's by at most 10 mV.
+- The held and read columns' bitlines never reach the flip level, so their cases are struck across the bitline's lowest point. At ss the read column's lowest point comes 1.24 ns after the local wordline's rise.
+
+## Cost
+
+ngspice's own analysis time over the bench's 41 runs a corner in that `.ci/run` (8 cores, all busy): tt 840 s, ss 750 s, ff 820 s, sf 794 s, fs 741 s, 89.3 CPU-minutes in all. The first-cut bench of 21 runs took 18.4 CPU-minutes in the `.ci/run` of e3f8378. The benches whose decks and cells this work left alone (margins, sa_offset, setup, strike) took 1.6 to 2.0 times their CPU of that run, so this run's machine was about twice as slow, and the bench's cost on that machine is about 45 CPU-minutes, against the design's target of 30 (signoff/pending, access_strike_cpu). The time-out is 50 minutes, 2.7 times the slowest corner.
