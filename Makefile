@@ -68,7 +68,7 @@ strike-access-crossing: layout
 	@log=build/strike_access/ff_hot_low.txt; \
 	signoff sim signoff/sram256.toml access_strike --corner ff --at temp=125 --at vdd=1.0 \
 	  --out build/strike_access/ff_hot_low > $$log 2>&1; \
-	grep -q 'held_read_half=' $$log || { cat $$log; echo "strike-access-crossing: no figure" >&2; exit 1; }; \
+	grep -q 'held_read_held=' $$log || { cat $$log; echo "strike-access-crossing: no figure" >&2; exit 1; }; \
 	grep '^access_strike ' $$log | tr ',' '\n'
 
 # the power-up benches at the three corners that CI leaves out, recorded in the README;

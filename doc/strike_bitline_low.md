@@ -80,6 +80,7 @@ Every figure below comes from the `.ci/run` of commit 9314c41 on a clean clone (
 - The only lost cases are the written column's access device beside the stored 1, in both states, at every corner; the storage node went to the other rail.
 - In a held column the access device beside the stored 1 moved its storage node by at most 32 mV (ff) and the one beside the stored 0 by at most 217 mV (ff), the hold state's figure. The read column's cases moved by at most 214 mV (ff), and the read-condition cases by at most 337 mV (ff, the held cell in a write, access device beside the 0).
 - The closed group's case moved by at most 218 mV (ff) and the local gate's by at most 10 mV.
+- At the crossing ff, 1.0 V, 125 C, where the cell's read current is largest against a hot precharge (`make strike-access-crossing` on commit aa7a275, whose bench and cells are those of 9314c41; its check of the log then still looked for the first cut's figure name, fixed in the commit after), every case outside the written column held too, the held bitlines stayed at 89.7% of vdd, the read column 158 mV above the flip level of 335 mV, and the written column's bitline spent 1.55 ns below the flip level (554 s of analysis).
 - The held and read columns' bitlines never reach the flip level, so their cases are struck across the bitline's lowest point. At ss the read column's lowest point comes 1.24 ns after the local wordline's rise.
 
 ## Cost
