@@ -24,7 +24,7 @@ The wordline is divided. rowdec drives a global wordline GWL and its complement 
 
 ### Power-up
 
-The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.2 to 3.9 ns after the supply is up (ff to ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. Every run gives two idle cycles of 10 ns with the clock low before the first access. The slowest forced start needs less than half of one, but only two were run. CI runs the three power-up benches at ss and ff: in the `.ci/run` of 9314c41 every start left every global, local and replica wordline below 0.04% of vdd and the lowest bitline, data line and replica bitline above 98.3% (bitline 0 at ff) in the half period before the first clock edge, and both reads after two writes were right. `make powerup-corners` ran them at tt, sf and fs on commit 599e738, before the wordline was divided, with the same outcome; it has not been run on the divided wordline.
+The macro has no reset pin. After a supply ramp from 0 V with the clock held low, it reaches idle with precharge on, every wordline low and no access pulse open. The ramp lets the simulator pick the start, so the benches also force the access pulse flop open with the WE latch at either level. An access pulse that powers up open ends on the write timer if WE was latched 1 and on the read timer if it was latched 0, since SADONE can't rise while the data lines are not precharged. From a forced open pulse the macro is idle 1.2 to 3.9 ns after the supply is up (ff to ss), and after a 200 ns ramp it is idle once the supply is within 10% of its final level, 180 ns into the ramp. Every run gives two idle cycles of 10 ns with the clock low before the first access. The slowest forced start needs less than half of one, but only two were run. CI runs the three power-up benches at ss and ff: in the `.ci/run` of 9314c41 every start left every global, local and replica wordline below 0.04% of vdd and the lowest bitline, data line and replica bitline above 98.3% in the half period before the first clock edge (bitline 0 at ff, a 0.1 ns dip by coupling from its held precharge's gate when the column address changes, half a period ahead of the edge), and both reads after two writes were right. `make powerup-corners` ran them at tt, sf and fs on commit 599e738, before the wordline was divided, with the same outcome; it has not been run on the divided wordline.
 
 ## Blocks
 
@@ -66,7 +66,7 @@ doc/plot_layout.py draws the two PNGs from the GDS.
 |---|---|---|
 | signoff/sram256.toml | models | every locked row of the macro, on the extracted cell and array with the periphery as schematic |
 | signoff/bitcell.toml | analog | DRC, LVS and extraction of the drawn cell, strike at every corner on the extracted cell, and the stack separation |
-| signoff/array16.toml | analog | DRC, LVS and extraction of the drawn array, standby at ff on the extracted array |
+| signoff/array16.toml | analog | DRC, LVS and extraction of the drawn array with its local gates, standby at ff on the extracted array, and its bounding box |
 
 The separation bench (benches/stack_separation.py) extracts the devices of the GDS with klayout.db, finds each pair of same-type devices with one gate net and a shared inner node, checks that these four stacks are those of the netlist that the other benches simulate, and prints the least distance between the two active regions of a stack.
 
@@ -83,10 +83,12 @@ Every figure below comes from the `.ci/run` of commit 9314c41 on a clean clone (
 | bitline split at SAE less abs(mean) and 4 sigma of the offset | above 0 | 90 mV (split 136, offset mean -2.2, sigma 11.0) | ss | split: extracted array; offset: schematic sense amplifier |
 | read SNM, mean - 4 sigma, 1.0 V | at least 50 mV | 74.2 mV | worst at ff (tt 149.9, ss 189.6, sf 190.5, fs 84.6) | extracted cell |
 | wordline write margin, mean - 4 sigma, 1.0 V | at least 100 mV | 212.8 mV | worst at ss (tt 301.6, ff 410.2, sf 218.6, fs 406.9) | extracted cell |
+| model sigma over the 200-run sigma, 1.0 V (project goal) | 0.8 to 1.2 | read 0.98 to 1.01, write 0.92 to 0.97 | every corner | model, extracted cell |
 | device strikes held | 20 of 20 | 20 at each | tt, ss, ff, sf, fs | extracted cell |
 | array standby current, every array port counted | at most 1 uA | 0.916 uA (local gates 7.6 nA) | ff, 1.32 V, 125 C | extracted array |
 | energy per read or write | at most 1.5 pJ | 1.480 pJ (read; write 1.273) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
-| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC | ss | extracted cell |
+| storage-node critical charge (stretch) | at least 2 fC | 5.65 fC (model 5.33) | ss | extracted cell; model |
+| read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | worst at ff | extracted cell |
 | power-up, ramp and both forced starts: highest wordline (global, local, replica), lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most 0.04%, at least 98.3%, 2 at each | ss, ff | extracted array, schematic periphery |
 | access-phase strike cases held: held column in a read and a write, read column (of 4), read cell and held cell in a read and a write (of 6), closed group and local gate (of 1) | all | all at each | tt, ss, ff, sf, fs | extracted cell, schematic periphery |
 | lowest held bitline, read and write | at least 85% of vdd | 86.8% | fs (tt 87.8, ss 91.8, ff 88.3, sf 93.0) | extracted cell, schematic periphery |
@@ -113,9 +115,9 @@ At the five range crossings that no corner holds (`make crossings`, doc/crossing
 
 ### Model
 
-model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec and replica with 16 extracted cells on the wordline, the column, and the sense amplifier with the split that the column's read current gives). In the `.ci/run` of f0050e3 it reads 1.0 to 4.5% short of the macro bench at every corner (model against extracted array and schematic periphery). Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.78 to 0.82 of the replica bitline's simulated fall to its trip point, and the detector's delay makes up the rest of t_WL→SAE.
+model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec, the local gates and replica with 16 extracted cells on the four local wordlines of row 0, the column, and the sense amplifier with the split that the column's read current gives). In the `.ci/run` of 9314c41 it reads 1.5 to 4.4% short of the macro bench at every corner (model against extracted array and schematic periphery). Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.84 to 0.89 of the replica bitline's simulated fall to its trip point (0.78 to 0.82 before the wordline was divided), and the detector's delay makes up the rest of t_WL→SAE.
 
-The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC, 6 to 20% below the qcrit bench, and 5.7% below it at ss (doc/notes/model-upset.md).
+The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC in the `.ci/run` of 9314c41, 6 to 20% below the qcrit bench, and 5.7% below it at ss (doc/notes/model-upset.md).
 
 ### Self-test
 
