@@ -40,11 +40,11 @@ set_output_delay -clock clk -max 2.5 $macro_inputs
 set_output_delay -clock clk -min -2.5 $macro_inputs
 
 # SYSTEM PORTS
-# start and the release of rst_n come from registers on the same clock, and
-# done and pass go to registers on the same clock, with 2 ns kept for each
+# start, mode and the release of rst_n come from registers on the same clock,
+# and done and pass go to registers on the same clock, with 2 ns kept for each
 # path outside. The release of rst_n also reaches the falling-edge
 # registers, where it has 3 ns left.
-set system_inputs [get_ports {start rst_n}]
+set system_inputs [get_ports {start mode rst_n}]
 set_input_delay -clock clk -max 2.0 $system_inputs
 set_input_delay -clock clk -min 0.0 $system_inputs
 set system_outputs [get_ports {done pass}]

@@ -5,8 +5,8 @@
 module march_bist_tb;
 
     localparam realtime PERIOD      = 10.0;
-    localparam int      OPERATIONS  = 2560;
-    localparam int      MAX_CYCLES  = 3000; // from start; the run needs 2,561
+    localparam int      MAX_OPERATIONS = 5632;
+    localparam int      MAX_CYCLES  = 6000; // from start; March SS needs 5,633
     localparam int      MAX_LEAD    = 2;    // idle cycles allowed between start and the first operation
     localparam int      MAX_REPORTS = 10;
     localparam int      HOLD_CYCLES = 16;   // after done, with idle reads
@@ -14,6 +14,7 @@ module march_bist_tb;
     logic       clk;
     logic       rst_n;
     logic       start;
+    logic       mode;
     logic       done;
     logic       pass;
     logic [3:0] ra;
@@ -23,7 +24,7 @@ module march_bist_tb;
     logic       dout;
 
     march_bist dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .done(done), .pass(pass),
+        .clk(clk), .rst_n(rst_n), .start(start), .mode(mode), .done(done), .pass(pass),
         .ra(ra), .ca(ca), .we(we), .din(din), .dout(dout)
     );
 
@@ -32,44 +33,44 @@ module march_bist_tb;
     );
 
     // REFERENCE SEQUENCE
-    bit         ref_write [0:OPERATIONS-1];
-    bit         ref_data  [0:OPERATIONS-1];
-    bit   [7:0] ref_address [0:OPERATIONS-1];
+    // Each element as its direction and its operations at one address,
+    // written out as in the literature: "w0", "r1" and so on.
+    int         test_mode;
+    int         operations;
+    bit         ref_write [0:MAX_OPERATIONS-1];
+    bit         ref_data  [0:MAX_OPERATIONS-1];
+    bit   [7:0] ref_address [0:MAX_OPERATIONS-1];
 
     task automatic build_reference();
-        int count;
-        int address;
+        string elements [0:5];
+        bit    down [0:5];
+        int    count;
+        int    address;
+        if (test_mode == 0) begin
+            elements = '{"w0", "r0w1", "r1w0", "r0w1", "r1w0", "r0"};
+            operations = 2560;
+        end else begin
+            elements = '{"w0", "r0r0w0r0w1", "r1r1w1r1w0", "r0r0w0r0w1", "r1r1w1r1w0", "r0"};
+            operations = 5632;
+        end
+        down = '{0, 0, 0, 1, 1, 0};
         count = 0;
-        // up to two operations an element, each as (write, data)
         for (int element = 0; element < 6; element++) begin
-            bit down;
-            int steps;
-            bit first_write, first_data, second_write, second_data;
-            down = (element == 3) || (element == 4);
-            steps = (element == 0 || element == 5) ? 1 : 2;
-            case (element)
-                0: begin first_write = 1; first_data = 0; end
-                1: begin first_write = 0; first_data = 0; second_write = 1; second_data = 1; end
-                2: begin first_write = 0; first_data = 1; second_write = 1; second_data = 0; end
-                3: begin first_write = 0; first_data = 0; second_write = 1; second_data = 1; end
-                4: begin first_write = 0; first_data = 1; second_write = 1; second_data = 0; end
-                default: begin first_write = 0; first_data = 0; end
-            endcase
+            string operations_of;
+            // Icarus gives an element of a string array the wrong len(), so
+            // each element is copied out first.
+            operations_of = elements[element];
             for (int step = 0; step < 256; step++) begin
-                address = down ? 255 - step : step;
-                ref_write[count] = first_write;
-                ref_data[count] = first_data;
-                ref_address[count] = address;
-                count++;
-                if (steps == 2) begin
-                    ref_write[count] = second_write;
-                    ref_data[count] = second_data;
+                address = down[element] ? 255 - step : step;
+                for (int position = 0; position < operations_of.len(); position += 2) begin
+                    ref_write[count] = operations_of[position] == "w";
+                    ref_data[count] = operations_of[position + 1] == "1";
                     ref_address[count] = address;
                     count++;
                 end
             end
         end
-        if (count != OPERATIONS)
+        if (count != operations)
             $fatal(1, "reference holds %0d operations", count);
     endtask
 
@@ -114,7 +115,7 @@ module march_bist_tb;
         pending_check = 1'b0;
         if ($isunknown({ra, ca, we, din}))
             error($sformatf("unknown macro input ra=%b ca=%b we=%b din=%b", ra, ca, we, din));
-        else if (operation < OPERATIONS && (operation > 0 || we)) begin
+        else if (operation < operations && (operation > 0 || we)) begin
             if (operation == 0)
                 first_cycle = cycle;
             if (we !== ref_write[operation] || (we && din !== ref_data[operation])
@@ -138,44 +139,55 @@ module march_bist_tb;
     end
 
     // JUDGEMENT
-    // pass must fall at exactly the edge that judges the first read that
-    // differed, and done must rise at the edge that judges the last operation.
+    // pass must stay low through the run and rise with done exactly when no
+    // read differed, and done must rise at the edge that judges the last
+    // operation.
     always @(posedge clk) if (armed) begin
         #(PERIOD / 4);
-        if (!done_seen) begin
-            if (judge_cycle >= 0 && cycle - 1 >= judge_cycle) begin
-                if (pass !== 1'b0)
-                    error($sformatf("pass is %b after a read that differed", pass));
-            end else if (pass !== 1'b1) begin
-                error($sformatf("pass is %b with no read that differed", pass));
-            end
-        end
         if (done === 1'b1 && !done_seen) begin
             done_seen = 1'b1;
             pass_at_done = pass;
-            if (operation != OPERATIONS || cycle - 1 != first_cycle + OPERATIONS)
+            if (pass !== (judge_cycle < 0))
+                error($sformatf("pass is %b at done, %s", pass,
+                                judge_cycle < 0 ? "with every read right" : "after a read that differed"));
+            if (operation != operations || cycle - 1 != first_cycle + operations)
                 error($sformatf("done rose at cycle %0d after %0d operations", cycle - 1, operation));
-        end else if (done !== 1'b0 && !done_seen) begin
-            error($sformatf("done is %b", done));
+        end else if (!done_seen) begin
+            if (done !== 1'b0)
+                error($sformatf("done is %b", done));
+            if (pass !== 1'b0)
+                error($sformatf("pass is %b before done", pass));
         end
     end
 
     // RUN
-    task automatic count_unknown_outputs();
-        int unknown;
+    // From reset until a run, done, pass and every macro input are 0: the
+    // controller reads address 0.
+    function automatic int unknown_outputs();
         logic [11:0] outputs;
         outputs = {done, pass, ra, ca, we, din};
-        unknown = 0;
+        unknown_outputs = 0;
         for (int index = 0; index < $bits(outputs); index++)
-            if ($isunknown(outputs[index])) unknown++;
-        $display("BIST RESET bits=%0d unknown=%0d", $bits(outputs), unknown);
-    endtask
+            if ($isunknown(outputs[index])) unknown_outputs++;
+    endfunction
+
+    function automatic int high_outputs();
+        logic [11:0] outputs;
+        outputs = {done, pass, ra, ca, we, din};
+        high_outputs = 0;
+        for (int index = 0; index < $bits(outputs); index++)
+            if (outputs[index] === 1'b1) high_outputs++;
+    endfunction
+
+    localparam int RELEASED_CYCLES = 4;
 
     int addresses;
 
     initial begin
         if (!$value$plusargs("case=%s", case_name))
             $fatal(1, "no +case");
+        if (!$value$plusargs("mode=%d", test_mode) || (test_mode != 0 && test_mode != 1))
+            $fatal(1, "no +mode of 0 or 1");
         faulty = !$test$plusargs("clean");
         reset_test = $test$plusargs("reset_test");
         build_reference();
@@ -192,25 +204,53 @@ module march_bist_tb;
             read[address] = 1'b0;
         end
 
-        // Power-up: every register of the controller is unknown until the reset.
+        // Power-up: every register of the controller is unknown until the
+        // reset, and mode is left unknown until start so that any use of it
+        // outside start shows.
         rst_n = 1'b0;
         start = 1'b0;
+        mode = 1'bx;
         repeat (3) @(posedge clk);
         #(PERIOD / 4);
         if (reset_test) begin
-            count_unknown_outputs();
+            int unknown;
+            int high;
+            int released_unknown;
+            unknown = unknown_outputs();
+            high = high_outputs();
+            released_unknown = 0;
+            rst_n = 1'b1;
+            repeat (RELEASED_CYCLES) begin
+                @(posedge clk);
+                #(PERIOD / 4);
+                if (unknown_outputs() > released_unknown)
+                    released_unknown = unknown_outputs();
+                high += high_outputs();
+            end
+            $display("BIST RESET bits=%0d unknown=%0d released_unknown=%0d high=%0d",
+                     12, unknown, released_unknown, high);
             $display("BIST END");
             $finish;
         end
         rst_n = 1'b1;
-        repeat (2) @(posedge clk);
+        repeat (2) begin
+            @(posedge clk);
+            #(PERIOD / 4);
+            if (unknown_outputs() != 0 || high_outputs() != 0)
+                error($sformatf("done=%b pass=%b ra=%b ca=%b we=%b din=%b before start",
+                                done, pass, ra, ca, we, din));
+        end
 
-        // start is driven a quarter period after an edge and taken at the next.
-        #(PERIOD / 4) start = 1'b1;
+        // start and mode are driven a quarter period after an edge and taken
+        // at the next. mode then takes the other test, which the run must
+        // ignore.
+        start = 1'b1;
+        mode = test_mode[0];
         @(posedge clk);
         #(PERIOD / 4);
         armed = 1'b1;
         start = 1'b0;
+        mode = !test_mode[0];
 
         while (!done_seen && cycle < MAX_CYCLES)
             @(posedge clk);
@@ -225,20 +265,20 @@ module march_bist_tb;
                 error($sformatf("done=%b pass=%b do not hold", done, pass));
         end
 
-        // A new start clears done and sets pass at the edge that takes it.
+        // A new start clears done and pass at the edge that takes it.
         armed = 1'b0;
         start = 1'b1;
         @(posedge clk);
         #(PERIOD / 4);
         start = 1'b0;
-        if (done !== 1'b0 || pass !== 1'b1)
+        if (done !== 1'b0 || pass !== 1'b0)
             error($sformatf("done=%b pass=%b after a new start", done, pass));
 
         addresses = 0;
         foreach (written[address])
             if (written[address] && read[address]) addresses++;
-        $display("BIST CASE %s kind=%s macro_faults=%0d ops=%0d errors=%0d addresses=%0d done=%b pass=%b",
-                 case_name, faulty ? "fault" : "clean", macro.failmap_cells, operation, errors, addresses,
+        $display("BIST CASE %s mode=%0d kind=%s macro_faults=%0d ops=%0d errors=%0d addresses=%0d done=%b pass=%b",
+                 case_name, test_mode, faulty ? "fault" : "clean", macro.failmap_cells, operation, errors, addresses,
                  done_seen, pass_at_done);
         if (faulty && pass_at_done !== 1'b0)
             $display("BIST MISS %s", case_name);

@@ -25,6 +25,7 @@ module sram256_behav #(
         SA1,
         TF_UP,
         TF_DOWN,
+        DRDF,
         CFIN_UP,
         CFIN_DOWN,
         CFID_UP_0,
@@ -53,6 +54,7 @@ module sram256_behav #(
             SA1: return "sa1";
             TF_UP: return "tf_up";
             TF_DOWN: return "tf_down";
+            DRDF: return "drdf";
             CFIN_UP: return "cfin_up";
             CFIN_DOWN: return "cfin_down";
             CFID_UP_0: return "cfid_up_0";
@@ -200,7 +202,15 @@ module sram256_behav #(
         endcase
     endtask
 
+    // A deceptive read-disturb returns the stored value and flips the cell
+    // after the read, so only a second read before a write shows it.
     function automatic logic read_cell(input int target);
+        logic stored;
+        if (target == victim && kind_of_fault == DRDF && (cells[target] === 1'b0 || cells[target] === 1'b1)) begin
+            stored = cells[target];
+            cells[target] = !stored;
+            return stored;
+        end
         if (failmap_kind[target] == READ_DISTURB && (cells[target] === 1'b0 || cells[target] === 1'b1))
             cells[target] = !cells[target];
         return stuck(target, cells[target]);
