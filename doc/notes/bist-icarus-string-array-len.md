@@ -6,7 +6,7 @@ The testbench's March SS reference, built from the element strings ("r0r0w0r0w1"
 
 ## Cause
 
-Icarus 13 returns 6, the number of elements in the array, from `.len()` on an element of an unpacked string array. Indexing characters of the same element works.
+Icarus 13 returned 6 from `.len()` on every element of the six-element unpacked string array, whatever the string. Indexing characters of the same element works.
 
 ## Fix
 
