@@ -35,10 +35,13 @@ layout:
 # the macro bench's deck comes from its pattern, and the power-up decks from theirs
 POWERUP_DECKS := benches/powerup_ramp.sp benches/powerup_read_start.sp benches/powerup_write_start.sp
 
-deck: benches/macro.sp $(POWERUP_DECKS)
+deck: benches/macro.sp benches/min_period.sp $(POWERUP_DECKS)
 
 benches/macro.sp: benches/macro_pattern.py
 	$(PYTHON) benches/macro_pattern.py > $@
+
+benches/min_period.sp: benches/min_period_pattern.py benches/macro_pattern.py
+	$(PYTHON) benches/min_period_pattern.py > $@
 
 $(POWERUP_DECKS) &: benches/powerup_pattern.py benches/macro_pattern.py
 	$(PYTHON) benches/powerup_pattern.py

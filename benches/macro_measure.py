@@ -155,6 +155,24 @@ def judge_read(waves, vdd, edge, end, data):
     return None
 
 
+def earliest_dout_change(waves, vdd, cycles, step=0.1):
+    """Least time from a clock edge to data out leaving its level at that edge by step of vdd, over every
+    (edge, end) cycle in which it leaves; an output hold time for the integrator."""
+    time, dout = waves["time"], waves["v(dout)"]
+    earliest = None
+    for edge, end in cycles:
+        level = value_at(time, dout, edge)
+        if level > vdd / 2:
+            away = crossings(time, dout, level - step * vdd, edge, end, -1)
+        else:
+            away = crossings(time, dout, level + step * vdd, edge, end, +1)
+        if away and (earliest is None or away[0] - edge < earliest):
+            earliest = away[0] - edge
+    if earliest is None:
+        raise MeasurementError("data out never changes after a clock edge")
+    return earliest
+
+
 def measure(waves, cells, vdd, accesses=None):
     accesses = accesses or pattern.schedule()
     nominal = [t * 1e-9 for t in pattern.edge_times_ns(accesses)]
@@ -169,9 +187,11 @@ def measure(waves, cells, vdd, accesses=None):
     wl_unselected = 0.0
     idle_bl = None
 
+    cycles = []
     for access, start in zip(accesses, nominal):
         edge = clock_edge(waves, vdd, start)
         end = start + access.length_ns * 1e-9
+        cycles.append((edge, end))
         sign = 1 if access.data else -1
 
         opened = (access.row, pattern.group_of(access.column))
@@ -219,6 +239,7 @@ def measure(waves, cells, vdd, accesses=None):
     figures["apart_reads"] = good["apart"]
     if access_times:
         figures["t_access_ns"] = max(access_times) * 1e9
+    figures["t_dout_change_ns"] = earliest_dout_change(waves, vdd, cycles) * 1e9
     figures["bl_split_mv"] = min(splits) * 1e3
     figures["energy_read_pj"] = float(np.mean(read_energy)) * 1e12
     figures["energy_write_pj"] = float(np.mean(write_energy)) * 1e12
