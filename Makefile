@@ -2,7 +2,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test signoff deck lock sim layout strike-bitline-low strike-access-crossing powerup-corners crossings datasheet
+.PHONY: setup test signoff deck lock sim layout strike-bitline-low strike-access-crossing powerup-corners crossings datasheet min-period
+
+# the Python environment of the benches, the model and the tests, as CI builds it
+VENV := build/venv
+
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest klayout
 
 # tests of the project's own measurement code and generated files
 test:
@@ -18,7 +25,10 @@ signoff: deck layout
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  jobs=1; [ $$name = sram256 ] && jobs=$(MACRO_JOBS); \
-	  signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids+=($$!); \
+	  echo "== signoff run $$config: started, log in build/logs/$$name.log"; \
+	  ( signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; status=$$?; \
+	    echo "== signoff run $$config: $$(tail -n 1 build/logs/$$name.log) (exit status $$status)"; \
+	    exit $$status ) & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -35,13 +45,16 @@ layout:
 # the macro bench's deck comes from its pattern, and the power-up decks from theirs
 POWERUP_DECKS := benches/powerup_ramp.sp benches/powerup_read_start.sp benches/powerup_write_start.sp
 
-deck: benches/macro.sp benches/min_period.sp $(POWERUP_DECKS)
+deck: benches/macro.sp benches/min_period.sp benches/macro_idle.sp $(POWERUP_DECKS)
 
 benches/macro.sp: benches/macro_pattern.py
 	$(PYTHON) benches/macro_pattern.py > $@
 
 benches/min_period.sp: benches/min_period_pattern.py benches/macro_pattern.py
 	$(PYTHON) benches/min_period_pattern.py > $@
+
+benches/macro_idle.sp: benches/idle_pattern.py benches/macro_pattern.py
+	$(PYTHON) benches/idle_pattern.py > $@
 
 $(POWERUP_DECKS) &: benches/powerup_pattern.py benches/macro_pattern.py
 	$(PYTHON) benches/powerup_pattern.py
@@ -124,3 +137,18 @@ datasheet:
 	cp $(RUN)/spec/values.csv tests/cases/datasheet_values.csv
 	$(PYTHON) doc/datasheet.py tests/cases/datasheet_values.csv "$(RUN_NAME)"
 	$(PYTHON) doc/datasheet_plots.py $(RUN)
+
+# the shortest clock period and high and low times at ss, each PERIOD:HIGH in ns a run of the short
+# pattern; recorded in doc/timing.md, gates nothing; at most three runs at once
+MIN_PERIOD_POINTS ?= 10:5 6:3 5.5:2.75 5:2.5 6:1 6:5
+MIN_PERIOD_JOBS ?= 3
+
+min-period: deck layout
+	@mkdir -p build/min_period
+	@printf '%s\n' $(MIN_PERIOD_POINTS) | xargs -P $(MIN_PERIOD_JOBS) -I POINT sh -c \
+	  'point=POINT; period=$${point%:*}; high=$${point#*:}; out=build/min_period/$${period}_$${high}; \
+	  signoff sim benches/min_period.toml min_period --corner ss --at period_ns=$$period --at high_ns=$$high \
+	    --out $$out > $$out.log 2>&1; status=$$?; echo "exit status $$status" >> $$out.log; \
+	  echo "== min-period $$point: exit status $$status"; [ $$status -eq 0 ]'; status=$$?; \
+	$(PYTHON) benches/min_period_table.py $(foreach point,$(MIN_PERIOD_POINTS),build/min_period/$(subst :,_,$(point))) \
+	  && exit $$status

@@ -19,7 +19,7 @@ HIGH_NS = 5.0
 
 
 def schedule():
-    """Both data values written and read at two addresses whose row and column both change every cycle."""
+    """Both data values written and read at two addresses, with row and column both changing every cycle."""
     first = 1 - pattern.initial_state(5, 10)
     second = 1 - pattern.initial_state(10, 5)
     return [
@@ -29,8 +29,10 @@ def schedule():
         pattern.Access("read", 10, 5, second, "pattern"),
         pattern.Access("write", 5, 10, 1 - first, "pattern"),
         pattern.Access("write", 10, 5, 1 - second, "pattern"),
-        pattern.Access("read", 10, 5, 1 - second, "pattern"),
+        # a third cell, never written, so that the next read needs a DOUT edge of its own
+        pattern.Access("read", 15, 15, pattern.initial_state(15, 15), "pattern"),
         pattern.Access("read", 5, 10, 1 - first, "pattern"),
+        pattern.Access("read", 10, 5, 1 - second, "pattern"),
     ]
 
 

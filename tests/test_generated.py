@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
@@ -9,6 +11,15 @@ def test_macro_deck_matches_its_generator():
     made = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "macro_pattern.py")],
                           check=True, capture_output=True, text=True).stdout
     with open(os.path.join(ROOT, "benches", "macro.sp")) as handle:
+        assert handle.read() == made
+
+
+@pytest.mark.parametrize("generator, generated", [("min_period_pattern.py", "min_period.sp"),
+                                                  ("idle_pattern.py", "macro_idle.sp")])
+def test_short_macro_decks_match_their_generators(generator, generated):
+    made = subprocess.run([sys.executable, os.path.join(ROOT, "benches", generator)],
+                          check=True, capture_output=True, text=True).stdout
+    with open(os.path.join(ROOT, "benches", generated)) as handle:
         assert handle.read() == made
 
 

@@ -230,3 +230,40 @@ def test_missing_sense_enable_fails():
     waves["v(x1.sae)"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasurementError):
         measure.measure(waves, cells_for(accesses), VDD, accesses)
+
+
+# EARLIEST DATA OUT CHANGE
+def test_earliest_dout_change_known_answer():
+    accesses = short_schedule()
+    figures = measure.measure(synthetic(accesses, delays=(1.5, 3.0)), cells_for(accesses), VDD, accesses)
+    # DOUT's 50 ps ramp passes 10% of vdd 20 ps ahead of its midpoint, and the clock's 25 ps after its start
+    assert figures["t_dout_change_ns"] == pytest.approx(1.455, abs=0.01)
+
+
+def test_earliest_dout_change_in_either_order():
+    accesses = short_schedule()
+    first = measure.measure(synthetic(accesses, delays=(1.5, 3.0)), cells_for(accesses), VDD, accesses)
+    second = measure.measure(synthetic(accesses, delays=(3.0, 1.5)), cells_for(accesses), VDD, accesses)
+    assert first["t_dout_change_ns"] == pytest.approx(second["t_dout_change_ns"], abs=0.01)
+    assert first["t_dout_change_ns"] < first["t_access_ns"] / 1.5
+
+
+def test_earliest_dout_change_sees_a_glitch_in_a_write():
+    time = np.arange(0, 20e-9, 0.01e-9)
+    dout = np.where((time > 12.3e-9) & (time < 12.6e-9), 0.5, 0.0)
+    waves = {"time": time, "v(dout)": dout}
+    assert measure.earliest_dout_change(waves, 1.0, [(2e-9, 10e-9), (12e-9, 20e-9)]) == \
+        pytest.approx(0.3e-9, abs=0.02e-9)
+
+
+def test_dout_that_never_changes_fails():
+    time = np.arange(0, 20e-9, 0.01e-9)
+    waves = {"time": time, "v(dout)": np.full_like(time, 1.0)}
+    with pytest.raises(measure.MeasurementError):
+        measure.earliest_dout_change(waves, 1.0, [(2e-9, 10e-9), (12e-9, 20e-9)])
+
+
+def test_missing_dout_fails():
+    time = np.arange(0, 20e-9, 0.01e-9)
+    with pytest.raises(KeyError):
+        measure.earliest_dout_change({"time": time}, 1.0, [(2e-9, 10e-9)])
