@@ -196,7 +196,8 @@ Review of the first cut
      - The timer's two long devices set the pulse near twice the shortest at
        sf, where the ratio is least, on the schematic cell (2.37). On the
        extracted cell the ratio is 1.51 at sf and 1.78 at ss, which holds the
-       binding row and misses the plan's 2 (listed in signoff/pending).
+       binding row and misses the design's target of 2 (signoff/pending,
+       write_pulse_margin).
      - write_time ``pulse_ratio`` at every corner
        (``write_pulse_delivered`` and the stretch row ``write_pulse_margin``),
        and the planted circuit fault tests/faults/write_timer_short_nmos.patch.

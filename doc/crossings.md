@@ -19,7 +19,7 @@ The figures below come from those runs on 2026-12-23, on the extracted cell and 
 ## Findings
 
 - Every crossing reads the pattern back (32 of 32), disturbs no cell, holds every strike case (20 of 20), and keeps every check of the design review.
-- Read access is longest at ss, 1.0 V, 125 C (3.33 ns), shorter than at the ss corner (3.63 ns at -40 C), as the device data of the plan predicts.
+- Read access is longest at ss, 1.0 V, 125 C (3.33 ns), shorter than at the ss corner (3.63 ns at -40 C), as the kit's device data predicts (the on current at ss hardly changes from -40 C to 125 C at 1.0 V).
 - The least read margin is at ff, 1.0 V, 125 C (mean 110.2 mV, mean - 4 sigma 74.2 mV), the same point as the ff corner's margins rows, which already run at 1.0 V and 125 C.
 - The write pulse stays above the shortest pulse that writes everywhere (least ratio 2.24 among the crossings, at ff, 1.32 V, -40 C).
 - Energy at 1.32 V is 1.61 pJ (tt) and 1.64 pJ (ff, -40 C), above the 1.5 pJ that the specification sets at 1.2 V. The row's condition is tt, 1.2 V, 27 C, so this is not a miss of the specification, but a user running at 1.32 V should expect about (1.32/1.2)² more than at 1.2 V.

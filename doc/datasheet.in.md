@@ -47,9 +47,9 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | write pulse over the shortest that writes | 1 | {{ write_pulse_delivered__tt :.2f }} | {{ write_pulse_delivered__ss :.2f }} | {{ write_pulse_delivered__ff :.2f }} | {{ write_pulse_delivered__sf :.2f }} | {{ write_pulse_delivered__fs :.2f }} | extracted column |
 
 - Clock to DOUT runs from the clock pin's 50% to DOUT's 50% with 20 fF on DOUT, and is the slowest of the macro bench's 32 reads (the checkerboard and its inverse on the 16 diagonal addresses, every read moving DOUT).
-- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all eleven inputs, by bisection to 4 ps.
+- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps.
 - The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT, each from a block simulation of today's cells (model/access.py, doc/notes/model-access.md).
-- The write pulse is ended by a timer of its own. Its plan of twice the shortest pulse that writes is not met at sf and ss on the extracted cell, though every write completes (signoff/pending).
+- The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell, though every write completes (signoff/pending, write_pulse_margin).
 
 ![access time per corner](datasheet_access.png)
 
@@ -115,8 +115,8 @@ The failure probability of one cell is P = Φ(-μ/σ), from the model's margin a
 | strike cases held, of 20 | 20 | {{ strike__tt :.0f }} | {{ strike__ss :.0f }} | {{ strike__ff :.0f }} | {{ strike__sf :.0f }} | {{ strike__fs :.0f }} | extracted cell |
 | critical charge (fC) | 2 at ss (stretch) | {{ qcrit_every_corner__tt :.2f }} | {{ qcrit_every_corner__ss :.2f }} | {{ qcrit_every_corner__ff :.2f }} | {{ qcrit_every_corner__sf :.2f }} | {{ qcrit_every_corner__fs :.2f }} | extracted cell |
 | critical charge (fC) | within 20% at ss | {{ model_qcrit__tt :.2f }} | {{ model_qcrit__ss :.2f }} | {{ model_qcrit__ff :.2f }} | {{ model_qcrit__sf :.2f }} | {{ model_qcrit__fs :.2f }} | model |
-| C_Q/C_X, NMOS stack | 3 (plan) | {{ cq_over_cx_nmos__tt :.2f }} | {{ cq_over_cx_nmos__ss :.2f }} | {{ cq_over_cx_nmos__ff :.2f }} | {{ cq_over_cx_nmos__sf :.2f }} | {{ cq_over_cx_nmos__fs :.2f }} | extracted cell |
-| C_Q/C_X, PMOS stack | 3 (plan) | {{ cq_over_cx_pmos__tt :.2f }} | {{ cq_over_cx_pmos__ss :.2f }} | {{ cq_over_cx_pmos__ff :.2f }} | {{ cq_over_cx_pmos__sf :.2f }} | {{ cq_over_cx_pmos__fs :.2f }} | extracted cell |
+| C_Q/C_X, NMOS stack | at least 3 (design target, stretch row cq_over_cx_nmos) | {{ cq_over_cx_nmos__tt :.2f }} | {{ cq_over_cx_nmos__ss :.2f }} | {{ cq_over_cx_nmos__ff :.2f }} | {{ cq_over_cx_nmos__sf :.2f }} | {{ cq_over_cx_nmos__fs :.2f }} | extracted cell |
+| C_Q/C_X, PMOS stack | at least 3 (design target, stretch row cq_over_cx_pmos) | {{ cq_over_cx_pmos__tt :.2f }} | {{ cq_over_cx_pmos__ss :.2f }} | {{ cq_over_cx_pmos__ff :.2f }} | {{ cq_over_cx_pmos__sf :.2f }} | {{ cq_over_cx_pmos__fs :.2f }} | extracted cell |
 | storage node after a strike (% of supply) | | {{ model_vq_after_strike__tt :.1f }} | {{ model_vq_after_strike__ss :.1f }} | {{ model_vq_after_strike__ff :.1f }} | {{ model_vq_after_strike__sf :.1f }} | {{ model_vq_after_strike__fs :.1f }} | model |
 
 - A strike case turns one of the cell's 10 devices fully on for 1 ns through a twin of its own size, in either stored state, with the bitlines precharged and the off stack's middle nodes preset to their worst levels. The cell keeps its state in all 20 cases at every corner.
@@ -189,3 +189,17 @@ The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8
 ![array16](array16.png)
 
 The curves are drawn by doc/datasheet_plots.py and the tables filled by doc/datasheet.py, both from the run's spec/values.csv.
+
+## Deliverables
+
+| view | state |
+|---|---|
+| schematic of every block | exists |
+| bitcell and array16, drawn and extracted | exists |
+| datasheet | exists, periphery figures from schematic |
+| Python model of access, failure and upset | exists |
+| RTL of the March C- self-test | exists |
+| drawn periphery, macro GDS, LEF | not yet |
+| Liberty, Verilog model of the macro, CDL | not yet |
+
+The macro can't be placed until its periphery is drawn.

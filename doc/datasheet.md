@@ -48,9 +48,9 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | write pulse over the shortest that writes | 1 | 2.65 | 1.80 | 3.07 | 1.56 | 3.34 | extracted column |
 
 - Clock to DOUT runs from the clock pin's 50% to DOUT's 50% with 20 fF on DOUT, and is the slowest of the macro bench's 32 reads (the checkerboard and its inverse on the 16 diagonal addresses, every read moving DOUT).
-- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all eleven inputs, by bisection to 4 ps.
+- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps.
 - The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT, each from a block simulation of today's cells (model/access.py, doc/notes/model-access.md).
-- The write pulse is ended by a timer of its own. Its plan of twice the shortest pulse that writes is not met at sf and ss on the extracted cell, though every write completes (signoff/pending).
+- The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell, though every write completes (signoff/pending, write_pulse_margin).
 
 ![access time per corner](datasheet_access.png)
 
@@ -116,8 +116,8 @@ The failure probability of one cell is P = Φ(-μ/σ), from the model's margin a
 | strike cases held, of 20 | 20 | 20 | 20 | 20 | 20 | 20 | extracted cell |
 | critical charge (fC) | 2 at ss (stretch) | 7.31 | 5.65 | 8.40 | 5.83 | 6.10 | extracted cell |
 | critical charge (fC) | within 20% at ss | 6.48 | 5.33 | 6.73 | 5.43 | 5.10 | model |
-| C_Q/C_X, NMOS stack | 3 (plan) | 3.73 | 3.75 | 3.76 | 3.71 | 3.72 | extracted cell |
-| C_Q/C_X, PMOS stack | 3 (plan) | 5.48 | 5.32 | 5.51 | 5.60 | 5.12 | extracted cell |
+| C_Q/C_X, NMOS stack | at least 3 (design target, stretch row cq_over_cx_nmos) | 3.73 | 3.75 | 3.76 | 3.71 | 3.72 | extracted cell |
+| C_Q/C_X, PMOS stack | at least 3 (design target, stretch row cq_over_cx_pmos) | 5.48 | 5.32 | 5.51 | 5.60 | 5.12 | extracted cell |
 | storage node after a strike (% of supply) | | 78.8 | 78.9 | 79.0 | 78.8 | 78.8 | model |
 
 - A strike case turns one of the cell's 10 devices fully on for 1 ns through a twin of its own size, in either stored state, with the bitlines precharged and the off stack's middle nodes preset to their worst levels. The cell keeps its state in all 20 cases at every corner.
@@ -190,3 +190,17 @@ The cell is drawn to the kit's ordinary rules at a pitch of 8.01 x 1.85 um (14.8
 ![array16](array16.png)
 
 The curves are drawn by doc/datasheet_plots.py and the tables filled by doc/datasheet.py, both from the run's spec/values.csv.
+
+## Deliverables
+
+| view | state |
+|---|---|
+| schematic of every block | exists |
+| bitcell and array16, drawn and extracted | exists |
+| datasheet | exists, periphery figures from schematic |
+| Python model of access, failure and upset | exists |
+| RTL of the March C- self-test | exists |
+| drawn periphery, macro GDS, LEF | not yet |
+| Liberty, Verilog model of the macro, CDL | not yet |
+
+The macro can't be placed until its periphery is drawn.

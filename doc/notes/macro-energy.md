@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first cut took 1.94 pJ per write cycle and 1.72 pJ per read cycle in the macro bench at tt (1.2 V, 27 C, schematic), against the specification's 1.5 pJ and the plan's budget of 1.0 pJ.
+The first cut took 1.94 pJ per write cycle and 1.72 pJ per read cycle in the macro bench at tt (1.2 V, 27 C, schematic), against the specification's 1.5 pJ and the design's first budget of 1.0 pJ, which no row holds (the design's present aim of 1.35 pJ is energy_aim in signoff/pending).
 
 ## Where it went
 
@@ -68,4 +68,4 @@ Each row is one run of `signoff sim signoff/sram256.toml macro --corner C` and o
 
 ## What remains
 
-The plan's budget of 1.0 pJ is not met. Blocks outside the control take about 0.8 pJ of a read by themselves: the bitline and data-line restore 0.35, the replica 0.18, the sense amplifier and DOUT 0.14, the row decoder 0.09 and the column mux 0.03. With WLEN's own load (about 0.08 pJ) and the PREB load, the floor of this architecture is near 1.1 pJ a read on the schematic. The extracted array will add bitline capacitance to the largest of these.
+The first budget of 1.0 pJ is not met. Blocks outside the control take about 0.8 pJ of a read by themselves: the bitline and data-line restore 0.35, the replica 0.18, the sense amplifier and DOUT 0.14, the row decoder 0.09 and the column mux 0.03. With WLEN's own load (about 0.08 pJ) and the PREB load, the floor of this architecture is near 1.1 pJ a read on the schematic. The extracted array will add bitline capacitance to the largest of these.

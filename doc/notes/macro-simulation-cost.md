@@ -17,7 +17,7 @@ Started from the initial conditions instead (uic), the same deck ran 25 ns in 13
 - reltol is the simulator's default 1e-3 in the macro deck alone. Over the same 25 ns it cut the iterations from 4,276 to 1,772 and the CPU time from 138 s to 55 s. The access time is read from a DOUT edge of about 100 ps, so the looser tolerance does not move it measurably against the 8 ns limit.
 - On the schematic array KLU gave no gain (64 s against 55 s for the same 25 ns), since device evaluation, not the matrix, takes the time. The extracted array changed that, and the macro deck now uses KLU (note "Simulation cost: KLU and the cheaper benches").
 
-The whole pattern then ran at tt in 26.1 minutes of CPU, with 57,764 Newton iterations and 13,631 timepoints (signoff sim, macro bench, tt, schematic). That is still 4% over the plan's 25 minutes a corner.
+The whole pattern then ran at tt in 26.1 minutes of CPU, with 57,764 Newton iterations and 13,631 timepoints (signoff sim, macro bench, tt, schematic). That is still 4% over the design's target of 25 minutes a corner, which no row holds (the CI budget is ci_cpu_budget in signoff/pending).
 
 ## Extracted array
 
