@@ -340,13 +340,21 @@ Review of the built specification
    * - D1
      - The macro can't be placed, and the documents don't say so.
      - minor
-     - Open, with the datasheet for an integrator.
-     - none yet.
+     - A deliverables table in the README and the datasheet names the views
+       that exist and those that don't (drawn periphery, macro GDS, LEF,
+       Liberty, Verilog model, CDL). The views themselves are still open.
+     - README and datasheet, Deliverables.
    * - D2
      - The datasheet lacks what an integrator times against.
      - minor
-     - Open, with the datasheet for an integrator.
-     - none yet.
+     - Ten latched inputs. The shortest period (6 ns at ss) and high and low
+       times (1 ns each at 6 ns) from ``make min-period`` on commit 211e7bd,
+       recorded in doc/timing.md. Stretch rows for the earliest DOUT change
+       (macro bench, every corner), each input's capacitance (input_cap) and
+       the whole macro's leakage at ff (macro_idle). The timing diagram is
+       still open.
+     - doc/timing.md; rows ``dout_earliest_change``, ``input_cap_clk``,
+       ``input_cap_latched``, ``macro_leakage`` from the next full run.
    * - D3
      - The DRC claim was wider than the run.
      - minor
@@ -358,8 +366,12 @@ Review of the built specification
    * - D4
      - The documents lean on a plan that a reader doesn't have.
      - minor
-     - Open, with the datasheet for an integrator.
-     - none yet.
+     - Each target is stated as the design's own, with its number and the
+       row or pending key that holds it (C_Q/C_X of 3, the write pulse of
+       twice the shortest, the first energy budget, the macro's CPU a
+       corner). The model rows' reason in signoff/sram256.toml still names
+       the plan's read access budget.
+     - datasheet, doc/crossings.md, doc/notes.
    * - D5
      - The review table showed R10 and P5 as fixed while CI's aim was unmet,
        and runs outside CI named a date, not a commit.

@@ -14,7 +14,7 @@ The five corners of the locked limits pair slow silicon with low supply and cold
 
 `make crossings` runs each crossing in three parts through `signoff sim signoff/sram256.toml`, each in its own folder under build/crossings/: the cell benches strike, qcrit, standby, write_time and node_cap, then the macro, then margins and sa_offset with 200 fixed-seed mismatch samples. Every bench holds the extracted cell or array, with the periphery as schematic. The crossings are run outside CI and gate nothing. A miss found here gets a fix or a row in signoff/pending.
 
-The figures below come from those runs on 2026-12-23, on the extracted cell and array with the periphery as schematic. The first macro runs of the crossings were void (their cells started without the checkerboard, doc/notes/macro-extracted-names.md) and were run again with the fixed deck. Each part was started by hand with the same `signoff sim` arguments as the make target, so that the five macro runs could go side by side, and the exit status of the macro parts was not recorded.
+The figures below come from those runs on 2026-12-23, on the extracted cell and array with the periphery as schematic. The runs did not record their commit. From `git log` they fall after commit e63ab01 and before 92f03b6, which recorded them, but whether the working tree they ran from had changes of its own can't be found. The first macro runs of the crossings were void (their cells started without the checkerboard, doc/notes/macro-extracted-names.md) and were run again with the fixed deck. Each part was started by hand with the same `signoff sim` arguments as the make target, so that the five macro runs could go side by side, and the exit status of the macro parts was not recorded.
 
 ## Findings
 
