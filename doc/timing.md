@@ -24,6 +24,10 @@ Runs of commit 211e7bd, extracted cell and array, schematic periphery, ss:
 
 Earlier runs of the same bench on commit 0cb574e, whose pattern read a cell right after writing it at the same address, gave the same boundary (6 ns and 1 ns high or low passed, 5.5 ns disturbed a cell, 5 ns failed reads). They are superseded by the table above.
 
+The diagram below is drawn by doc/timing_diagram.py from the waveforms of the 6 ns, 3 ns high run in the table (commit 211e7bd, schematic periphery, extracted array). It marks the inputs' setup and hold, which here are the low and high times, and each read's access. The earliest DOUT change is not marked, since DOUT moves only at the read's decision, within 0.15 ns of the access.
+
+![timing diagram](timing_diagram.png)
+
 ## Earliest DOUT change
 
 DOUT holds its value from one read until the next read's decision, and never changes in a write. The earliest change after a clock edge is the least time from the edge to DOUT leaving its level by 10% of vdd, over every cycle (benches/macro_measure.py, row dout_earliest_change at every corner). In the runs above it is at least 3.62 ns at ss. The macro bench's figure at ff, the datasheet's, comes with the next full run.
