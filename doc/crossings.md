@@ -14,12 +14,12 @@ The five corners of the locked limits pair slow silicon with low supply and cold
 
 `make crossings` runs each crossing in three parts through `signoff sim signoff/sram256.toml`, each in its own folder under build/crossings/: the cell benches strike, qcrit, standby, write_time and node_cap, then the macro, then margins and sa_offset with 200 fixed-seed mismatch samples. Every bench holds the extracted cell or array, with the periphery as schematic. The crossings are run outside CI and gate nothing. A miss found here gets a fix or a row in signoff/pending.
 
-The figures below come from those runs on 2026-12-23, on the extracted cell and array with the periphery as schematic. The first macro runs of the crossings were void (their cells started without the checkerboard, doc/notes/macro-extracted-names.md) and were run again with the fixed deck. Each part was started by hand with the same `signoff sim` arguments as the make target, so that the five macro runs could go side by side, and the exit status of the macro parts was not recorded.
+The figures below come from those runs on 2026-12-23, on the extracted cell and array with the periphery as schematic. The runs did not record their commit. From `git log` they fall after commit e63ab01 and before 92f03b6, which recorded them, but whether the working tree they ran from had changes of its own can't be found. The first macro runs of the crossings were void (their cells started without the checkerboard, doc/notes/macro-extracted-names.md) and were run again with the fixed deck. Each part was started by hand with the same `signoff sim` arguments as the make target, so that the five macro runs could go side by side, and the exit status of the macro parts was not recorded.
 
 ## Findings
 
 - Every crossing reads the pattern back (32 of 32), disturbs no cell, holds every strike case (20 of 20), and keeps every check of the design review.
-- Read access is longest at ss, 1.0 V, 125 C (3.33 ns), shorter than at the ss corner (3.63 ns at -40 C), as the device data of the plan predicts.
+- Read access is longest at ss, 1.0 V, 125 C (3.33 ns), shorter than at the ss corner (3.63 ns at -40 C), as the kit's device data predicts (the on current at ss hardly changes from -40 C to 125 C at 1.0 V).
 - The least read margin is at ff, 1.0 V, 125 C (mean 110.2 mV, mean - 4 sigma 74.2 mV), the same point as the ff corner's margins rows, which already run at 1.0 V and 125 C.
 - The write pulse stays above the shortest pulse that writes everywhere (least ratio 2.24 among the crossings, at ff, 1.32 V, -40 C).
 - Energy at 1.32 V is 1.61 pJ (tt) and 1.64 pJ (ff, -40 C), above the 1.5 pJ that the specification sets at 1.2 V. The row's condition is tt, 1.2 V, 27 C, so this is not a miss of the specification, but a user running at 1.32 V should expect about (1.32/1.2)² more than at 1.2 V.
