@@ -1,26 +1,42 @@
+import math
 import os
 
 import pytest
 
-from model import access, spice
+from model import access, failure, spice
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 VDD = 1.2
 
 
-def case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
-
-
 def blocks():
-    path = spice.check_log(case("model_access_path.log"), access.PATH_FIGURES)
-    column = spice.check_log(case("model_access_column.log"), access.COLUMN_FIGURES)
-    sense = spice.check_log(case("model_access_sense.log"), access.SENSE_FIGURES)
-    return path, column, sense
+    curve = {"rbl_points": 3, "v_rbl_0": 1.2, "i_rbl_0": 200e-6, "v_rbl_1": 0.6, "i_rbl_1": 100e-6,
+             "v_rbl_2": 0.0, "i_rbl_2": 50e-6}
+    return {
+        "column": {"c_col0": 60e-15, "c_col1": 80e-15, "c_bl": 15e-15, "c_dl": 55e-15, "c_rbl": 60e-15,
+                   "i_read0": 50e-6, "i_read1": 60e-6, "v_trip_point": 0.6},
+        "ctrl": {"t_clk_wlen": 0.7e-9, "t_wlen_edge": 0.16e-9, "t_sae_wlen": 0.2e-9, "c_sae_ctrl": 4e-15},
+        "rowdec": {"t_wlen_gwl": 0.2e-9, "t_gwl_edge": 0.1e-9},
+        "gate": {"t_gwl_lwl": 0.1e-9, "t_lwl_edge": 0.2e-9},
+        "replica": dict(curve, t_wlen_rwl=0.3e-9, t_rwl_trip=0.25e-9, t_rwl_sae=0.5e-9, t_trip_sae=0.2e-9,
+                        t_wlen_sae=0.8e-9, t_sae_edge=50e-12),
+        "sense": {"c_sa": 5e-15, "split0": 0.3, "split1": 0.3, "t_sae_dout0": 0.3e-9, "t_sae_dout1": 0.25e-9},
+    }
 
 
 # EQUATIONS
+
+def test_the_wordline_path_is_the_sum_of_its_stages():
+    assert access.clock_to_wordline(0.7e-9, 0.2e-9, 0.1e-9) == pytest.approx(1.0e-9)
+
+
+def test_the_replica_path_is_the_sum_of_its_stages():
+    assert access.wlen_to_sae(0.3e-9, 0.4e-9, 0.2e-9) == pytest.approx(0.9e-9)
+
+
+def test_wordline_to_sae_subtracts_the_wordline_from_the_replica():
+    assert access.wordline_to_sae(0.9e-9, 0.2e-9, 0.1e-9) == pytest.approx(0.6e-9)
+
 
 def test_access_is_the_sum_of_its_terms():
     assert access.access_time(1.0e-9, 0.4e-9, 0.3e-9) == pytest.approx(1.7e-9, rel=1e-9)
@@ -36,62 +52,118 @@ def test_replica_delay_divides_the_current_among_four_cells():
     assert access.replica_delay(80e-15, 0.5, 20e-6, cells=2) == pytest.approx(1.0e-9, rel=1e-9)
 
 
+def test_bitline_fall_at_a_constant_current():
+    curve = [(0.0, 100e-6), (1.2, 100e-6)]
+    assert access.bitline_fall(100e-15, curve, 1.2, 0.7) == pytest.approx(0.5e-9, rel=1e-9)
+
+
+def test_bitline_fall_with_a_current_falling_with_the_bitline():
+    # I = g·V: t = C/g·ln(V1/V0)
+    curve = [(v / 1000, 1e-4 * v / 1000) for v in range(100, 1201, 1)]
+    t = access.bitline_fall(100e-15, curve, 1.2, 0.6)
+    assert t == pytest.approx(1e-9 * math.log(2), rel=1e-4)
+
+
+def test_bitline_fall_with_no_current_fails():
+    with pytest.raises(spice.SimulationError, match="not positive"):
+        access.bitline_fall(100e-15, [(0.0, -1e-6), (1.2, 1e-4)], 1.2, 0.0)
+
+
+def test_a_sweep_that_misses_the_trip_point_fails():
+    with pytest.raises(spice.SimulationError, match="does not reach"):
+        access.interpolate([(0.8, 1e-4), (1.2, 2e-4)], 0.5)
+
+
+def test_thevenin_source_reproduces_the_edge_and_the_half_point():
+    r = access.source_resistance(0.22e-9, 10e-15)
+    assert r == pytest.approx(0.22e-9 / (math.log(9) * 10e-15))
+    assert access.step_time(1e-9, r, 10e-15) == pytest.approx(1e-9 - math.log(2) * r * 10e-15)
+
+
 def test_the_slower_read_is_taken_in_either_order():
     assert access.slower({0: 2e-9, 1: 1e-9}) == (0, 2e-9)
     assert access.slower({0: 1e-9, 1: 2e-9}) == (1, 2e-9)
 
 
-# FIGURES FROM BLOCK LOGS
+def test_the_weaker_read_current_is_taken_in_either_order():
+    assert access.weaker_read({"i_read0": 50e-6, "i_read1": 60e-6}) == (0, 50e-6)
+    assert access.weaker_read({"i_read0": 60e-6, "i_read1": 50e-6}) == (1, 50e-6)
 
-def test_figures_from_the_block_logs():
-    path, column, sense = blocks()
-    found = access.terms(path, column, sense, VDD)
-    assert found["t_access_ns"] == pytest.approx(1.7, rel=1e-6)
+
+# FIGURES FROM BLOCK FIGURES
+
+def test_figures_from_known_blocks():
+    found = access.terms(blocks(), VDD)
+    # t_RBL: C = 60 fF, I from 200 uA at 1.2 V to 100 uA at 0.6 V, trapezoid of 1/I
+    t_rbl = 60e-15 * 0.6 * (1 / 200e-6 + 1 / 100e-6) / 2
+    assert found["t_rbl_eq_ns"] == pytest.approx(t_rbl * 1e9)
+    t_wlen_sae = 0.3e-9 + t_rbl + 0.2e-9
+    assert found["t_wlen_sae_ns"] == pytest.approx(t_wlen_sae * 1e9)
+    assert found["t_clk_wl_ns"] == pytest.approx(1.0)
+    assert found["t_wl_sae_ns"] == pytest.approx((t_wlen_sae - 0.3e-9) * 1e9)
+    assert found["t_access_ns"] == pytest.approx((0.7e-9 + t_wlen_sae + 0.3e-9) * 1e9)
     assert found["slower_read"] == 0
-    assert found["t_access_read1_ns"] == pytest.approx(1.65, rel=1e-6)
-    assert found["t_clk_wl_ns"] == pytest.approx(1.0, rel=1e-6)
-    assert found["t_wl_sae_ns"] == pytest.approx(0.4, rel=1e-6)
-    assert found["t_sae_dout_ns"] == pytest.approx(0.3, rel=1e-6)
-    assert found["i_cell_ua"] == pytest.approx(50, rel=1e-6)
-    assert found["c_rbl_ff"] == pytest.approx(80, rel=1e-6)
-    assert found["v_trip_detector_mv"] == pytest.approx(500, rel=1e-6)
-    assert found["t_wl_sae_eq_ns"] == pytest.approx(0.2, rel=1e-6)
-    assert found["t_wl_sae_eq_ratio"] == pytest.approx(0.5, rel=1e-6)
-    assert found["t_rbl_trip_eq_ratio"] == pytest.approx(0.8, rel=1e-6)
-    assert found["split_mv"] == pytest.approx(300, rel=1e-6)
+    assert found["t_rwl_sae_eq_ratio"] == pytest.approx((t_rbl + 0.2e-9) / 0.5e-9)
+    assert found["i_cell_ua"] == pytest.approx(50)
+    assert found["weaker_read"] == 0
+    assert found["i_replica_cell_ua"] == pytest.approx(50)
+    assert found["replica_current_ratio"] == pytest.approx(1.0)
+
+
+def test_the_weaker_read_follows_the_column():
+    parts = blocks()
+    parts["column"]["i_read0"], parts["column"]["i_read1"] = 60e-6, 40e-6
+    found = access.terms(parts, VDD)
+    assert found["i_cell_ua"] == pytest.approx(40)
+    assert found["weaker_read"] == 1
+    assert found["replica_current_ratio"] == pytest.approx(1.25)
 
 
 def test_the_slower_read_follows_the_sense_amplifier():
-    path, column, sense = blocks()
-    sense["t_sae_dout0"], sense["t_sae_dout1"] = sense["t_sae_dout1"], sense["t_sae_dout0"]
-    found = access.terms(path, column, sense, VDD)
+    parts = blocks()
+    parts["sense"]["t_sae_dout0"], parts["sense"]["t_sae_dout1"] = 0.25e-9, 0.3e-9
+    found = access.terms(parts, VDD)
     assert found["slower_read"] == 1
-    assert found["t_access_ns"] == pytest.approx(1.7, rel=1e-6)
-    assert found["t_access_read0_ns"] == pytest.approx(1.65, rel=1e-6)
+    assert found["t_access_read1_ns"] > found["t_access_read0_ns"]
+
+
+def test_an_edge_out_of_order_fails():
+    parts = blocks()
+    parts["rowdec"]["t_wlen_gwl"] = -0.2e-9
+    with pytest.raises(spice.SimulationError, match="t_wlen_gwl"):
+        access.terms(parts, VDD)
+
+
+def test_sae_ahead_of_the_wordline_fails():
+    parts = blocks()
+    parts["rowdec"]["t_wlen_gwl"] = 2e-9
+    with pytest.raises(spice.SimulationError, match="before the wordline"):
+        access.terms(parts, VDD)
+
+
+def test_a_detector_outside_the_supply_fails():
+    parts = blocks()
+    parts["column"]["v_trip_point"] = VDD + 0.1
+    with pytest.raises(spice.SimulationError, match="detector"):
+        access.terms(parts, VDD)
+
+
+def test_a_sweep_with_a_missing_point_fails():
+    parts = blocks()
+    del parts["replica"]["i_rbl_1"]
+    with pytest.raises(spice.SimulationError, match="i_rbl_1"):
+        access.terms(parts, VDD)
 
 
 def test_a_garbled_figure_fails():
     with pytest.raises(spice.SimulationError, match="t_sae_dout1"):
-        spice.check_log(case("model_access_sense_garbled.log"), access.SENSE_FIGURES)
+        spice.check_log(open(os.path.join(CASES, "model_access_sense_garbled.log")).read(),
+                        ("t_sae_dout0", "t_sae_dout1"))
 
 
 def test_an_empty_log_fails():
     with pytest.raises(spice.SimulationError):
-        spice.check_log("", access.PATH_FIGURES)
-
-
-def test_an_edge_out_of_order_fails():
-    path, column, sense = blocks()
-    path["t_wl_sae"] = -path["t_wl_sae"]
-    with pytest.raises(spice.SimulationError, match="t_wl_sae"):
-        access.terms(path, column, sense, VDD)
-
-
-def test_a_detector_outside_the_supply_fails():
-    path, column, sense = blocks()
-    column["v_trip_point"] = VDD + 0.1
-    with pytest.raises(spice.SimulationError, match="detector"):
-        access.terms(path, column, sense, VDD)
+        spice.check_log("", access.CTRL_FIGURES)
 
 
 # INPUTS
@@ -108,7 +180,7 @@ def test_each_data_line_keeps_its_own_wire():
 
 def test_a_top_without_data_line_wire_fails():
     with pytest.raises(spice.SimulationError, match="no data-line wire"):
-        access.data_line_wire(os.path.join(CASES, "model_access_path.log"))
+        access.data_line_wire(os.path.join(CASES, "model_access_sense.log"))
 
 
 def test_the_macro_top_carries_its_data_line_wire():
@@ -117,44 +189,13 @@ def test_the_macro_top_carries_its_data_line_wire():
 
 def test_a_deck_sets_its_parameters_ahead_of_the_template():
     text = access.deck("access_sense", t_wl=0.5e-9, i_read0=5e-5)
-    head = text.splitlines()[:2]
-    assert head == [".param t_wl=5e-10", ".param i_read0=5e-05"]
+    assert text.splitlines()[:2] == [".param t_wl=5e-10", ".param i_read0=5e-05"]
     assert "sense_amp" in text
 
 
-def test_a_negative_read_current_fails():
-    path, column, sense = blocks()
-    column["i_read1"] = -column["i_read1"]
-    with pytest.raises(spice.SimulationError, match="i_read1"):
-        access.terms(path, column, sense, VDD)
-
-
-# THE BENCH'S SEQUENCE
-
-LOGS = {"access_path": "model_access_path.log", "access_column": "model_access_column.log",
-        "access_sense": "model_access_sense.log"}
-
-
-def run_from_cases(logs, decks):
-    def run(name, body, expected, where):
-        decks[name] = body
-        return spice.check_log(case(logs[name]), expected)
-    return run
-
-
-def test_each_deck_gets_the_figures_of_the_decks_before_it(monkeypatch):
-    decks = {}
-    monkeypatch.setattr(access.spice, "run", run_from_cases(LOGS, decks))
-    found = access.figures({"vdd": VDD})
-    assert found["t_access_ns"] == pytest.approx(1.7, rel=1e-6)
-    assert ".param v_trip_point=0.7" in decks["access_path"]
-    assert ".param i_read1=6e-05" in decks["access_sense"]
-    assert ".param t_wl_sae=4e-10" in decks["access_sense"]
-    assert ".param c_col1=8e-14" in decks["access_sense"]
-
-
-def test_a_garbled_deck_output_stops_the_model(monkeypatch):
-    logs = dict(LOGS, access_sense="model_access_sense_garbled.log")
-    monkeypatch.setattr(access.spice, "run", run_from_cases(logs, {}))
-    with pytest.raises(spice.SimulationError, match="t_sae_dout1"):
-        access.figures({"vdd": VDD})
+def test_every_deck_holds_one_block():
+    for name, block in (("access_ctrl", "ctrl"), ("access_rowdec", "rowdec"), ("access_colmux", "colmux"),
+                        ("access_replica", "replica"), ("access_sense", "sense_amp")):
+        lines = failure.logical_lines(access.deck(name))
+        instances = {line.split()[-1] for line in lines if line[:1].upper() == "X"}
+        assert instances == {block}, name

@@ -35,12 +35,14 @@ Rweq weq 0 1k
 .ic v(xsa1.dout_int)=0 v(xsa1.dout_b)={vdd} v(dout1)=0 v(xsa1.outl)={vdd} v(xsa1.outr)={vdd}
 
 * RUN
-.save v(sae0) v(sae1) v(dout0) v(dout1) v(dl0) v(dlb0) v(dl1) v(dlb1) i(vprobe)
+.save v(sae_src) v(sae0) v(sae1) v(dout0) v(dout1) v(dl0) v(dlb0) v(dl1) v(dlb1) i(vprobe)
 .csparam omega={2 * 3.14159265358979 * 1e6}
 .csparam vh={vdd / 2}
 .csparam c_col0={c_col0}
 .csparam c_col1={c_col1}
 .csparam t_sae={t_wl + t_wl_sae}
+.csparam q_from={t_wl + t_wl_sae - 1.25 * t_sae_edge}
+.csparam vsup={vdd}
 .csparam t_stop={t_wl + t_wl_sae + 3n}
 .control
 
@@ -65,9 +67,13 @@ meas tran t_sae0 when v(sae0)=$&vh rise=1
 meas tran t_sae1 when v(sae1)=$&vh rise=1
 meas tran t_dout0 when v(dout0)=$&vh fall=1
 meas tran t_dout1 when v(dout1)=$&vh rise=1
+let i_sae = (v(sae_src) - v(sae0)) / 1000
+meas tran q_sae integ i_sae from=$&q_from to=$&t_stop
+let c_sae_sa = q_sae / vsup
 let t_sae_dout0 = t_dout0 - t_sae0
 let t_sae_dout1 = t_dout1 - t_sae1
 echo "t_sae_dout0 = $&t_sae_dout0"
 echo "t_sae_dout1 = $&t_sae_dout1"
+echo "c_sae_sa = $&c_sae_sa"
 shell cat /proc/$$/stat
 .endc
