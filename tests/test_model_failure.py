@@ -199,6 +199,9 @@ def test_statistics_of_known_sensitivities():
     assert values["wm_sigma_mv"] == pytest.approx(25)
     assert values["log10_p_write_fail"] == pytest.approx(failure.log10_phi_below(12))
     assert values["log10_p_read_fail"] == pytest.approx(failure.log10_either_below(100, 5, 110, 3))
+    mean, sigma = failure.lesser_of_two(100, 5, 110, 3, -0.6)
+    assert (values["rsnm_mean_mv"], values["rsnm_sigma_mv"]) == pytest.approx((mean, sigma))
+    assert sigma != pytest.approx(failure.lesser_of_two(100, 5, 110, 5, -0.6)[1], rel=1e-3)
 
 
 def test_the_read_snm_is_the_lesser_lobe_in_both_orders():
@@ -237,3 +240,17 @@ def test_a_read_margin_that_is_not_the_lesser_lobe_fails():
     figures = spice.parse_figures(log_text(MOVES).replace("rsnm_mv_v1000 = 100", "rsnm_mv_v1000 = 110"))
     with pytest.raises(spice.SimulationError, match="lesser lobe"):
         failure.statistics(figures, 1.0, SIGMAS)
+
+
+def test_lesser_of_two_unequal_lobes_with_correlation_against_a_draw():
+    # min of two correlated Gaussians with unequal sigmas, against 2e6 fixed-seed draws
+    import numpy
+    normal = numpy.random.default_rng(7).standard_normal((2000000, 2))
+    for rho in (-0.6, 0.6):
+        for mu1, sigma1, mu2, sigma2 in ((10.0, 2.0, 11.0, 4.0), (11.0, 4.0, 10.0, 2.0)):
+            first = mu1 + sigma1 * normal[:, 0]
+            second = mu2 + sigma2 * (rho * normal[:, 0] + math.sqrt(1 - rho * rho) * normal[:, 1])
+            lesser = numpy.minimum(first, second)
+            mean, sigma = failure.lesser_of_two(mu1, sigma1, mu2, sigma2, rho)
+            assert mean == pytest.approx(lesser.mean(), rel=3e-3)
+            assert sigma == pytest.approx(lesser.std(), rel=3e-3)

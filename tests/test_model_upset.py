@@ -143,3 +143,12 @@ def test_template_without_control_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\nV1 a 0 1\n.end\n")
     with pytest.raises(spice.SimulationError):
         upset.template_body(tmp_path / "deck.sp", True, upset.DONE)
+
+
+def test_the_lesser_stack_level_in_both_orders(tmp_path, monkeypatch):
+    # default cell: n stack lesser (4.6/5.9); here the p stack's middle node grows so p is lesser
+    cell = dict(CELL)
+    cell[("xp", 0)] = 2.0
+    monkeypatch.setattr(spice, "run", fake_run(cell, RESTORE))
+    found = upset.figures({"dir": str(tmp_path), "vdd": 1.0})
+    assert found["vq_after_strike_pct"] == pytest.approx(100 * 4.2 / 6.2, rel=1e-6)
