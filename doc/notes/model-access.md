@@ -39,5 +39,6 @@ Runs of commit d51dfa3 (`MODEL_PARTS=access signoff sim signoff/sram256.toml mod
 | ss | 3.535 | 3.763 | -6.0% | 1.01 |
 | ff | 1.212 | 1.272 | -4.7% | 0.92 |
 | sf | 2.700 | 2.844 | -5.1% | 1.02 |
+| fs | 2.492 | 2.663 | -6.4% | 0.92 |
 
-At tt the terms are t_clk→WLEN 0.694, t_WLEN→GWL 0.251, t_GWL→LWL 0.177, t_WLEN→RWL 0.317, t_RBL 0.191, t_trip→SAE 0.161 and t_SAE→DOUT 0.289 ns, so t_clk→WL = 1.122 ns and t_WL→SAE = 0.240 ns. The access part's decks took 2.3 CPU-minutes at tt, 2.6 at ff and sf, against 1.6 at tt with the old path deck. The fs run was still going when this note was written.
+At tt the terms are t_clk→WLEN 0.694, t_WLEN→GWL 0.251, t_GWL→LWL 0.177, t_WLEN→RWL 0.317, t_RBL 0.191, t_trip→SAE 0.161 and t_SAE→DOUT 0.289 ns, so t_clk→WL = 1.122 ns and t_WL→SAE = 0.240 ns. The access part's decks took 2.3 CPU-minutes at tt, 2.6 at ff and sf, against 1.6 at tt with the old path deck.
