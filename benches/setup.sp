@@ -3,7 +3,7 @@ input setup and hold: the control's input latch against the clock edge
 
 * CONTROL
 * Every input has the same latch behind the shared open signal; RA0 stands for all
-* eleven. The end of access is held off, so only the first edge matters.
+* ten. The end of access is held off, so only the first edge matters.
 XCTRL clk ra0 low low low low low low low low low sae sadone raq0 raq1 raq2 raq3 caq0 caq1
 + caq2 caq3 weq dinq preb wlen wen vdd 0 ctrl
 Craq0 raq0 0 8f
