@@ -1,4 +1,5 @@
 """The cells of the 256 that the failure model puts at risk at one supply, drawn with a fixed seed."""
+import csv
 import math
 import sys
 
@@ -40,6 +41,41 @@ def read_parameters(path):
     if not -1 <= values["read_lobe_rho"] <= 1:
         raise ParameterError(f"{path}: read_lobe_rho is outside -1 to 1")
     return values
+
+
+# THE RUN'S FIGURES
+# Rows of a signoff values.csv at tt, each the model's figure at the map's supply (signoff/sram256.toml).
+RUN_SUPPLY_V = 0.2
+RUN_ROWS = {"read_lobe_mu_mv": "failmap_read_lobe_mu", "read_lobe_sigma_mv": "failmap_read_lobe_sigma",
+            "read_lobe_rho": "failmap_read_lobe_rho", "write_mu_mv": "failmap_write_mu",
+            "write_sigma_mv": "failmap_write_sigma"}
+
+
+def run_parameters(path):
+    """The map's parameters from a signoff run's values.csv."""
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ParameterError(f"{path}: not a signoff values.csv")
+        for record in reader:
+            if record["row"] in RUN_ROWS.values() and record["where"].split()[:1] == ["tt"]:
+                try:
+                    found[record["row"]] = float(record["value"])
+                except ValueError as error:
+                    raise ParameterError(f"{path}: {record['row']} is not a number") from error
+    missing = [row for row in RUN_ROWS.values() if row not in found]
+    if missing:
+        raise ParameterError(f"{path}: no {', '.join(missing)} at tt")
+    values = {name: found[row] for name, row in RUN_ROWS.items()}
+    values["supply_v"] = RUN_SUPPLY_V
+    return values
+
+
+def differences(values, run_values, tolerance=1e-5):
+    """Names whose value differs from the run's by more than the relative tolerance."""
+    return [name for name in NAMES
+            if abs(values[name] - run_values[name]) > tolerance * max(abs(run_values[name]), 1e-12)]
 
 
 # DRAW

@@ -77,3 +77,37 @@ def test_a_garbled_line_fails(tmp_path):
     (tmp_path / "p.txt").write_text("supply_v = 0.2\nread_lobe_mu_mv 27\n")
     with pytest.raises(failmap.ParameterError):
         failmap.read_parameters(tmp_path / "p.txt")
+
+
+RUN_CASE = "tests/cases/failmap_run_values.csv"
+
+
+def test_the_run_gives_the_parameters_at_tt():
+    values = failmap.run_parameters(os.path.join(ROOT, RUN_CASE))
+    assert values == {"supply_v": 0.2, "read_lobe_mu_mv": 27.2959, "read_lobe_sigma_mv": 10.1119,
+                      "read_lobe_rho": -0.226508, "write_mu_mv": 45.8, "write_sigma_mv": 18.941}
+
+
+def test_a_figure_that_differs_from_the_run_is_named():
+    run_values = failmap.run_parameters(os.path.join(ROOT, RUN_CASE))
+    assert failmap.differences(dict(run_values), run_values) == []
+    moved = dict(run_values, read_lobe_rho=0.226508, write_sigma_mv=18.942)
+    assert failmap.differences(moved, run_values) == ["read_lobe_rho", "write_sigma_mv"]
+    assert failmap.differences(run_values, moved) == ["read_lobe_rho", "write_sigma_mv"]
+
+
+def test_a_run_without_a_figure_fails(tmp_path):
+    text = open(os.path.join(ROOT, RUN_CASE)).read().replace("failmap_read_lobe_sigma,tt", "other,tt")
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(failmap.ParameterError, match="failmap_read_lobe_sigma"):
+        failmap.run_parameters(tmp_path / "values.csv")
+
+
+def test_a_garbled_run_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row;where;value\n")
+    with pytest.raises(failmap.ParameterError):
+        failmap.run_parameters(tmp_path / "values.csv")
+    text = open(os.path.join(ROOT, RUN_CASE)).read().replace("45.8", "n/a")
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(failmap.ParameterError, match="failmap_write_mu"):
+        failmap.run_parameters(tmp_path / "values.csv")
