@@ -44,10 +44,15 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | model error (%) | 10 | {{ 100 * (model_tacc_tt / tacc_tt - 1) :+.1f }} | {{ 100 * (model_tacc_ss / tacc_ss - 1) :+.1f }} | {{ 100 * (model_tacc_ff / tacc_ff - 1) :+.1f }} | {{ 100 * (model_tacc_sf / tacc_sf - 1) :+.1f }} | {{ 100 * (model_tacc_fs / tacc_fs - 1) :+.1f }} | |
 | input setup to CLK rise (ns) | | {{ input_setup__tt :.2f }} | {{ input_setup__ss :.2f }} | {{ input_setup__ff :.2f }} | {{ input_setup__sf :.2f }} | {{ input_setup__fs :.2f }} | schematic |
 | input hold after CLK rise (ns) | | {{ input_hold__tt :.2f }} | {{ input_hold__ss :.2f }} | {{ input_hold__ff :.2f }} | {{ input_hold__sf :.2f }} | {{ input_hold__fs :.2f }} | schematic |
+| earliest DOUT change after CLK rise (ns) | | {{ dout_earliest_change__tt :.2f }} | {{ dout_earliest_change__ss :.2f }} | {{ dout_earliest_change__ff :.2f }} | {{ dout_earliest_change__sf :.2f }} | {{ dout_earliest_change__fs :.2f }} | extracted |
+| input capacitance, CLK (fF) | | {{ input_cap_clk__tt :.2f }} | {{ input_cap_clk__ss :.2f }} | {{ input_cap_clk__ff :.2f }} | {{ input_cap_clk__sf :.2f }} | {{ input_cap_clk__fs :.2f }} | schematic |
+| input capacitance, each latched input (fF) | | {{ input_cap_latched__tt :.2f }} | {{ input_cap_latched__ss :.2f }} | {{ input_cap_latched__ff :.2f }} | {{ input_cap_latched__sf :.2f }} | {{ input_cap_latched__fs :.2f }} | schematic |
 | write pulse over the shortest that writes | 1 | {{ write_pulse_delivered__tt :.2f }} | {{ write_pulse_delivered__ss :.2f }} | {{ write_pulse_delivered__ff :.2f }} | {{ write_pulse_delivered__sf :.2f }} | {{ write_pulse_delivered__fs :.2f }} | extracted column |
 
 - Clock to DOUT runs from the clock pin's 50% to DOUT's 50% with 20 fF on DOUT, and is the slowest of the macro bench's 32 reads (the checkerboard and its inverse on the 16 diagonal addresses, every read moving DOUT).
 - A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps.
+- The shortest clock period at ss (1.0 V, -40 C) is 6 ns, and at that period the clock may be high or low for as little as 1 ns (`make min-period` on commit 211e7bd, schematic periphery, doc/timing.md). The inputs there change at the falling clock edge. The earliest DOUT change is the least time from a clock edge to DOUT leaving its level by 10% of vdd over every cycle of the macro bench, and DOUT holds its old value at least {{ dout_earliest_change__ff :.2f }} ns after the edge at ff.
+- Input capacitance is the charge that each pin draws through 1 kOhm over a 100 ps edge, over vdd, the larger of rise and fall, with the latches open (benches/input_cap.sp).
 - The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT, each from a block simulation of today's cells (model/access.py, doc/notes/model-access.md).
 - The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell, though every write completes (signoff/pending, write_pulse_margin).
 
@@ -62,6 +67,8 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | array standby current | 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C, gate current included | extracted array |
 
 Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open.
+
+The whole macro, periphery included, draws {{ macro_leakage :.2f }} uA idle at ff (1.32 V, 125 C) with the clock and every input low (benches/macro_idle.sp, extracted array, schematic periphery), against the array's {{ standby :.3f }} uA in the standby row.
 
 ## Power-up
 
