@@ -130,11 +130,14 @@ crossing-%: deck layout
 	  grep -E 'missed|error|Error' $$log || true; \
 	done
 
-# the datasheet's tables and curves from a finished signoff run of sram256:
+# the datasheet's tables and curves and the README's results from a finished signoff run of every
+# configuration:
 # make datasheet RUN_NAME="the .ci/run of commit X on a clean clone (DATE)"
 RUN ?= build/signoff/sram256
 datasheet:
 	cp $(RUN)/spec/values.csv tests/cases/datasheet_values.csv
+	cp $(dir $(RUN))array16/spec/values.csv tests/cases/array16_values.csv
+	cp $(dir $(RUN))bitcell/spec/values.csv tests/cases/bitcell_values.csv
 	$(PYTHON) doc/datasheet.py tests/cases/datasheet_values.csv "$(RUN_NAME)"
 	$(PYTHON) doc/datasheet_plots.py $(RUN)
 

@@ -32,3 +32,31 @@ def test_a_missing_row_fails(tmp_path):
 def test_a_file_that_is_not_a_values_table_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(write(tmp_path, "corner;value\ntt;1\n"))
+
+
+def test_the_readme_section_between_its_markers_is_filled(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "readme_results.in.md").write_text("access {{ tacc__ss :.1f }} ns, {{ run }}\n")
+    readme = "# top\n\n" + datasheet.README_BEGIN + "old\n" + datasheet.README_END + "\n## next\n"
+    values = datasheet.read_values(write(tmp_path, "row,where,value\ntacc,tt,1.5\ntacc,ss,3.25\n"))
+    made = datasheet.render_readme(readme, values, "run X")
+    assert made == "# top\n\n" + datasheet.README_BEGIN + "access 3.2 ns, run X\n" + datasheet.README_END + "\n## next\n"
+    assert datasheet.render_readme(made, values, "run X") == made
+
+
+def test_a_readme_without_its_markers_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.render_readme("# top\n" + datasheet.README_END + "\n", {}, "")
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.render_readme(datasheet.README_END + datasheet.README_BEGIN, {}, "")
+
+
+def test_the_drawn_blocks_values_take_their_names(tmp_path):
+    main = write(tmp_path, "row,where,value\nstandby,ff,0.9\n")
+    block = tmp_path / "array.csv"
+    block.write_text("row,where,value\narray_area,tt,4196\n")
+    values = datasheet.read_run(main, {"array16": block})
+    assert values["array16_array_area"] == 4196 and values["standby"] == 0.9
+    with pytest.raises(datasheet.DatasheetError, match="bitcell"):
+        datasheet.read_run(main, {"bitcell": tmp_path / "missing.csv"})

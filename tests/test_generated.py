@@ -32,3 +32,15 @@ def test_datasheet_matches_its_template_and_the_run_it_names():
     run = text.split("the values of ", 1)[1].split(" (tests/cases/datasheet_values.csv)", 1)[0]
     made = datasheet.render(os.path.join(ROOT, "tests", "cases", "datasheet_values.csv"), run)
     assert text == made
+
+
+def test_readme_results_match_their_template_and_the_datasheet_run():
+    sys.path.insert(0, os.path.join(ROOT, "doc"))
+    import datasheet
+
+    with open(os.path.join(ROOT, "doc", "datasheet.md")) as handle:
+        run = handle.read().split("the values of ", 1)[1].split(" (tests/cases/datasheet_values.csv)", 1)[0]
+    with open(os.path.join(ROOT, "README.md")) as handle:
+        text = handle.read()
+    values = datasheet.read_run(os.path.join(ROOT, "tests", "cases", "datasheet_values.csv"))
+    assert text == datasheet.render_readme(text, values, run)
