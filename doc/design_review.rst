@@ -300,30 +300,51 @@ Review of the built specification
      - Two of the model's three access terms are measured on a deck that
        holds the macro's whole read path.
      - serious
-     - Open, next work after the divided wordline (model terms from blocks).
-     - none yet.
+     - Each parameter comes from a deck of one block with its load: ctrl,
+       rowdec, the local gate, colmux, the replica and the sense amplifier.
+       The replica bitline's fall is the integral of C_RBL dV over the
+       replica cells' read current swept against the bitline voltage, and
+       the detector's delay comes from a ramp at the equation's slope
+       (doc/notes/model-access.md). No deck holds the read path whole.
+     - ``model_error_*`` goals (10%) on the new terms; stretch rows
+       ``model_t_rwl_sae_eq_*`` and their goals (0.85 to 1.15) hold the
+       replica term to the replica deck's transistors.
    * - M2
      - Four slips in the model pass its tests.
      - serious
-     - Open, next work after the divided wordline.
-     - none yet.
+     - Known answers with unequal lobes and a nonzero correlation, and each
+       pick of a worst (lesser lobe, weaker read current, lesser stack
+       level) tested with unequal values in both orders. Each of the four
+       slips, applied to a scratch copy, failed the suite.
+     - tests/test_model_failure.py, test_model_access.py,
+       test_model_upset.py.
    * - M3
      - A read-disturb fault that returns the right value and flips the cell
        afterwards passes March C- unseen.
      - serious
-     - Open, next work after the divided wordline (a second self-test mode).
-     - none yet.
+     - An input ``mode`` selects March SS (22N), which reads each cell
+       twice before writing it. The deceptive read-disturb is planted in
+       the behavioural model and listed as March C-'s miss (signoff/pending,
+       ``bist_march_c_deceptive``, kept in); March SS catches it.
+     - bist bench, both modes: rows ``bist_march_ss_deceptive`` and
+       ``bist_march_c_deceptive`` (stretch), ``bist_failures``.
    * - M4
      - The bist bench's fault map is copied from one local run, and its test
        regenerates it from the same copy.
      - minor
-     - Open, next work after the divided wordline.
-     - none yet.
+     - The model bench prints the five figures at 0.2 V that the map is
+       drawn from, as stretch rows ``failmap_*`` at tt, and the test holds
+       the committed parameters to the run that the datasheet names.
+     - tests/test_model_failmap.py against tests/cases/datasheet_values.csv.
    * - M5
      - The self-test's pass flag reads pass before any read is judged.
      - serious
-     - Open, next work after the divided wordline.
-     - none yet.
+     - pass is set only at the edge that raises done, from the recorded
+       mismatches and the last read's comparison; start clears it, and it
+       is low in reset and through a run (doc/notes/bist-pass-flag.md).
+     - bist bench: pass low on every cycle before done and equal to "every
+       read right" at done in both modes; a coupling fault that only the
+       last read sees; outputs known and low from reset release to start.
    * - C1
      - The extracted macro took 64 to 90 minutes a corner on a slower
        machine, so CI came near its 120-minute limit.
@@ -335,7 +356,7 @@ Review of the built specification
        (doc/notes/simulation-cost-klu.md). The macro's time-out is 130
        minutes, twice its slowest run in the ``.ci/run`` of 9314c41. The two-thirds CPU aim of Q5 is not met (signoff/pending,
        ``ci_cpu_budget``).
-     - README, simulation cost: ngspice's CPU minutes per bench from the run
+     - doc/simulation_cost.md: ngspice's CPU minutes per bench from the run
        (doc/bench_cost.py), and the run's own CPU and wall time.
    * - D1
      - The macro can't be placed, and the documents don't say so.
@@ -351,8 +372,8 @@ Review of the built specification
        times (1 ns each at 6 ns) from ``make min-period`` on commit 211e7bd,
        recorded in doc/timing.md. Stretch rows for the earliest DOUT change
        (macro bench, every corner), each input's capacitance (input_cap) and
-       the whole macro's leakage at ff (macro_idle). The timing diagram is
-       still open.
+       the whole macro's leakage at ff (macro_idle). A timing diagram drawn
+       by doc/timing_diagram.py from the 6 ns run of ``make min-period``.
      - doc/timing.md; rows ``dout_earliest_change``, ``input_cap_clk``,
        ``input_cap_latched``, ``macro_leakage`` from the next full run.
    * - D3
@@ -369,8 +390,8 @@ Review of the built specification
      - Each target is stated as the design's own, with its number and the
        row or pending key that holds it (C_Q/C_X of 3, the write pulse of
        twice the shortest, the first energy budget, the macro's CPU a
-       corner). The model rows' reason in signoff/sram256.toml still names
-       the plan's read access budget.
+       corner, the model's read access of 4 ns at ss in
+       ``model_read_access_budget``).
      - datasheet, doc/crossings.md, doc/notes.
    * - D5
      - The review table showed R10 and P5 as fixed while CI's aim was unmet,
@@ -378,8 +399,11 @@ Review of the built specification
      - minor
      - R10 and P5 are marked open with their pending key. The runs
        outside CI that the README and doc/strike_bitline_low.md quote name
-       their commit.
-     - this table; doc/strike_bitline_low.md.
+       their commit. The range crossings' commit can't be found from the
+       history, and doc/crossings.md says so. The README's results table is
+       generated from the run's values by doc/datasheet.py and held to them
+       by a test.
+     - this table; doc/strike_bitline_low.md; tests/test_generated.py.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -53,7 +53,7 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 - A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps.
 - The shortest clock period at ss (1.0 V, -40 C) is 6 ns, and at that period the clock may be high or low for as little as 1 ns (`make min-period` on commit 211e7bd, schematic periphery, doc/timing.md). The inputs there change at the falling clock edge. The earliest DOUT change is the least time from a clock edge to DOUT leaving its level by 10% of vdd over every cycle of the macro bench, and DOUT holds its old value at least {{ dout_earliest_change__ff :.2f }} ns after the edge at ff.
 - Input capacitance is the charge that each pin draws through 1 kOhm over a 100 ps edge, over vdd, the larger of rise and fall, with the latches open (benches/input_cap.sp).
-- The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT, each from a block simulation of today's cells (model/access.py, doc/notes/model-access.md).
+- The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT. Each parameter comes from a deck of one block with its load (ctrl, rowdec, the local gate, colmux, the replica and the sense amplifier), and the replica bitline's fall is the integral of C_RBL dV over the replica cells' read current swept against the bitline voltage; no deck holds the read path whole (model/access.py, doc/notes/model-access.md).
 - The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell, though every write completes (signoff/pending, write_pulse_margin).
 
 ![access time per corner](datasheet_access.png)
@@ -161,15 +161,16 @@ An access opens the local wordline of one group of four columns. Only the addres
 
 ## Self-test
 
-march_bist runs March C- over all 256 addresses, one operation a clock cycle: ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0), 2,560 operations. It shares the macro's clock, launches RA, CA, WE and DIN from the falling edge and compares DOUT at the edge after each read.
+march_bist runs one of two March tests over all 256 addresses, one operation a clock cycle, chosen by mode at start: March C- (mode 0), ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0), 2,560 operations, or March SS (mode 1, "March SS: A Test for All Static Simple RAM Faults"), ⇕(w0); ⇑(r0,r0,w0,r0,w1); ⇑(r1,r1,w1,r1,w0); ⇓(r0,r0,w0,r0,w1); ⇓(r1,r1,w1,r1,w0); ⇕(r0), 5,632 operations, which reads each cell twice before writing it. It shares the macro's clock, launches RA, CA, WE and DIN from the falling edge and compares DOUT at the edge after each read.
 
 | port | direction | function |
 |---|---|---|
 | clk | in | the macro's clock |
 | rst_n | in | active low, asserted asynchronously, released in step with clk |
-| start | in | a rising edge begins a run |
+| start | in | a rising edge begins a run; ignored while a run is in progress |
+| mode | in | 0 March C-, 1 March SS, sampled at the edge that takes start |
 | done | out | high from the edge that judges the last read until the next start |
-| pass | out | low from the first read that differs from its expected value |
+| pass | out | high with done when every read of the run was right; low in reset and throughout a run |
 | ra[3:0], ca[3:0], we, din | out | to the macro's RA, CA, WE and DIN |
 | dout | in | from the macro's DOUT |
 
@@ -178,13 +179,16 @@ march_bist runs March C- over all 256 addresses, one operation a clock cycle: �
 | bench failures, planted memory faults included | 0 | {{ bist_failures :.0f }} | RTL |
 | addresses written and read | 256 | {{ bist_addresses :.0f }} | RTL |
 | output bits unknown after reset | 0 | {{ bist_reset :.0f }} | RTL |
+| deceptive read-disturb missed by March C- (listed miss) | | {{ bist_march_c_deceptive :.0f }} | RTL |
+| deceptive read-disturb missed by March SS | 0 | {{ bist_march_ss_deceptive :.0f }} | RTL |
 | routing and antenna violations | 0 | {{ flow_violations :.0f }} | routed |
 | clock period | 10 ns | {{ flow_period :.0f }} ns | routed |
 | derate, early and late | 5% | {{ flow_derate :.0f }}% | routed |
 | setup slack, slow and fast | 0 | {{ flow_setup_slow :.3f }} ns, {{ flow_setup_fast :.3f }} ns | routed |
 | hold slack, slow and fast | 0 | {{ flow_hold_slow :.3f }} ns, {{ flow_hold_fast :.3f }} ns | routed |
 
-- The bench runs the controller against a behavioural model of the macro (DOUT unknown from 1 ns after a read's edge until the 8 ns access limit, and held otherwise) fault-free and with planted stuck-at, transition, coupling and address-decoder faults and the model's low-supply fault map. The controller flags every one.
+- The bench runs the controller in both modes against a behavioural model of the macro (DOUT unknown from 1 ns after a read's edge until the 8 ns access limit, and held otherwise), fault-free and with planted stuck-at, transition, coupling and address-decoder faults, a coupling fault that only the last read sees, a deceptive read-disturb (a read that returns the stored value and flips the cell afterwards) and the model's low-supply fault map. Both modes flag every one, except the deceptive read-disturb under March C-, which never reads a cell twice before writing it. That miss stays in the bench as a listed miss (signoff/pending, bist_march_c_deceptive).
+- pass is checked low on every cycle of a run before done, and at done equal to whether every read was right. Every output is checked known and low from reset release to start.
 - The flow's corners are the kit's Liberty corners, slow at 1.08 V and 125 C and fast at 1.32 V and -40 C. The kit has no Liberty below 1.08 V, so the controller's timing at the macro's 1.0 V floor is not signed off.
 - The flow constrains DOUT to arrive 8 ns after the edge (the access limit) and holds RA, CA, WE and DIN 2.5 ns on either side of the macro's rising edge, far beyond the setup and hold above.
 
