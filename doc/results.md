@@ -26,7 +26,7 @@ The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extr
 
 ## Self-test
 
-rtl/march_bist.sv runs March C- (2,560 operations) over all 256 addresses, one operation a cycle, launching RA, CA, WE and DIN from the falling edge and comparing DOUT at the edge after each read. Its bench (benches/bist.py, tb/) checks the exact sequence fault-free and plants 33 memory faults (stuck-at, transition, inversion, idempotent and state coupling, three address-decoder faults, and the model's fault map, whole and cell by cell). The controller flags each of them. Through the kit's stock OpenROAD flow it has 192 cells besides fill and takes about 1 minute (doc/notes/flow-controller.md). The kit's slow Liberty is at 1.08 V, so the controller's timing at the macro's 1.0 V floor is not signed off.
+rtl/march_bist.sv runs March C- (mode 0, 2,560 operations) or March SS (mode 1, 5,632 operations) over all 256 addresses, one operation a cycle. mode is sampled at the edge that takes start. The controller launches RA, CA, WE and DIN from the falling edge and compares DOUT at the edge after each read. pass rises with done only when every read of the run was right, and is low from reset and throughout a run. Its bench (benches/bist.py, tb/) checks both exact sequences fault-free and plants 42 fault cases in each mode: stuck-at, transition, a deceptive read-disturb, inversion, idempotent and state coupling, three address-decoder faults, a coupling fault that only the last read sees, and the model's fault map, whole and cell by cell. Both modes flag every case except the deceptive read-disturb under March C-, a listed miss (signoff/pending, bist_march_c_deceptive) that March SS catches. Through the kit's stock OpenROAD flow the controller has 275 cells besides fill, and the flow bench took 2.4 minutes (flow bench on the RTL of 075a33f, doc/notes/flow-controller.md). The kit's slow Liberty is at 1.08 V, so the controller's timing at the macro's 1.0 V floor is not signed off.
 
 ## Charge sharing
 
