@@ -130,14 +130,16 @@ crossing-%: deck layout
 	  grep -E 'missed|error|Error' $$log || true; \
 	done
 
-# the datasheet's tables and curves and the README's results from a finished signoff run of every
-# configuration:
+# the datasheet's tables and curves, the README's results and the self-test's fault map from a
+# finished signoff run of every configuration (a changed map changes the cells that the bist bench plants):
 # make datasheet RUN_NAME="the .ci/run of commit X on a clean clone (DATE)"
 RUN ?= build/signoff/sram256
 datasheet:
 	cp $(RUN)/spec/values.csv tests/cases/datasheet_values.csv
 	cp $(dir $(RUN))array16/spec/values.csv tests/cases/array16_values.csv
 	cp $(dir $(RUN))bitcell/spec/values.csv tests/cases/bitcell_values.csv
+	$(PYTHON) -m model.failmap --run tests/cases/datasheet_values.csv "$(RUN_NAME)" tests/cases/model_failure_tt_0v2.txt
+	$(PYTHON) -m model.failmap tests/cases/model_failure_tt_0v2.txt tests/cases/failmap_low_supply.txt
 	$(PYTHON) doc/datasheet.py tests/cases/datasheet_values.csv "$(RUN_NAME)"
 	$(PYTHON) doc/datasheet_plots.py $(RUN)
 

@@ -128,9 +128,22 @@ def probability_below(mu, sigma):
     return 0.5 * math.erfc(mu / sigma / math.sqrt(2))
 
 
+def render_parameters(values, run):
+    lines = [
+        f"# Failure model at {values['supply_v']:g} V, tt, extracted cell: the figures of {run},",
+        "# written by python -m model.failmap --run VALUES_CSV RUN_NAME OUT from the rows " + ", ".join(RUN_ROWS.values()) + ".",
+    ]
+    lines += [f"{name} = {values[name]:.6g}" for name in NAMES]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
+    if len(argv) == 5 and argv[1] == "--run":
+        with open(argv[4], "w") as handle:
+            handle.write(render_parameters(run_parameters(argv[2]), argv[3]))
+        return 0
     if len(argv) != 3:
-        print("usage: python -m model.failmap PARAMS OUT", file=sys.stderr)
+        print("usage: python -m model.failmap PARAMS OUT, or --run VALUES_CSV RUN_NAME OUT", file=sys.stderr)
         return 2
     values = read_parameters(argv[1])
     cells = at_risk(*draw(values))

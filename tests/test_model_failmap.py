@@ -111,3 +111,18 @@ def test_a_garbled_run_fails(tmp_path):
     (tmp_path / "values.csv").write_text(text)
     with pytest.raises(failmap.ParameterError, match="failmap_write_mu"):
         failmap.run_parameters(tmp_path / "values.csv")
+
+
+def test_committed_parameters_are_the_figures_of_the_datasheet_run():
+    with open(os.path.join(ROOT, "doc", "datasheet.md")) as handle:
+        run = handle.read().split("the values of ", 1)[1].split(" (tests/cases/datasheet_values.csv)", 1)[0]
+    run_values = failmap.run_parameters(os.path.join(ROOT, "tests", "cases", "datasheet_values.csv"))
+    assert failmap.differences(failmap.read_parameters(os.path.join(ROOT, PARAMETERS)), run_values) == []
+    with open(os.path.join(ROOT, PARAMETERS)) as handle:
+        assert handle.read() == failmap.render_parameters(run_values, run)
+
+
+def test_rendered_parameters_read_back_as_written(tmp_path):
+    values = dict(KNOWN, read_lobe_rho=-0.25, write_sigma_mv=12.5)
+    (tmp_path / "p.txt").write_text(failmap.render_parameters(values, "run X"))
+    assert failmap.read_parameters(tmp_path / "p.txt") == values
