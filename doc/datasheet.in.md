@@ -1,6 +1,6 @@
 # sram256 datasheet
 
-sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 with sg13_lv devices, for a configuration store that must keep every bit when any one device of a cell is struck on. Each cell is a stacked 10T latch, whose pull-ups and pull-downs are each two devices in series, so a struck device only shares charge between a storage node and the middle node of its stack. A March C- controller (rtl/march_bist.sv) tests the whole array and raises a pass flag.
+sram256 is a 256 x 1 synchronous SRAM macro on IHP SG13G2 with sg13_lv devices, for a configuration store that must keep every bit when any one device of a cell is struck on. Each cell is a stacked 10T latch, whose pull-ups and pull-downs are each two devices in series, so a struck device only shares charge between a storage node and the middle node of its stack. A self-test controller (rtl/march_bist.sv) runs March C- or March SS over the whole array and raises a pass flag at the end.
 
 Every figure here comes from {{ run }}, unless its line names another run. The source column says what was simulated:
 
@@ -209,7 +209,7 @@ The curves are drawn by doc/datasheet_plots.py and the tables filled by doc/data
 | bitcell and array16, drawn and extracted | exists |
 | datasheet | exists, periphery figures from schematic |
 | Python model of access, failure and upset | exists |
-| RTL of the March C- self-test | exists |
+| RTL of the self-test (March C- and March SS) | exists |
 | drawn periphery, macro GDS, LEF | not yet |
 | Liberty, Verilog model of the macro, CDL | not yet |
 

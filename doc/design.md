@@ -28,7 +28,7 @@ The macro has no reset pin. After a supply ramp from 0 V with the clock held low
 | replica | cells/replica.spice | replica global wordline, a copy of the local gate with a group's load, replica bitline, k = 4 cells, SAE detector |
 | ctrl | cells/ctrl.spice | input latches, access pulse flop, address-path copy, write and read timers, end of pulse |
 | sram256 | cells/sram256.spice | the macro top |
-| march_bist | rtl/march_bist.sv | March C- self-test controller, SystemVerilog |
+| march_bist | rtl/march_bist.sv | self-test controller (March C- or March SS), SystemVerilog |
 | model | model/ | Python model of read access, failure probability and upset, fed by block simulations |
 
 ## Layout
@@ -76,8 +76,8 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 | setup | the control's input latch against the clock edge | setup_ns, hold_ns, by bisection |
 | powerup_ramp | sram256 with the extracted array, supply ramped from 0 V in 200 ns with no initial condition, two idle cycles, two writes and two reads | wl_max_pct, bl_min_pct and pulse_max_pct before the first edge, idle_ns, good_reads, cpu_seconds |
 | powerup_read_start, powerup_write_start | the same, supply up, with only the access pulse flop forced open and the WE latch forced to 0 or 1 | the same, pulse_open_ns, and for the write start wdone_lead_ns |
-| model | block simulations of the read path, the cell's margins and its node capacitance, then the model's equations (command bench) | t_access_ns and its terms, sigma and failure probability against supply, C_Q, C_X, qcrit_fc |
-| bist | march_bist in Icarus against a behavioural model of the macro, fault-free, with planted memory faults, and from reset (command bench) | failures, addresses, unknown_outputs |
+| model | one-block decks of the read path (ctrl, rowdec, the local gate, colmux, the replica, the sense amplifier, each with its load), the column's capacitance and read currents, the cell's margins and its node capacitance, then the model's equations (command bench) | t_access_ns and its terms, the replica term's ratio, sigma and failure probability against supply, the fault map's figures at 0.2 V, C_Q, C_X, qcrit_fc |
+| bist | march_bist in Icarus against a behavioural model of the macro, in both modes, fault-free, with planted memory faults, and from reset (command bench) | failures, addresses, unknown_outputs, march_c_missed_deceptive, march_ss_missed_deceptive |
 | flow | march_bist through the kit's stock OpenROAD flow, then its slack at the slow and fast Liberty corners with a 5% derate (command bench) | violations, period_ns, derate_pct, setup and hold slack |
 
 The macro bench writes the checkerboard on the 16 diagonal addresses and reads it in rising order, then writes the inverse and reads it in falling order. DOUT starts opposite to the first read, and a read counts only with a single DOUT edge of its own, in the right direction, in its own cycle. Every other cell starts opposite to the diagonal cell of its column. Row 5, column 10 and row 10, column 5 are then written opposite to their start state and read, so a row and column address mix-up shows. The clock is held high for 40 ns in the second of those writes, and every bitline must stay precharged from one period after that edge until the clock falls. All 256 cells are compared with the expected pattern at the end.
@@ -93,6 +93,6 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
 | write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.43 ns delivered at sf, not written) |
-| replica_wordline_narrow: the replica global wordline's driver PMOS at 0.32 um, not 3.2 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.60 to 4.85 ns, commit aefac8e) |
+| replica_wordline_narrow: the replica global wordline's driver PMOS at 0.32 um, not 3.2 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.54 to 4.46 ns, access part of the model bench on 0c7c6a4) |
 | held_precharge_on_pulse: every column's held precharge takes its gate from PREB | sram256 | held_bitline_write_fs (0.16% of vdd at fs, commit aefac8e) |
 | bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |

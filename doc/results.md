@@ -1,6 +1,6 @@
 # Results in detail
 
-The figures below come from the same run as the results table of the README (the `.ci/run` of commit 9314c41 on a clean clone), unless a paragraph names another.
+The figures below come from the same run as the results table of the README (the `.ci/run` of commit 62b04d3 on a clean clone), unless a paragraph names another.
 
 ## Macro and blocks
 
@@ -20,9 +20,9 @@ At the five range crossings that no corner holds (`make crossings`, doc/crossing
 
 ## Model
 
-model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT, each term from a block simulation of today's cells at the corner (the path through ctrl, rowdec, the local gates and replica with 16 extracted cells on the four local wordlines of row 0, the column, and the sense amplifier with the split that the column's read current gives). In the `.ci/run` of 9314c41 it reads 1.5 to 4.4% short of the macro bench at every corner (model against extracted array and schematic periphery). Part of the gap at the slow corners is the macro bench's own 0.1 ns output step, which in separate runs of the model's path deck added about 0.1 ns to t_clk→WL at ss (doc/notes/model-access.md). The replica's equation, C_RBL·V_trip/(k·I_cell), gives 0.84 to 0.89 of the replica bitline's simulated fall to its trip point (0.78 to 0.82 before the wordline was divided), and the detector's delay makes up the rest of t_WL→SAE.
+model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT from decks that each hold one block with its load, driven by an edge shaped like its driver's: ctrl (clock to WLEN), rowdec (WLEN to the global wordline with the drawn row's wire and four local gates), the local gate (global to local wordline with four extracted cells), colmux, the replica and the sense amplifier. No deck holds the read path whole. t_WL→SAE is the replica's path from WLEN less the wordline's: the replica wordline's delay, the replica bitline's fall to the detector's trip point as the integral of C_RBL dV over the four replica cells' read current swept against the bitline voltage, and the detector's delay from a ramp at that slope. At tt the terms are 0.694 ns to WLEN, 0.251 to the global and 0.177 to the local wordline, 0.317 to the replica wordline, 0.191 for the replica bitline's fall and 0.161 for the detector, so t_WL→SAE is 0.240 ns, and 0.289 ns from SAE to DOUT (model bench in the `.ci/run` of 62b04d3). In that run the model reads 4.7 to 6.4% short of the macro bench at every corner (model against extracted array and schematic periphery), and the replica term is 0.92 to 1.02 of the replica deck's own simulated time from its wordline to SAE, against the goal of 0.85 to 1.15 (doc/notes/model-access.md). The old check, C_RBL·V_trip/(k·I_cell) against the path deck's t_WL→SAE, read 0.43 to 0.47 because it left out the detector and the replica wordline, and took the cells' current at vdd, which falls from 219 uA to 195 uA at the trip point (tt).
 
-The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC in the `.ci/run` of 9314c41, 6 to 20% below the qcrit bench, and 5.7% below it at ss (doc/notes/model-upset.md).
+The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC in the `.ci/run` of 62b04d3, 6 to 20% below the qcrit bench, and 5.6% below it at ss (doc/notes/model-upset.md).
 
 ## Self-test
 
@@ -41,6 +41,6 @@ The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 
 
 ## Strike during an access
 
-An access opens four cells, one group's local wordline, and turns only the addressed column's precharge off. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery) strikes cells in every phase of a read and a write: cells in another row of the held, read and written columns from the moment their bitline falls through the flip level, the cells that the open wordline holds in the read condition from its rise, a closed group's cell and another row's local gate. In the `.ci/run` of 9314c41 every case outside the written column held at every corner: 4 of 4 in the held and read columns in reads and writes, 6 of 6 for the read cell and for the held cells in reads and writes, and the closed group's and the local gate's case. The held bitlines stayed at 86.8% of vdd or more (fs) and the read column's at least 112 mV above the flip level (ss).
+An access opens four cells, one group's local wordline, and turns only the addressed column's precharge off. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery) strikes cells in every phase of a read and a write: cells in another row of the held, read and written columns from the moment their bitline falls through the flip level, the cells that the open wordline holds in the read condition from its rise, a closed group's cell and another row's local gate. In the `.ci/run` of 62b04d3, as in that of 9314c41, every case outside the written column held at every corner: 4 of 4 in the held and read columns in reads and writes, 6 of 6 for the read cell and for the held cells in reads and writes, and the closed group's and the local gate's case. The held bitlines stayed at 86.8% of vdd or more (fs) and the read column's at least 112 mV above the flip level (ss).
 
 The written column keeps its window: the write driver holds one of its bitlines at 0 V, and a struck access device beside a stored 1 in another row writes that cell, 2 of 4 cases at every corner. A cell's access devices are single, so no periphery can close it. Before the wordline was divided, a read lost 2 of 4 half-selected cases at every corner with the strike timed by the flip level (commit 29df412). doc/strike_bitline_low.md has the bench, every figure before and after, and the windows.
