@@ -4,7 +4,7 @@
 
 The first netlist of the macro bench (3,500 devices, reltol 1e-4, the run started from an operating point with every cell and the data-out latch set by .ic) spent 7 minutes in dynamic gmin stepping at tt without finding the operating point, and was stopped there.
 
-Started from the initial conditions instead (uic), the same deck ran 25 ns in 138 s of CPU with 4,276 Newton iterations, about 32 ms an iteration. The 720 ns pattern would have taken about 65 minutes a corner, against the plan's 25.
+Started from the initial conditions instead (uic), the same deck ran 25 ns in 138 s of CPU with 4,276 Newton iterations, about 32 ms an iteration. The 720 ns pattern would have taken about 65 minutes a corner, against the design's first target of 25 minutes a corner.
 
 ## Cause
 

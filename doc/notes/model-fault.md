@@ -19,4 +19,4 @@ The macro meets 8 ns with more than twice its access time to spare at ss, so no 
 
 ## Fix
 
-A second binding row, model_read_access_budget, holds the model to the plan's read access budget of 4 ns at ss (1.0 ns to the wordline, 2.0 to SAE, 1.0 to DOUT). The planted fault is the dropped digit on XMD3P (tests/faults/replica_wordline_narrow.patch), which moves the model to 5.45 ns at ss and is caught in the `.ci/run` of 17b08bb. The 8 ns row stays in place at every corner.
+A second binding row, model_read_access_budget, holds the model to the design's read access target of 4 ns at ss (1.0 ns to the wordline, 2.0 to SAE, 1.0 to DOUT). The planted fault is the dropped digit on XMD3P (tests/faults/replica_wordline_narrow.patch), which moves the model to 5.45 ns at ss and is caught in the `.ci/run` of 17b08bb. The 8 ns row stays in place at every corner.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the write timer sized on the schematic cell (delivered pulse 2.37 times the shortest pulse that writes at sf), the extracted cell gave 1.51 at sf and 1.78 at ss in the write_time bench (`.ci/run`, 2026-12-23, extracted cell, schematic periphery). The binding ratio of 1 holds; the plan's 2 (stretch row write_pulse_margin) is missed at those two corners.
+With the write timer sized on the schematic cell (delivered pulse 2.37 times the shortest pulse that writes at sf), the extracted cell gave 1.51 at sf and 1.78 at ss in the write_time bench (`.ci/run`, 2026-12-23, extracted cell, schematic periphery). The binding ratio of 1 holds; the design's target of 2 (stretch row write_pulse_margin, signoff/pending) is missed at those two corners.
 
 ## Cause
 
