@@ -253,23 +253,29 @@ def measure(waves, cells, vdd, accesses=None):
     return figures
 
 
-def main():
+def report(label, raw_name, measure_run, iterations=True):
+    """Measures a macro run in signoff's run folder and prints its figures; 1 if any input fails."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        waves = read_raw(os.path.join(folder, "macro.raw"))
+        waves = read_raw(os.path.join(folder, raw_name))
         cells = read_cells(os.path.join(folder, "cells_end.txt"))
         cost = read_cost(os.path.join(folder, "run.log"))
-        figures = measure(waves, cells, vdd)
+        figures = measure_run(waves, cells, vdd)
     except (MeasurementError, KeyError, OSError) as error:
-        print(f"macro_measure: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
-    figures["newton_iterations"] = int(cost["newton_iterations"])
-    figures["timepoints"] = int(cost["timepoints"])
+    if iterations:
+        figures["newton_iterations"] = int(cost["newton_iterations"])
+        figures["timepoints"] = int(cost["timepoints"])
     figures["sim_minutes"] = cost["sim_seconds"] / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def main():
+    return report("macro_measure", "macro.raw", measure)
 
 
 if __name__ == "__main__":

@@ -60,20 +60,7 @@ def measure(waves, cells, vdd, accesses=None):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        waves = macro.read_raw(os.path.join(folder, "min_period.raw"))
-        cells = macro.read_cells(os.path.join(folder, "cells_end.txt"))
-        cost = macro.read_cost(os.path.join(folder, "run.log"))
-        figures = measure(waves, cells, vdd)
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"min_period_measure: {error}", file=sys.stderr)
-        return 1
-    figures["sim_minutes"] = cost["sim_seconds"] / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return macro.report("min_period_measure", "min_period.raw", measure, iterations=False)
 
 
 if __name__ == "__main__":

@@ -60,7 +60,7 @@ From the project's root on a fresh machine:
 ```
 make setup                              # build/venv with numpy, scipy, pytest and klayout
 export PATH=$PWD/build/venv/bin:$PATH
-make signoff                            # the main job, about 90 minutes on 8 cores
+make signoff                            # the main job, 89 minutes on 8 cores in the .ci/run of 62b04d3
 make test                               # the tests of the project's own measurement code, about 10 s
 ```
 
