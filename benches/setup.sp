@@ -38,6 +38,7 @@ Rra ra_src ra0 1000
 .tran 10p 8n uic
 
 .control
+set filetype=binary
 * SETUP
 * Bisection on the shift ahead of the edge: the new level is captured or not,
 * judged at 7.5 ns. Ten steps between -1 and 3 ns leave 4 ps.
@@ -69,6 +70,25 @@ foreach level 1 0
     set worst_setup = $high
   end
 
+* Rerun at the result and keep it: benches/setup_measure.py reads the skew at the pins.
+  if $level = 1
+    set setup_name = setup_rise_ns
+    set setup_raw = setup_rise.raw
+    set hold_name = hold_rise_ns
+    set hold_raw = hold_rise.raw
+  else
+    set setup_name = setup_fall_ns
+    set setup_raw = setup_fall.raw
+    set hold_name = hold_fall_ns
+    set hold_raw = hold_fall.raw
+  end
+  let seconds = $high * 1e-9
+  alterparam tshift = $&seconds
+  reset
+  run
+  write $setup_raw v(clk) v(ra0)
+  echo "$setup_name = $high"
+
 * HOLD
 * The same input moved after the edge (negative shift): the least delay after the
 * edge at which the level held before the edge stays captured.
@@ -95,6 +115,12 @@ foreach level 1 0
   if $high > $worst_hold
     set worst_hold = $high
   end
+  let seconds = -$high * 1e-9
+  alterparam tshift = $&seconds
+  reset
+  run
+  write $hold_raw v(clk) v(ra0)
+  echo "$hold_name = $high"
 end
 echo "setup_ns = $worst_setup"
 echo "hold_ns = $worst_hold"
