@@ -25,11 +25,11 @@ Vsadone sadone 0 0
 Rlow low 0 1000
 
 * SOURCES
-* The clock rises at 4 ns. RA0 moves to the level that dir names at 4 ns - tshift; its
-* start level is the other, captured by the latch while the clock is low.
+* The clock's 50% point is at 4.05 ns. RA0 moves to the level that dir names with its 50% point
+* at 4.05 ns - tshift; its start level is the other, captured by the latch while the clock is low.
 Vclk clk_src 0 pwl(0 0 4n 0 4.1n {vdd})
 Rclk clk_src clk 1000
-Vra ra_src 0 pwl(0 {vdd*(1-dir)} {3.95n-tshift} {vdd*(1-dir)} {4.05n-tshift} {vdd*dir})
+Vra ra_src 0 pwl(0 {vdd*(1-dir)} {4.0n-tshift} {vdd*(1-dir)} {4.1n-tshift} {vdd*dir})
 Rra ra_src ra0 1000
 
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0

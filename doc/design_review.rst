@@ -552,3 +552,23 @@ Review of the measured access windows and the divided-wordline plan
      - serious
      - The pull-up takes its source from GWL and its gate from GSB.
      - gating row ``access_strike_local_gate`` (the ``.ci/run`` of 9314c41).
+
+Found in the integrator's figures
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The setup bench reported its sources' shift, 50 ps more than the skew
+       at the pins, so setup and hold were 50 ps late.
+     - serious
+     - The input's ramp is centred on the reported time, and each result is
+       rerun and read at the pins.
+     - gating row ``input_timing_at_pins`` at every corner.

@@ -33,7 +33,7 @@ Every figure below comes from the .ci/run of commit 62b04d3 on a clean clone (20
 | device strikes held | 20 of 20 | 20 | least of the five | extracted cell |
 | array standby current, every array port counted | at most 1 uA | 0.916 uA | ff, 1.32 V, 125 C | extracted array |
 | whole-macro idle current, periphery included (stretch) | | 3.72 uA | ff, 1.32 V, 125 C | extracted array, schematic periphery |
-| energy per read or write | at most 1.5 pJ | 1.480 pJ (read 1.480, write 1.273) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
+| energy per read or write, mean over the macro bench's 32 reads (32 writes) | at most 1.5 pJ | 1.480 pJ (read 1.480, write 1.273) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
 | storage-node critical charge (stretch) | at least 2 fC | 5.65 fC (model 5.33) | ss | extracted cell; model |
 | read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | 72.3 mV | least of the five | extracted cell |
 | power-up, ramp and both forced starts: highest wordline (global, local, replica), lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most 0.04%, at least 98.3%, 2 of 2 | least of ss and ff | extracted array, schematic periphery |

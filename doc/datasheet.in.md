@@ -50,7 +50,7 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | write pulse over the shortest that writes | 1 | {{ write_pulse_delivered__tt :.2f }} | {{ write_pulse_delivered__ss :.2f }} | {{ write_pulse_delivered__ff :.2f }} | {{ write_pulse_delivered__sf :.2f }} | {{ write_pulse_delivered__fs :.2f }} | extracted column |
 
 - Clock to DOUT runs from the clock pin's 50% to DOUT's 50% with 20 fF on DOUT, and is the slowest of the macro bench's 32 reads (the checkerboard and its inverse on the 16 diagonal addresses, every read moving DOUT).
-- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps.
+- A negative setup means that an input may still change shortly after the rising edge. The setup and hold come from the control's input latch (benches/setup.sp), the same for all ten latched inputs (RA[3:0], CA[3:0], WE, DIN), by bisection to 4 ps. Both are timed between the 50% crossings of CLK and the input at the pins, and the row input_timing_at_pins holds each result to the skew that the pins see in a run at that result.
 - The shortest clock period at ss (1.0 V, -40 C) is 6 ns, and at that period the clock may be high or low for as little as 1 ns (`make min-period` on commit 211e7bd, schematic periphery, doc/timing.md). The inputs there change at the falling clock edge. The earliest DOUT change is the least time from a clock edge to DOUT leaving its level by 10% of vdd over every cycle of the macro bench, and DOUT holds its old value at least {{ dout_earliest_change__ff :.2f }} ns after the edge at ff.
 - Input capacitance is the charge that each pin draws through 1 kOhm over a 100 ps edge, over vdd, the larger of rise and fall, with the latches open (benches/input_cap.sp).
 - The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT. Each parameter comes from a deck of one block with its load (ctrl, rowdec, the local gate, colmux, the replica and the sense amplifier), and the replica bitline's fall is the integral of C_RBL dV over the replica cells' read current swept against the bitline voltage; no deck holds the read path whole (model/access.py, doc/notes/model-access.md).
@@ -62,11 +62,11 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 
 | figure | limit | value | condition | source |
 |---|---|---|---|---|
-| energy per read | 1.5 pJ | {{ energy_read :.3f }} pJ | tt, 10 ns cycle | extracted |
-| energy per write | 1.5 pJ | {{ energy_write :.3f }} pJ | tt, 10 ns cycle | extracted |
+| energy per read, mean over the macro bench's 32 reads | 1.5 pJ | {{ energy_read :.3f }} pJ | tt, 10 ns cycle | extracted |
+| energy per write, mean over the macro bench's 32 writes | 1.5 pJ | {{ energy_write :.3f }} pJ | tt, 10 ns cycle | extracted |
 | array standby current | 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C, gate current included | extracted array |
 
-Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open.
+Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes. A single read costs more than the mean when more of its address bits change. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open.
 
 The whole macro, periphery included, draws {{ macro_leakage :.2f }} uA idle at ff (1.32 V, 125 C) with the clock and every input low (benches/macro_idle.sp, extracted array, schematic periphery), against the array's {{ standby :.3f }} uA in the standby row.
 

@@ -73,7 +73,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 | standby | array16, idle, every bitline, GWL, GWLB and GSB port on a source of its own | i_ua (VDD and every port counted), i_gates_na (the GWL, GWLB and GSB sources), and ig_pd_na from a kit device of the pull-down's size |
 | node_cap | the bitcell in hold | C_Q, C_X and their ratio for both stacks |
 | separation | the bitcell's GDS and simulated netlist (command bench) | each stack's separation, stacks, separation_um |
-| setup | the control's input latch against the clock edge | setup_ns, hold_ns, by bisection |
+| setup | the control's input latch against the clock edge, each search rerun at its result (benches/setup_measure.py reads the skew at the pins) | setup_ns, hold_ns, by bisection; pin_skew_error_ps |
 | powerup_ramp | sram256 with the extracted array, supply ramped from 0 V in 200 ns with no initial condition, two idle cycles, two writes and two reads | wl_max_pct, bl_min_pct and pulse_max_pct before the first edge, idle_ns, good_reads, cpu_seconds |
 | powerup_read_start, powerup_write_start | the same, supply up, with only the access pulse flop forced open and the WE latch forced to 0 or 1 | the same, pulse_open_ns, and for the write start wdone_lead_ns |
 | model | one-block decks of the read path (ctrl, rowdec, the local gate, colmux, the replica, the sense amplifier, each with its load), the column's capacitance and read currents, the cell's margins and its node capacitance, then the model's equations (command bench) | t_access_ns and its terms, the replica term's ratio, sigma and failure probability against supply, the fault map's figures at 0.2 V, C_Q, C_X, qcrit_fc |

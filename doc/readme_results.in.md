@@ -14,7 +14,7 @@ Every figure below comes from {{ run }}, unless the row says otherwise. The benc
 | device strikes held | 20 of 20 | {{ min(strike__tt, strike__ss, strike__ff, strike__sf, strike__fs) :.0f }} | least of the five | extracted cell |
 | array standby current, every array port counted | at most 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C | extracted array |
 | whole-macro idle current, periphery included (stretch) | | {{ macro_leakage :.2f }} uA | ff, 1.32 V, 125 C | extracted array, schematic periphery |
-| energy per read or write | at most 1.5 pJ | {{ energy :.3f }} pJ (read {{ energy_read :.3f }}, write {{ energy_write :.3f }}) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
+| energy per read or write, mean over the macro bench's 32 reads (32 writes) | at most 1.5 pJ | {{ energy :.3f }} pJ (read {{ energy_read :.3f }}, write {{ energy_write :.3f }}) | tt, 1.2 V, 27 C | extracted array, schematic periphery |
 | storage-node critical charge (stretch) | at least 2 fC | {{ qcrit :.2f }} fC (model {{ model_qcrit_ss :.2f }}) | ss | extracted cell; model |
 | read SNM at 0.9 V, mean - 4 sigma (stretch) | at least 50 mV | {{ min(rsnm09_mean_tt - 4 * rsnm09_sigma_tt, rsnm09_mean_ss - 4 * rsnm09_sigma_ss, rsnm09_mean_ff - 4 * rsnm09_sigma_ff, rsnm09_mean_sf - 4 * rsnm09_sigma_sf, rsnm09_mean_fs - 4 * rsnm09_sigma_fs) :.1f }} mV | least of the five | extracted cell |
 | power-up, ramp and both forced starts: highest wordline (global, local, replica), lowest bitline, data line or replica bitline before the first edge, good reads | at most 10%, at least 90% of vdd, 2 of 2 | at most {{ max(powerup_ramp_wordlines_low__ss, powerup_ramp_wordlines_low__ff, powerup_read_start_wordlines_low__ss, powerup_read_start_wordlines_low__ff, powerup_write_start_wordlines_low__ss, powerup_write_start_wordlines_low__ff) :.2f }}%, at least {{ min(powerup_ramp_precharged__ss, powerup_ramp_precharged__ff, powerup_read_start_precharged__ss, powerup_read_start_precharged__ff, powerup_write_start_precharged__ss, powerup_write_start_precharged__ff) :.1f }}%, {{ min(powerup_ramp_reads__ss, powerup_ramp_reads__ff, powerup_read_start_reads__ss, powerup_read_start_reads__ff, powerup_write_start_reads__ss, powerup_write_start_reads__ff) :.0f }} of 2 | least of ss and ff | extracted array, schematic periphery |
