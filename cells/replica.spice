@@ -69,7 +69,7 @@ CX4 rx4 VSS 0.26f
 * REPLICA BITLINE
 * The other 12 cells of the column are off access devices, lumped into one with their junctions summed.
 XMBLD rbl VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=12 as=0.816p ad=0.456p ps=12.96u pd=6.96u
-CRBL rbl VSS 7.9f                                         $ bitline wire of a drawn column, as extracted
+CRBL rbl VSS 9.9f                                         $ bitline wire of a drawn column as extracted, and its 10 um past prech_wd
 XMPB rbl PREB VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ same as a column's precharge
 XMEQ rbl PREB VDD VDD sg13_lv_pmos w=0.15u l=0.13u       $ a column's equalizer, whose far side is the precharged BLB
 

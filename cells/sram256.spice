@@ -25,8 +25,64 @@ XMUX BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 
 + GSB0 GSB1 GSB2 GSB3 LOWB0 LOWB1 LOWB2 LOWB3 VDD VSS colmux
 XSA DL DLB SAE WEQ DOUT SADONE VDD VSS sense_amp
 
-* DATA-LINE WIRE
-* Estimated at 0.2 fF/um across the drawn array's 137.5 um, until the macro is drawn.
-CDL DL VSS 27.5f
-CDLB DLB VSS 27.5f
+* WIRE BETWEEN BLOCKS
+* Estimated at 0.2 fF/um until the macro is drawn. The array (137.5 x 30.5 um) has rowdec on its left,
+* prech_wd and then colmux below it at the column pitch, and ctrl, replica and sense_amp in the corner
+* below rowdec, about 30 um a side. A net that serves every column or group runs the array's width;
+* one that stays in the corner, or ends at the near end of rowdec or the column periphery, runs 30 um.
+* Lines inside a block (rowdec's predecode and WLEN run, colmux's LOWB and group lines) are in its own file.
+CDL DL VSS 27.5f        $ 137.5 um, sense_amp to the far column's mux
+CDLB DLB VSS 27.5f      $ 137.5 um
+CPREB PREB VSS 27.5f    $ 137.5 um, 16 columns' precharge, the data-line precharge, colmux's latch, replica
+CWLEN WLEN VSS 27.5f    $ 137.5 um, colmux's four group gates; rowdec and replica at the near end
+CWEN WEN VSS 27.5f      $ 137.5 um, the write driver and the four groups' clamp enables
+CCAQ2 CAQ2 VSS 27.5f    $ 137.5 um, the group predecode of colmux and prech_wd at every group
+CCAQ3 CAQ3 VSS 27.5f    $ 137.5 um
+CCAQ0 CAQ0 VSS 6f       $ 30 um, colmux's lower predecode at its near end
+CCAQ1 CAQ1 VSS 6f       $ 30 um
+CRAQ0 RAQ0 VSS 6f       $ 30 um, rowdec's predecode at its lower end
+CRAQ1 RAQ1 VSS 6f       $ 30 um
+CRAQ2 RAQ2 VSS 6f       $ 30 um
+CRAQ3 RAQ3 VSS 6f       $ 30 um
+CDINQ DINQ VSS 6f       $ 30 um, the write driver beside sense_amp
+CWEQ WEQ VSS 6f         $ 30 um, replica and sense_amp
+CSAE SAE VSS 6f         $ 30 um, replica to sense_amp and ctrl
+CSADONE SADONE VSS 6f   $ 30 um, sense_amp to ctrl
+* GSB and every bitline pass prech_wd, about 10 um high, between the array and colmux.
+CGSB0 GSB0 VSS 2f
+CGSB1 GSB1 VSS 2f
+CGSB2 GSB2 VSS 2f
+CGSB3 GSB3 VSS 2f
+CBL0 BL0 VSS 2f
+CBLB0 BLB0 VSS 2f
+CBL1 BL1 VSS 2f
+CBLB1 BLB1 VSS 2f
+CBL2 BL2 VSS 2f
+CBLB2 BLB2 VSS 2f
+CBL3 BL3 VSS 2f
+CBLB3 BLB3 VSS 2f
+CBL4 BL4 VSS 2f
+CBLB4 BLB4 VSS 2f
+CBL5 BL5 VSS 2f
+CBLB5 BLB5 VSS 2f
+CBL6 BL6 VSS 2f
+CBLB6 BLB6 VSS 2f
+CBL7 BL7 VSS 2f
+CBLB7 BLB7 VSS 2f
+CBL8 BL8 VSS 2f
+CBLB8 BLB8 VSS 2f
+CBL9 BL9 VSS 2f
+CBLB9 BLB9 VSS 2f
+CBL10 BL10 VSS 2f
+CBLB10 BLB10 VSS 2f
+CBL11 BL11 VSS 2f
+CBLB11 BLB11 VSS 2f
+CBL12 BL12 VSS 2f
+CBLB12 BLB12 VSS 2f
+CBL13 BL13 VSS 2f
+CBLB13 BLB13 VSS 2f
+CBL14 BL14 VSS 2f
+CBLB14 BLB14 VSS 2f
+CBL15 BL15 VSS 2f
+CBLB15 BLB15 VSS 2f
 .ends sram256
