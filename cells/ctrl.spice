@@ -4,8 +4,8 @@
 .subckt ctrl_latch D OPEN OPENB Q VDD VSS
 XMIN db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ input buffer, keeps the pin off the storage node
 XMIP db D VDD VDD sg13_lv_pmos w=0.45u l=0.13u
-XMTN db OPEN s VSS sg13_lv_nmos w=0.3u l=0.13u     $ pass gate, settles within a quarter period at ss
-XMTP db OPENB s VDD sg13_lv_pmos w=0.3u l=0.13u
+XMTN db OPEN s VSS sg13_lv_nmos w=0.15u l=0.13u    $ pass gate at minimum width, settles within a quarter period at ss
+XMTP db OPENB s VDD sg13_lv_pmos w=0.15u l=0.13u
 XMFN f s VSS VSS sg13_lv_nmos w=0.15u l=0.13u      $ keeper loop at minimum width
 XMFP f s VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMKN1 s OPENB kn VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -25,12 +25,12 @@ XCKB clkb CLK VDD VSS sg13g2_buf_1  $ one flop and one gate input
 * Latches with a shared open signal replace eleven flops, which each clocked two internal
 * inverters every cycle. The inputs are settled before the edge, so the address copy below is
 * only margin for an input that arrives late.
-XMON1 open clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ NOR2 driving ten pass gates and keepers, about 9 fF
-XMON2 open pulse VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMOP1 op1 clkb VDD VDD sg13_lv_pmos w=0.8u l=0.13u     $ series pair, slow rise is harmless (it opens at idle)
-XMOP2 open pulse op1 VDD sg13_lv_pmos w=0.8u l=0.13u
-XMOBN open_b open VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ the same load on the other phase
-XMOBP open_b open VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMON1 open clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u   $ NOR2 driving ten pass gates and keepers, about 5 fF
+XMON2 open pulse VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMOP1 op1 clkb VDD VDD sg13_lv_pmos w=0.4u l=0.13u    $ series pair, slow rise is harmless (it opens at idle)
+XMOP2 open pulse op1 VDD sg13_lv_pmos w=0.4u l=0.13u
+XMOBN open_b open VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ the same load on the other phase
+XMOBP open_b open VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XLRA0 RA0 open open_b RAQ0 VDD VSS ctrl_latch
 XLRA1 RA1 open open_b RAQ1 VDD VSS ctrl_latch
 XLRA2 RA2 open open_b RAQ2 VDD VSS ctrl_latch
@@ -71,11 +71,13 @@ XBPR PREB pulse VDD VSS sg13g2_buf_2  $ about 35 fF of precharge gates, with hal
 
 * WORDLINE ENABLE
 * A read closes on SAE and a write on its own timer. The pulse input closes WLEN at once when the pulse ends,
-* before SAE can fall.
+* before SAE can fall. The three cells held in the read condition draw their read current until the local
+* wordline closes, so WLEN falls fast.
 XIWQ weq_b WEQ VDD VSS sg13g2_inv_1                 $ four gate inputs
 XNST stop_b WEQ wdone weq_b SAE VDD VSS sg13g2_a22oi_1
 XNWL wlen_b ready stop_b pulse VDD VSS sg13g2_nand3_1
-XBWL WLEN wlen_b VDD VSS sg13g2_inv_2               $ about 60 fF of row and column gates, 0.1 ns edge at tt
+XMWLN WLEN wlen_b VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2   $ about 90 fF of gates and wire, twice the NMOS of an inv_2
+XMWLP WLEN wlen_b VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  $ as an inv_2, 0.2 ns rise at tt
 
 * WRITE DRIVER ENABLE
 * WEN spans the whole of WLEN in a write, as in the write-time bench's shortest pulse, so the data line is
@@ -96,7 +98,7 @@ XMWIP wpulse wpulse_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMTI wpulse_b wpulse VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ one reset gate
 XMTIP wpulse_b wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMTAP ta wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ resets ta within the pulse's fall
-XMTAN ta wpulse VSS VSS sg13_lv_nmos w=0.15u l=5.5u        $ the NMOS half of the delay
+XMTAN ta wpulse VSS VSS sg13_lv_nmos w=0.15u l=6.5u        $ the NMOS half of the delay
 XMTBP tb ta VDD VDD sg13_lv_pmos w=0.15u l=0.5u            $ the PMOS half of the delay
 XMTBN tb wpulse_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ resets tb
 XMTCP tc wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ resets tc

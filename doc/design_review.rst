@@ -553,8 +553,8 @@ Review of the measured access windows and the divided-wordline plan
      - The pull-up takes its source from GWL and its gate from GSB.
      - gating row ``access_strike_local_gate`` (the ``.ci/run`` of 9314c41).
 
-Found in the integrator's figures
----------------------------------
+Found in the integrator's figures and the wire estimate
+-------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -572,3 +572,10 @@ Found in the integrator's figures
      - The input's ramp is centred on the reported time, and each result is
        rerun and read at the pins.
      - gating row ``input_timing_at_pins`` at every corner.
+   * - E1
+     - With 0.2 fF/um on every net between blocks, a read cost 1.628 pJ
+       at tt, over the locked 1.5.
+     - serious
+     - A half-size replica closed by SAE, a faster close of the read's
+       wordline, latches at half width.
+     - locked row ``energy`` at tt.

@@ -17,7 +17,7 @@ from model import spice
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 MACRO_TOP = os.path.join(os.path.dirname(DECKS), os.pardir, "cells", "sram256.spice")
 
-REPLICA_CELLS = 4
+REPLICA_CELLS = 2
 OTHER_ROWS = 15       # rows whose local gate of the open group hangs on GSB with GWL low
 CLOCK_EDGE_S = 1e-9   # clock pin's rise in the control deck
 INPUT_EDGE_S = 1e-9   # driven input's step in the other decks
@@ -121,18 +121,29 @@ def weaker_read(column):
 
 # INPUTS
 
-def data_line_wire(path=MACRO_TOP):
-    """The data-line wire that the macro top places on DL and on DLB, in farads."""
+def top_wire(nets, path=MACRO_TOP):
+    """The estimated wire that the macro top places on each of nets, in farads, by net."""
     scale = {"": 1.0, "p": 1e-12, "f": 1e-15}
+    wanted = {net.upper() for net in nets}
     values = {}
     with open(path) as handle:
         for line in handle:
-            match = re.match(r"^\s*C\w*\s+(DLB?)\s+VSS\s+([0-9.]+(?:e[-+]?\d+)?)([pf]?)\s*(\$.*)?$", line,
+            match = re.match(r"^\s*C\w*\s+(\w+)\s+VSS\s+([0-9.]+(?:e[-+]?\d+)?)([pf]?)\s*(\$.*)?$", line,
                              re.IGNORECASE)
-            if match:
+            if match and match.group(1).upper() in wanted:
                 values[match.group(1).upper()] = float(match.group(2)) * scale[match.group(3).lower()]
-    if set(values) != {"DL", "DLB"}:
-        raise spice.SimulationError(f"{path}: no data-line wire on both DL and DLB")
+    missing = sorted(wanted - set(values))
+    if missing:
+        raise spice.SimulationError(f"{path}: no wire on {', '.join(missing)}")
+    return values
+
+
+def data_line_wire(path=MACRO_TOP):
+    """The data-line wire that the macro top places on DL and on DLB, in farads."""
+    try:
+        values = top_wire(("DL", "DLB"), path)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{path}: no data-line wire on both DL and DLB") from error
     return values["DL"], values["DLB"]
 
 
@@ -271,7 +282,9 @@ def figures(where):
                            SENSE_FIGURES, where)
 
     # WORDLINE PATH
-    c_wlen = rowdec_load["c_wlen_rowdec"] + colmux_load["c_wlen_colmux"] + replica_load["c_wlen_replica"]
+    wires = top_wire(("WLEN", "SAE"))
+    c_wlen = (rowdec_load["c_wlen_rowdec"] + colmux_load["c_wlen_colmux"] + replica_load["c_wlen_replica"]
+              + wires["WLEN"])
     ctrl = spice.run("access_ctrl", deck("access_ctrl", t_edge=CLOCK_EDGE_S, c_wlen=c_wlen), CTRL_FIGURES, where)
     r_wlen = source_resistance(ctrl["t_wlen_edge"], c_wlen)
     rowdec = spice.run("access_rowdec",
@@ -296,7 +309,7 @@ def figures(where):
     # The detector's ramp falls at the slope that the equation gives at the trip point.
     curve = replica_curve(replica_load)
     slope = interpolate(curve, trip) / column["c_rbl"]
-    c_sae = sense_load["c_sae_sa"] + ctrl["c_sae_ctrl"]
+    c_sae = sense_load["c_sae_sa"] + ctrl["c_sae_ctrl"] + wires["SAE"]
     replica = spice.run("access_replica",
                         deck("access_replica", t_wlen=INPUT_EDGE_S, r_wlen=r_wlen, c_sae=c_sae, v_trip_point=trip,
                              rbl_slope=slope, force=0, wlen_dc=0, wlen_on=1),

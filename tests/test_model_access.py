@@ -10,8 +10,8 @@ VDD = 1.2
 
 
 def blocks():
-    curve = {"rbl_points": 3, "v_rbl_0": 1.2, "i_rbl_0": 200e-6, "v_rbl_1": 0.6, "i_rbl_1": 100e-6,
-             "v_rbl_2": 0.0, "i_rbl_2": 50e-6}
+    curve = {"rbl_points": 3, "v_rbl_0": 1.2, "i_rbl_0": 100e-6, "v_rbl_1": 0.6, "i_rbl_1": 50e-6,
+             "v_rbl_2": 0.0, "i_rbl_2": 25e-6}
     return {
         "column": {"c_col0": 60e-15, "c_col1": 80e-15, "c_bl": 15e-15, "c_dl": 55e-15, "c_rbl": 60e-15,
                    "i_read0": 50e-6, "i_read1": 60e-6, "v_trip_point": 0.6},
@@ -47,9 +47,9 @@ def test_split_grows_with_current_and_time_and_falls_with_capacitance():
     assert access.split(50e-6, 0.4e-9, 100e-15) == pytest.approx(0.2, rel=1e-9)
 
 
-def test_replica_delay_divides_the_current_among_four_cells():
-    assert access.replica_delay(80e-15, 0.5, 20e-6) == pytest.approx(0.5e-9, rel=1e-9)
-    assert access.replica_delay(80e-15, 0.5, 20e-6, cells=2) == pytest.approx(1.0e-9, rel=1e-9)
+def test_replica_delay_divides_the_current_among_the_replica_cells():
+    assert access.replica_delay(80e-15, 0.5, 20e-6) == pytest.approx(1.0e-9, rel=1e-9)
+    assert access.replica_delay(80e-15, 0.5, 20e-6, cells=4) == pytest.approx(0.5e-9, rel=1e-9)
 
 
 def test_bitline_fall_at_a_constant_current():
@@ -94,8 +94,8 @@ def test_the_weaker_read_current_is_taken_in_either_order():
 
 def test_figures_from_known_blocks():
     found = access.terms(blocks(), VDD)
-    # t_RBL: C = 60 fF, I from 200 uA at 1.2 V to 100 uA at 0.6 V, trapezoid of 1/I
-    t_rbl = 60e-15 * 0.6 * (1 / 200e-6 + 1 / 100e-6) / 2
+    # t_RBL: C = 60 fF, I from 100 uA at 1.2 V to 50 uA at 0.6 V, trapezoid of 1/I
+    t_rbl = 60e-15 * 0.6 * (1 / 100e-6 + 1 / 50e-6) / 2
     assert found["t_rbl_eq_ns"] == pytest.approx(t_rbl * 1e9)
     t_wlen_sae = 0.3e-9 + t_rbl + 0.2e-9
     assert found["t_wlen_sae_ns"] == pytest.approx(t_wlen_sae * 1e9)
@@ -185,6 +185,22 @@ def test_a_top_without_data_line_wire_fails():
 
 def test_the_macro_top_carries_its_data_line_wire():
     assert min(access.data_line_wire()) > 0
+
+
+def test_each_net_takes_its_own_wire_from_the_top():
+    wire = access.top_wire(("SAE", "WLEN"), os.path.join(CASES, "model_access_top.spice"))
+    assert wire["WLEN"] == pytest.approx(27.5e-15)
+    assert wire["SAE"] == pytest.approx(6e-15)
+
+
+def test_a_net_without_wire_fails():
+    with pytest.raises(spice.SimulationError, match="no wire on PREB"):
+        access.top_wire(("WLEN", "PREB"), os.path.join(CASES, "model_access_top.spice"))
+
+
+def test_the_macro_top_carries_the_read_path_wire():
+    wire = access.top_wire(("WLEN", "SAE"))
+    assert wire["WLEN"] > wire["SAE"] > 0
 
 
 def test_a_deck_sets_its_parameters_ahead_of_the_template():

@@ -21,6 +21,12 @@ Rwlen wlen_src wlen {r_wlen}
 Vrbl rbl_src 0 pwl(0 {vdd} {t_wlen} {vdd} {t_wlen + vdd / rbl_slope} 0)
 Rrbl rbl_src xrep.rbl {force ? 1 : 1e12}
 
+* WORDLINE HOLD
+* Joined only for the current sweep. SAE closes the replica wordline once the bitline passes the
+* detector's trip point, so the sweep holds it at vdd to take the cells' current on both sides.
+Vrwl rwl_src 0 {vdd}
+Rrwl rwl_src xrep.rwl {force * wlen_dc ? 1 : 1e12}
+
 * RUN
 .save v(wlen) v(xrep.rwl) v(xrep.rbl) v(sae) i(vwlen) i(vrbl)
 .csparam vh={vdd/2}
@@ -35,8 +41,8 @@ Rrbl rbl_src xrep.rbl {force ? 1 : 1e12}
 .control
 
 * READ CURRENT AGAINST THE BITLINE
-* The four cells' current with the replica wordline held open, the bitline swept from vdd down; the
-* sweep source also carries the 12 closed cells' leakage, which the bitline carries too.
+* The two cells' current with the replica wordline held open, the bitline swept from vdd down; the
+* sweep source also carries the 6 closed cells' leakage, which the bitline carries too.
 alterparam force = 1
 alterparam wlen_dc = 1
 alterparam wlen_on = 1
