@@ -2,26 +2,26 @@
 
 The extracted array holds 3,584 cell devices, 192 local gate devices and about 2,200 fF of extracted wire. The decks that hold the extracted array or a column of it (macro, power-up, idle, shortest period, access_strike, write_time, write_pulse, standby and the model's column deck) run with KLU, which gives the same Newton iterations and timepoints as Sparse and the same figures (doc/notes/simulation-cost-klu.md).
 
-Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench (and `.../faults/NAME/run` for a planted fault). The figures below come from the `.ci/run` of 62b04d3 on a clean clone (8 cores, all busy), against the `.ci/run` of 9314c41 on the same machine. The benches whose decks and cells did not change between the two took 0.78 (setup) to 0.97 times (sa_offset) their CPU of 9314c41, and the macro 0.89 times, so the machine ran about 0.88 times as long for the same work.
+Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench (and `.../faults/NAME/run` for a planted fault). The figures below come from the `.ci/run` of f7e135f on a clean clone (8 cores, all busy), against the `.ci/run` of 62b04d3 on another machine. The benches whose decks and cells did not change between the two took 0.49 (sa_offset) to 0.55 times (margins) their CPU of 62b04d3, so this machine ran about 0.52 times as long for the same work.
 
-| configuration | bench | runs | CPU minutes, 9314c41 | CPU minutes, 62b04d3 | longest run, 62b04d3 |
+| configuration | bench | runs | CPU minutes, 62b04d3 | CPU minutes, f7e135f | longest run, f7e135f |
 |---|---|---|---|---|---|
-| sram256 | macro | 5 | 269.3 | 238.5 | 51.3 |
-| sram256 | access_strike | 5 | 89.3 | 73.2 | 16.0 |
-| sram256 | write_time | 5 | 46.4 | 39.7 | 8.7 |
-| sram256 | model | 5 | 37.0 | 33.2 | 6.9 |
-| sram256 | margins | 2,000 | 30.1 | 27.1 | under 0.1 |
-| sram256 | sa_offset | 200 | 27.6 | 26.9 | 0.2 |
-| sram256 | setup | 5 | 21.5 | 16.7 | 3.5 |
-| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | 35.2 | 28.7 | 7.1 |
-| sram256 | strike | 5 | 9.9 | 8.5 | 1.9 |
-| sram256 | qcrit, standby, write_pulse, node_cap | 16 | 6.3 | 5.3 | 0.7 |
-| sram256 | input_cap, macro_idle (new) | 6 | | 3.4 | 1.3 |
-| sram256 | planted faults (held precharge: access_strike at fs; replica: model at ss; timer: write_pulse at 5 corners) | 7 | 20.8 | 21.2 | 12.2 |
-| bitcell, array16 | strike, standby, and the layout faults that rerun strike | 11 | 21.3 | 19.8 | 2.3 |
-| all | | | 614.7 | 542.2 | |
+| sram256 | macro | 5 | 238.5 | 175.0 | 38.6 |
+| sram256 | access_strike | 5 | 73.2 | 50.8 | 10.9 |
+| sram256 | write_time | 5 | 39.7 | 30.2 | 6.3 |
+| sram256 | model | 5 | 33.2 | 22.0 | 4.6 |
+| sram256 | margins | 2,000 | 27.1 | 14.8 | under 0.1 |
+| sram256 | sa_offset | 200 | 26.9 | 13.2 | 0.1 |
+| sram256 | setup | 5 | 16.7 | 11.3 | 2.4 |
+| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | 28.7 | 22.5 | 5.7 |
+| sram256 | strike | 5 | 8.5 | 4.4 | 0.9 |
+| sram256 | qcrit, standby, write_pulse, node_cap | 16 | 5.3 | 3.6 | 0.4 |
+| sram256 | input_cap, macro_idle | 6 | 3.4 | 2.2 | 1.0 |
+| sram256 | planted faults (held precharge: access_strike at fs; replica: model at ss; timer: write_pulse at 5 corners) | 7 | 21.2 | 16.3 | 9.8 |
+| bitcell, array16 | strike, standby, and the layout faults that rerun strike | 11 | 19.8 | 9.5 | 1.0 |
+| all | | | 542.2 | 375.8 | |
 
-- The model's decks of one block each cost about what the read-path deck did: 33.2 CPU-minutes against 37.0, or about 32.6 at this run's speed. The input capacitance and whole-macro idle benches add 3.4 CPU-minutes.
-- At equal machine speed the run costs about 4 CPU-minutes (0.7%) more than that of 9314c41, all of it the two new benches. It still misses the target of 15 CPU-minutes over the 267 of the `.ci/run` of e3f8378 and the access-phase bench's own target of 30 (signoff/pending, ci_cpu_budget and access_strike_cpu).
-- The whole `.ci/run` took 89.2 minutes of wall time and 550 CPU-minutes by its own count (bash's `times` over every process it ran), against 100.4 and 622 for 9314c41. The access-phase bench's planted fault reruns it at fs alone after every bench has finished, for the last 12 minutes of the run. CI's limit is 120 minutes, and the aim is half of it (signoff/pending, ci_wall_time).
-- Each time-out is at least twice the bench's slowest run in the `.ci/run` of 9314c41, which was slower than this one.
+- At equal machine speed the macro costs about 1.41 times its CPU of 62b04d3, access_strike 1.33, write_time 1.46 and the model 1.27. The wire of every net between blocks, the half-size replica and the faster close of the wordline came in between; the macro took 58,802 Newton iterations and 13,538 timepoints at tt. setup runs 44 decks a corner, with one rerun of each of its four searches.
+- The benches other than the macro took 1.00 times the macro's CPU (1.27 in the `.ci/run` of 62b04d3), against the budget of 0.75, and the whole run about 720 CPU-minutes at the speed of the machine of 62b04d3 (signoff/pending, ci_cpu_budget and access_strike_cpu).
+- The whole `.ci/run` took 64.2 minutes of wall time and 380 CPU-minutes by its own count (bash's `times` over every process it ran). The access-phase bench's planted fault reruns it at fs alone after every bench has finished. CI's limit is 120 minutes, and the aim is half of it (signoff/pending, ci_wall_time).
+- Each time-out is at least twice the bench's slowest run in this `.ci/run`, scaled to the machine of 62b04d3 (signoff/sram256.toml).

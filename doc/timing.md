@@ -30,7 +30,7 @@ The diagram below is drawn by doc/timing_diagram.py from the waveforms of the 6 
 
 ## Earliest DOUT change
 
-DOUT holds its value from one read until the next read's decision, and never changes in a write. The earliest change after a clock edge is the least time from the edge to DOUT leaving its level by 10% of vdd, over every cycle (benches/macro_measure.py, row dout_earliest_change at every corner). In the runs above it is at least 3.62 ns at ss. The macro bench's figure at ff, the datasheet's, comes with the next full run.
+DOUT holds its value from one read until the next read's decision, and never changes in a write. The earliest change after a clock edge is the least time from the edge to DOUT leaving its level by 10% of vdd, over every cycle (benches/macro_measure.py, row dout_earliest_change at every corner). In the runs above it is at least 3.62 ns at ss. The macro bench's figure at every corner is in the datasheet.
 
 ## Input capacitance
 

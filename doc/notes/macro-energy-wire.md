@@ -34,6 +34,6 @@ Each row is the short split pattern above at tt (eight writes and eight reads of
 | 5 | 4 with the write timer's NMOS 6.5 um long | 1.447 | 1.435 | 0.85 | kept; the write's pulse 0.886 ns |
 | 6 | 5 and the latches at half width | | | | kept; ctrl alone, with the macro's loads, 14 fJ less in a read and in a write |
 
-The macro bench at tt with attempt 6 (`signoff sim signoff/sram256.toml macro --corner tt`, extracted array, schematic periphery) gave 1.476 pJ a read and 1.410 pJ a write, read 32 of 32 in 1.86 ns with a split of 150 mV, and disturbed no cell; at ss it read 32 of 32 in 4.03 ns with a split of 155 mV (3.76 ns and 136 mV before the wire). The full run's figures are in the datasheet.
+The macro bench at tt with attempt 6 (`signoff sim signoff/sram256.toml macro --corner tt`, extracted array, schematic periphery) gave 1.476 pJ a read and 1.410 pJ a write, read 32 of 32 in 1.86 ns with a split of 150 mV, and disturbed no cell; at ss it read 32 of 32 in 4.03 ns with a split of 155 mV (3.76 ns and 136 mV before the wire). The `.ci/run` of f7e135f gave the same figures at tt and ss, and its figures at every corner are in the datasheet.
 
-In attempt 4, the kit inv_2 in place of the wider WLEN driver gave 1.457 and 1.418 pJ, and a PMOS of 3.0 um as well gave 1.454 and 1.417 pJ. With attempt 6 the write_time bench gave a pulse ratio of 1.560 at sf, the corner of least ratio, against 1.560 before, 1.887 at ss against 1.802 and 2.89 at tt against 2.65. The written cell's q - qb when its local wordline closes fell at ss from 906 to 439 mV in the macro bench, since the write's local wordline now closes sooner after WLEN. The model's read access at ss is 3.76 ns, within the design's 4 ns.
+In attempt 4, the kit inv_2 in place of the wider WLEN driver gave 1.457 and 1.418 pJ, and a PMOS of 3.0 um as well gave 1.454 and 1.417 pJ. With attempt 6 the write_time bench gave a pulse ratio of 1.560 at sf, the corner of least ratio, against 1.560 before, 1.887 at ss against 1.802 and 2.89 at tt against 2.65. In the `.ci/run` of f7e135f the written cell's q - qb when its local wordline closes fell from 859 to 269 mV at sf and from 906 to 439 mV at ss in the macro bench, since the write's local wordline now closes sooner after WLEN, and every write still completed. The longer timer keeps the written column's bitline below the flip level for 1.05 to 2.34 ns a write over the corners, against 0.97 to 2.17 ns before, which widens the stated window of a struck access device in that column. The model's read access at ss is 3.76 ns, within the design's 4 ns.
