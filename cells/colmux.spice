@@ -65,8 +65,9 @@ XMOIN open open_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ five gate inputs
 XMOIP open open_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * GROUP SELECTS
-* GSBg falls while WLEN is high and group g is addressed, and idles at VDD. The devices that raise it
-* when WLEN falls are twice those that lower it, so the local wordline closes soon after WLEN.
+* GSBg falls while WLEN is high and group g is addressed, and idles at VDD. The devices marked "closes
+* the group", and their copies in the other groups, are wide for their loads, since the held cells
+* draw their read current until GSB is back up.
 XMG0N0 gsn0 WLEN gn0 VSS sg13_lv_nmos w=0.4u l=0.13u  $ light on WLEN
 XMG0N1 gn0 pre_high0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMG0P0 gsn0 WLEN VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ closes the group

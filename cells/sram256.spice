@@ -30,7 +30,8 @@ XSA DL DLB SAE WEQ DOUT SADONE VDD VSS sense_amp
 * prech_wd and then colmux below it at the column pitch, and ctrl, replica and sense_amp in the corner
 * below rowdec, about 30 um a side. A net that serves every column or group runs the array's width;
 * one that stays in the corner, or ends at the near end of rowdec or the column periphery, runs 30 um.
-* Lines inside a block (rowdec's predecode and WLEN run, colmux's LOWB and group lines) are in its own file.
+* Lines inside a block (rowdec's predecode and WLEN run, colmux's LOWB and group lines) are in its own file;
+* signoff/pending lists those inside colmux and prech_wd that carry none yet.
 CDL DL VSS 27.5f        $ 137.5 um, sense_amp to the far column's mux
 CDLB DLB VSS 27.5f      $ 137.5 um
 CPREB PREB VSS 27.5f    $ 137.5 um, 16 columns' precharge, the data-line precharge, colmux's latch, replica

@@ -61,7 +61,7 @@ From the project's root on a fresh machine:
 make setup                              # build/venv with numpy, scipy, pytest and klayout
 export PATH=$PWD/build/venv/bin:$PATH
 make signoff                            # the main job, 64 minutes on 8 cores in the .ci/run of f7e135f
-make test                               # the tests of the project's own measurement code, about 10 s
+make test                               # the tests of the project's own measurement code, 5 s in the .ci/run of f7e135f
 ```
 
 `make signoff` draws the cell and the array (`make layout`), writes the generated decks, and runs every configuration in signoff/ side by side. It prints each configuration's last line as it ends, with its log (build/logs/NAME.log), then every log in turn, and exits with a failure if any configuration failed. CI (`.ci/run`) checks the tools, runs `make setup`, `make test` and `make signoff`, and prints signoff/pending.
