@@ -22,6 +22,60 @@ XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 27.5f
 Cdlb dlb 0 27.5f
+* The wire that the top (cells/sram256.spice) puts on every net between blocks that this column
+* shares with it: 137.5 um across the array at 0.2 fF/um on DL, DLB, PREB, WLEN, WEN, CAQ2 and CAQ3,
+* 30 um in the corner, and 10 um past prech_wd on each group select and bitline.
+Cpreb preb 0 27.5f
+Cwlen wlen 0 27.5f
+Cwen wen 0 27.5f
+Ccaq2 caq2 0 27.5f
+Ccaq3 caq3 0 27.5f
+Ccaq0 caq0 0 6f
+Ccaq1 caq1 0 6f
+Craq0 raq0 0 6f
+Craq1 raq1 0 6f
+Craq2 raq2 0 6f
+Craq3 raq3 0 6f
+Cdinq dinq 0 6f
+Cweq weq 0 6f
+Csae sae 0 6f
+Csadone sadone 0 6f
+Cgsbw0 gsb0 0 2f
+Cgsbw1 gsb1 0 2f
+Cgsbw2 gsb2 0 2f
+Cgsbw3 gsb3 0 2f
+Cblw0 bl0 0 2f
+Cblbw0 blb0 0 2f
+Cblw1 bl1 0 2f
+Cblbw1 blb1 0 2f
+Cblw2 bl2 0 2f
+Cblbw2 blb2 0 2f
+Cblw3 bl3 0 2f
+Cblbw3 blb3 0 2f
+Cblw4 bl4 0 2f
+Cblbw4 blb4 0 2f
+Cblw5 bl5 0 2f
+Cblbw5 blb5 0 2f
+Cblw6 bl6 0 2f
+Cblbw6 blb6 0 2f
+Cblw7 bl7 0 2f
+Cblbw7 blb7 0 2f
+Cblw8 bl8 0 2f
+Cblbw8 blb8 0 2f
+Cblw9 bl9 0 2f
+Cblbw9 blb9 0 2f
+Cblw10 bl10 0 2f
+Cblbw10 blb10 0 2f
+Cblw11 bl11 0 2f
+Cblbw11 blb11 0 2f
+Cblw12 bl12 0 2f
+Cblbw12 blb12 0 2f
+Cblw13 bl13 0 2f
+Cblbw13 blb13 0 2f
+Cblw14 bl14 0 2f
+Cblbw14 blb14 0 2f
+Cblw15 bl15 0 2f
+Cblbw15 blb15 0 2f
 * local gates of group 0, and the drawn array's wire on the global lines
 XL0 gwl0 gwlb0 gsb0 lwl0 vdd 0 wl_gate
 XL1 gwl1 gwlb1 gsb0 lwl1 vdd 0 wl_gate

@@ -1,5 +1,4 @@
 write time: pulse delivered by the control against the shortest pulse that writes
-.param pw=2
 * Wire of the drawn array's global wordline, its complement and a group select, as extracted from the
 * drawn array, and the rest of the written row's local wordline (three more cells and the strip's wire).
 .param c_gwl_wire=22f c_gwlb_wire=28f c_gsb_wire=14.4f c_lwl_rest=8f
@@ -23,6 +22,60 @@ XSA dl dlb sae weq dout sadone vdd 0 sense_amp
 Cdout dout 0 20f
 Cdl dl 0 27.5f
 Cdlb dlb 0 27.5f
+* The wire that the top (cells/sram256.spice) puts on every net between blocks that this column
+* shares with it: 137.5 um across the array at 0.2 fF/um on DL, DLB, PREB, WLEN, WEN, CAQ2 and CAQ3,
+* 30 um in the corner, and 10 um past prech_wd on each group select and bitline.
+Cpreb preb 0 27.5f
+Cwlen wlen 0 27.5f
+Cwen wen 0 27.5f
+Ccaq2 caq2 0 27.5f
+Ccaq3 caq3 0 27.5f
+Ccaq0 caq0 0 6f
+Ccaq1 caq1 0 6f
+Craq0 raq0 0 6f
+Craq1 raq1 0 6f
+Craq2 raq2 0 6f
+Craq3 raq3 0 6f
+Cdinq dinq 0 6f
+Cweq weq 0 6f
+Csae sae 0 6f
+Csadone sadone 0 6f
+Cgsbw0 gsb0 0 2f
+Cgsbw1 gsb1 0 2f
+Cgsbw2 gsb2 0 2f
+Cgsbw3 gsb3 0 2f
+Cblw0 bl0 0 2f
+Cblbw0 blb0 0 2f
+Cblw1 bl1 0 2f
+Cblbw1 blb1 0 2f
+Cblw2 bl2 0 2f
+Cblbw2 blb2 0 2f
+Cblw3 bl3 0 2f
+Cblbw3 blb3 0 2f
+Cblw4 bl4 0 2f
+Cblbw4 blb4 0 2f
+Cblw5 bl5 0 2f
+Cblbw5 blb5 0 2f
+Cblw6 bl6 0 2f
+Cblbw6 blb6 0 2f
+Cblw7 bl7 0 2f
+Cblbw7 blb7 0 2f
+Cblw8 bl8 0 2f
+Cblbw8 blb8 0 2f
+Cblw9 bl9 0 2f
+Cblbw9 blb9 0 2f
+Cblw10 bl10 0 2f
+Cblbw10 blb10 0 2f
+Cblw11 bl11 0 2f
+Cblbw11 blb11 0 2f
+Cblw12 bl12 0 2f
+Cblbw12 blb12 0 2f
+Cblw13 bl13 0 2f
+Cblbw13 blb13 0 2f
+Cblw14 bl14 0 2f
+Cblbw14 blb14 0 2f
+Cblw15 bl15 0 2f
+Cblbw15 blb15 0 2f
 * local gates of group 0, and the drawn array's wire on the global lines
 XL0 gwl0 gwlb0 gsb0 lwl0 vdd 0 wl_gate
 XL1 gwl1 gwlb1 gsb0 lwl1 vdd 0 wl_gate
@@ -107,95 +160,33 @@ Rca2 low_src ca2 1000
 Rca3 low_src ca3 1000
 
 * SHORTEST PULSE
-* The same column with its decoder, precharge and mux, driven from sources:
-* WLEN and WEN open for pw ns, precharge off around them.
-XDECS s_low s_low s_low s_low s_wlen s_gwl0 s_gwl1 s_gwl2 s_gwl3 s_gwl4 s_gwl5 s_gwl6 s_gwl7 s_gwl8
-+ s_gwl9 s_gwl10 s_gwl11 s_gwl12 s_gwl13 s_gwl14 s_gwl15 s_gwlb0 s_gwlb1 s_gwlb2 s_gwlb3 s_gwlb4
-+ s_gwlb5 s_gwlb6 s_gwlb7 s_gwlb8 s_gwlb9 s_gwlb10 s_gwlb11 s_gwlb12 s_gwlb13 s_gwlb14 s_gwlb15 vdd
-+ 0 rowdec
-XPWDS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
-+ s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
-+ s_blb12 s_blb13 s_blb14 s_blb15 s_dl s_dlb s_preb s_lowb0 s_lowb1 s_lowb2 s_lowb3 s_low s_low
-+ s_wlen s_dinq vdd 0 prech_wd
-XMUXS s_bl0 s_bl1 s_bl2 s_bl3 s_bl4 s_bl5 s_bl6 s_bl7 s_bl8 s_bl9 s_bl10 s_bl11 s_bl12 s_bl13 s_bl14
-+ s_bl15 s_blb0 s_blb1 s_blb2 s_blb3 s_blb4 s_blb5 s_blb6 s_blb7 s_blb8 s_blb9 s_blb10 s_blb11
-+ s_blb12 s_blb13 s_blb14 s_blb15 s_low s_low s_low s_low s_wlen s_preb s_dl s_dlb s_gsb0 s_gsb1
-+ s_gsb2 s_gsb3 s_lowb0 s_lowb1 s_lowb2 s_lowb3 vdd 0 colmux
-Cdls s_dl 0 27.5f
-Cdlbs s_dlb 0 27.5f
-XLS0 s_gwl0 s_gwlb0 s_gsb0 s_lwl0 vdd 0 wl_gate
-XLS1 s_gwl1 s_gwlb1 s_gsb0 s_lwl1 vdd 0 wl_gate
-XLS2 s_gwl2 s_gwlb2 s_gsb0 s_lwl2 vdd 0 wl_gate
-XLS3 s_gwl3 s_gwlb3 s_gsb0 s_lwl3 vdd 0 wl_gate
-XLS4 s_gwl4 s_gwlb4 s_gsb0 s_lwl4 vdd 0 wl_gate
-XLS5 s_gwl5 s_gwlb5 s_gsb0 s_lwl5 vdd 0 wl_gate
-XLS6 s_gwl6 s_gwlb6 s_gsb0 s_lwl6 vdd 0 wl_gate
-XLS7 s_gwl7 s_gwlb7 s_gsb0 s_lwl7 vdd 0 wl_gate
-XLS8 s_gwl8 s_gwlb8 s_gsb0 s_lwl8 vdd 0 wl_gate
-XLS9 s_gwl9 s_gwlb9 s_gsb0 s_lwl9 vdd 0 wl_gate
-XLS10 s_gwl10 s_gwlb10 s_gsb0 s_lwl10 vdd 0 wl_gate
-XLS11 s_gwl11 s_gwlb11 s_gsb0 s_lwl11 vdd 0 wl_gate
-XLS12 s_gwl12 s_gwlb12 s_gsb0 s_lwl12 vdd 0 wl_gate
-XLS13 s_gwl13 s_gwlb13 s_gsb0 s_lwl13 vdd 0 wl_gate
-XLS14 s_gwl14 s_gwlb14 s_gsb0 s_lwl14 vdd 0 wl_gate
-XLS15 s_gwl15 s_gwlb15 s_gsb0 s_lwl15 vdd 0 wl_gate
-Cgwls0 s_gwl0 0 {c_gwl_wire}
-Cgwlbs0 s_gwlb0 0 {c_gwlb_wire}
-Cgwls1 s_gwl1 0 {c_gwl_wire}
-Cgwlbs1 s_gwlb1 0 {c_gwlb_wire}
-Cgwls2 s_gwl2 0 {c_gwl_wire}
-Cgwlbs2 s_gwlb2 0 {c_gwlb_wire}
-Cgwls3 s_gwl3 0 {c_gwl_wire}
-Cgwlbs3 s_gwlb3 0 {c_gwlb_wire}
-Cgwls4 s_gwl4 0 {c_gwl_wire}
-Cgwlbs4 s_gwlb4 0 {c_gwlb_wire}
-Cgwls5 s_gwl5 0 {c_gwl_wire}
-Cgwlbs5 s_gwlb5 0 {c_gwlb_wire}
-Cgwls6 s_gwl6 0 {c_gwl_wire}
-Cgwlbs6 s_gwlb6 0 {c_gwlb_wire}
-Cgwls7 s_gwl7 0 {c_gwl_wire}
-Cgwlbs7 s_gwlb7 0 {c_gwlb_wire}
-Cgwls8 s_gwl8 0 {c_gwl_wire}
-Cgwlbs8 s_gwlb8 0 {c_gwlb_wire}
-Cgwls9 s_gwl9 0 {c_gwl_wire}
-Cgwlbs9 s_gwlb9 0 {c_gwlb_wire}
-Cgwls10 s_gwl10 0 {c_gwl_wire}
-Cgwlbs10 s_gwlb10 0 {c_gwlb_wire}
-Cgwls11 s_gwl11 0 {c_gwl_wire}
-Cgwlbs11 s_gwlb11 0 {c_gwlb_wire}
-Cgwls12 s_gwl12 0 {c_gwl_wire}
-Cgwlbs12 s_gwlb12 0 {c_gwlb_wire}
-Cgwls13 s_gwl13 0 {c_gwl_wire}
-Cgwlbs13 s_gwlb13 0 {c_gwlb_wire}
-Cgwls14 s_gwl14 0 {c_gwl_wire}
-Cgwlbs14 s_gwlb14 0 {c_gwlb_wire}
-Cgwls15 s_gwl15 0 {c_gwl_wire}
-Cgwlbs15 s_gwlb15 0 {c_gwlb_wire}
-Cgsbs0 s_gsb0 0 {c_gsb_wire}
+* Nominal cells written by the delivered waves, played back dplay later through lossless lines: both
+* bitlines and the local wordline as delivered, the wordline's falling edge moved earlier by dcut with
+* its shape kept. The cut wordline is the lower of two copies of the delivered one, the second dcut
+* less delayed, so it rises with the delivered wordline and falls dcut before it. XB0 is written from
+* 0 to 1 as the delivered cell is; XB1, on the same waves with its bitlines swapped, from 1 to 0. The
+* copies are ideal sources, so the played-back cells draw nothing from the delivered column.
+.param dplay=3n dcut=0
+Ebl0 pbl0_in 0 bl0 0 2
+Rbl0i pbl0_in pbl0_a 50
+Tbl0 pbl0_a 0 pbl0_b 0 z0=50 td={dplay}
+Rbl0o pbl0_b 0 50
+Eblb0 pblb0_in 0 blb0 0 2
+Rblb0i pblb0_in pblb0_a 50
+Tblb0 pblb0_a 0 pblb0_b 0 z0=50 td={dplay}
+Rblb0o pblb0_b 0 50
+Elwl plwl_in 0 lwl0 0 2
+Rlwli plwl_in plwl_a 50
+Tlwl plwl_a 0 plwl_b 0 z0=50 td={dplay}
+Rlwlo plwl_b 0 50
+Rcuti plwl_in pcut_a 50
+Tcut pcut_a 0 pcut_b 0 z0=50 td={dplay-dcut}
+Rcuto pcut_b 0 50
+Es_bl0 s_bl0 0 pbl0_b 0 1
+Es_blb0 s_blb0 0 pblb0_b 0 1
+Bs_lwl0 s_lwl0 0 v=min(v(plwl_b), v(pcut_b))
 XB0 s_bl0 s_blb0 s_lwl0 vdd 0 bitcell
-Clwls0 s_lwl0 0 {c_lwl_rest}
-XB1 s_bl0 s_blb0 s_lwl1 vdd 0 bitcell
-XB2 s_bl0 s_blb0 s_lwl2 vdd 0 bitcell
-XB3 s_bl0 s_blb0 s_lwl3 vdd 0 bitcell
-XB4 s_bl0 s_blb0 s_lwl4 vdd 0 bitcell
-XB5 s_bl0 s_blb0 s_lwl5 vdd 0 bitcell
-XB6 s_bl0 s_blb0 s_lwl6 vdd 0 bitcell
-XB7 s_bl0 s_blb0 s_lwl7 vdd 0 bitcell
-XB8 s_bl0 s_blb0 s_lwl8 vdd 0 bitcell
-XB9 s_bl0 s_blb0 s_lwl9 vdd 0 bitcell
-XB10 s_bl0 s_blb0 s_lwl10 vdd 0 bitcell
-XB11 s_bl0 s_blb0 s_lwl11 vdd 0 bitcell
-XB12 s_bl0 s_blb0 s_lwl12 vdd 0 bitcell
-XB13 s_bl0 s_blb0 s_lwl13 vdd 0 bitcell
-XB14 s_bl0 s_blb0 s_lwl14 vdd 0 bitcell
-XB15 s_bl0 s_blb0 s_lwl15 vdd 0 bitcell
-
-Vswlen s_wlen_src 0 pwl(0 0 4n 0 4.1n {vdd} {4n+pw*1n} {vdd} {4.1n+pw*1n} 0)
-Rswlen s_wlen_src s_wlen 200
-Vspreb s_preb_src 0 pwl(0 0 3.8n 0 3.9n {vdd} {4.4n+pw*1n} {vdd} {4.5n+pw*1n} 0)
-Rspreb s_preb_src s_preb 200
-Rsdinq high_src s_dinq 1000
-Rslow low_src s_low 1000
+XB1 s_blb0 s_bl0 s_lwl0 vdd 0 bitcell
 
 Vdd vdd 0 {vdd}
 
@@ -208,22 +199,15 @@ Vdd vdd 0 {vdd}
 .ic v(xa10.q)=0 v(xa10.qb)={vdd} v(xa11.q)=0 v(xa11.qb)={vdd}
 .ic v(xa12.q)=0 v(xa12.qb)={vdd} v(xa13.q)=0 v(xa13.qb)={vdd}
 .ic v(xa14.q)=0 v(xa14.qb)={vdd} v(xa15.q)=0 v(xa15.qb)={vdd}
-.ic v(xb0.q)=0 v(xb0.qb)={vdd} v(xb1.q)=0 v(xb1.qb)={vdd}
-.ic v(xb2.q)=0 v(xb2.qb)={vdd} v(xb3.q)=0 v(xb3.qb)={vdd}
-.ic v(xb4.q)=0 v(xb4.qb)={vdd} v(xb5.q)=0 v(xb5.qb)={vdd}
-.ic v(xb6.q)=0 v(xb6.qb)={vdd} v(xb7.q)=0 v(xb7.qb)={vdd}
-.ic v(xb8.q)=0 v(xb8.qb)={vdd} v(xb9.q)=0 v(xb9.qb)={vdd}
-.ic v(xb10.q)=0 v(xb10.qb)={vdd} v(xb11.q)=0 v(xb11.qb)={vdd}
-.ic v(xb12.q)=0 v(xb12.qb)={vdd} v(xb13.q)=0 v(xb13.qb)={vdd}
-.ic v(xb14.q)=0 v(xb14.qb)={vdd} v(xb15.q)=0 v(xb15.qb)={vdd}
+.ic v(xb0.q)=0 v(xb0.qb)={vdd} v(xb1.q)={vdd} v(xb1.qb)=0
 .ic v(xsa.dout_int)=0 v(xsa.dout_b)={vdd} v(xsa.outl)={vdd} v(xsa.outr)={vdd}
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0
 
 .csparam vh={vdd/2}
-.save v(lwl0) v(s_lwl0) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb0.qb)
+.save v(lwl0) v(s_lwl0) v(xa0.q) v(xa0.qb) v(xb0.q) v(xb1.q)
 .option reltol=1e-3 klu
-* The run starts from the start state (uic): an operating point of the two
-* columns took about a minute of gmin stepping for every step of the search.
+* The run starts from the start state (uic): an operating point of the column
+* took about a minute of gmin stepping for every step of the search.
 .tran 20p 14n uic
 
 .control
@@ -237,28 +221,42 @@ if delivered_q < $&vh
   echo "write_time: the delivered pulse did not write the cell"
   set delivered = 0
 end
+* With no cut the played-back cells see what the delivered cell saw.
+meas tran played_one find v(xb0.q) at=13.9n
+meas tran played_zero find v(xb1.q) at=13.9n
+if played_one < $&vh or played_zero > $&vh
+  echo "write_time: a played-back cell was not written by the delivered waves"
+  set delivered = 0
+end
+if width > 2.9
+  echo "write_time: the delivered pulse is longer than the playback delay allows"
+  set delivered = 0
+end
 
-* Bisection on the source pulse. Vectors don't survive the next run, so the
-* search keeps its state in variables.
-set low = 0.02
-set high = 4
+* Bisection on the cut, from none (written) to the whole pulse (not written). Vectors don't survive
+* the next run, so the search keeps its state in variables.
+set low = 0
+set high = "$&width"
 set shortest = 1000
 set step = 0
 while $step < 8
   let middle = ($low + $high) / 2
   set middle = "$&middle"
-  alterparam pw = $middle
+  let cut = $middle * 1e-9
+  set cut = "$&cut"
+  alterparam dcut = $cut
   reset
   run
-  meas tran flipped_q find v(xb0.q) at=13.9n
-  if flipped_q > $&vh
-    set high = $middle
-    meas tran s_rise when v(s_lwl0)=$&vh rise=1 td=3n
-    meas tran s_fall when v(s_lwl0)=$&vh fall=1 td=3n
+  meas tran flipped_one find v(xb0.q) at=13.9n
+  meas tran flipped_zero find v(xb1.q) at=13.9n
+  if flipped_one > $&vh and flipped_zero < $&vh
+    set low = $middle
+    meas tran s_rise when v(s_lwl0)=$&vh rise=1 td=6n
+    meas tran s_fall when v(s_lwl0)=$&vh fall=1 td=6n
     let width = (s_fall - s_rise) * 1e9
     set shortest = "$&width"
   else
-    set low = $middle
+    set high = $middle
   end
   let next = $step + 1
   set step = "$&next"

@@ -63,7 +63,7 @@ The separation bench (benches/stack_separation.py) extracts the devices of the G
 | bench | holds | prints |
 |---|---|---|
 | macro | sram256 with the extracted array | good_reads, t_access_ns, bl_split_mv, energy_pj, disturbed_cells, dout_changes_in_writes, apart_reads, write_q_at_close_mv, wl_unselected_max_pct, idle_bl_min_pct, cost of the run |
-| write_time | one column behind the real control, and the same column driven from sources | delivered_ns, shortest_ns, pulse_ratio |
+| write_time | one column behind the real control; two nominal cells written by its bitline and wordline waves played back, the wordline's fall moved earlier by a searched cut | delivered_ns, shortest_ns, pulse_ratio |
 | write_pulse | the column behind the real control alone, one run | delivered_ns, written |
 | margins | one bitcell, one mismatch sample a run | rsnm_mv, wm_mv |
 | sa_offset | the sense amplifier behind a mux gate, one mismatch sample a run | offset_mv |
