@@ -233,7 +233,9 @@ def deck(accesses):
     # matrix a large part of the cost, and the whole run at tt took 1.32 times less
     # with the same steps.
     lines.append(".option klu")
-    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n uic")
+    # Step limit 80 ps: with 0.1 ns the run at tt stopped at 546.5 ns on "timestep too small"
+    # in ctrl's clock buffer, as SAE rose after a quiet stretch of 0.1 ns steps.
+    lines.append(f".tran 0.1n {stop_time_ns(accesses):.4g}n 0 80p uic")
     lines += [
         "",
         ".control",

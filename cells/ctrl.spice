@@ -71,23 +71,20 @@ XBPR PREB pulse VDD VSS sg13g2_buf_2  $ about 35 fF of precharge gates, with hal
 
 * WORDLINE ENABLE
 * A read closes on SAE and a write on its own timer. The pulse input closes WLEN at once when the pulse ends,
-* before SAE can fall. The three cells held in the read condition draw their read current until the local
-* wordline closes, so WLEN falls fast.
+* before SAE can fall.
 XIWQ weq_b WEQ VDD VSS sg13g2_inv_1                 $ four gate inputs
 XNST stop_b WEQ wdone weq_b SAE VDD VSS sg13g2_a22oi_1
 XNWL wlen_b ready stop_b pulse VDD VSS sg13g2_nand3_1
-XMWLN WLEN wlen_b VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=2   $ about 90 fF of gates and wire, twice the NMOS of an inv_2
-XMWLP WLEN wlen_b VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  $ as an inv_2
+XBWL WLEN wlen_b VDD VSS sg13g2_inv_2               $ about 90 fF of row and column gates and wire
 
 * WRITE DRIVER ENABLE
-* WEN spans the whole of WLEN in a write, as in the write-time bench's shortest pulse, so the data line is
-* held low for as long as the wordline is open.
+* WEN spans the whole of WLEN in a write, so the data line is held low for as long as the wordline is open.
 XNWE WEN wlen_b weq_b VDD VSS sg13g2_nor2_1         $ two 1 um driver gates
 
 * WRITE TIMER
 * Each stage is reset while wpulse is low and moves once in a write, with no device fighting it, so the
 * timer draws no through-current. Stage ta is limited by a long NMOS and stage tb by a long PMOS, and
-* their lengths set the wordline pulse: 1.56 times the shortest pulse that writes at sf, the corner where
+* their lengths set the wordline pulse: 1.38 times the shortest pulse that writes at sf, the corner where
 * that ratio is least, against the design's target of 2 (signoff/pending).
 XMWAN1 wpulse_n ready wa1 VSS sg13_lv_nmos w=0.3u l=0.13u  $ AND of ready and WEQ, minimum load
 XMWAN2 wa1 WEQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u
