@@ -37,6 +37,9 @@ Rwe we 0 1k
 Rdin din 0 1k
 
 * START STATE
+* The run starts from this state (uic) and settles before the clock edge: at ss, with WLEN on a kit
+* inv_2, gmin and source stepping failed and the simulator's transient operating point left the access
+* pulse open, so WLEN was high before the edge and never rose.
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0 v(sadone)=0
 
 * RUN
@@ -48,7 +51,7 @@ Rdin din 0 1k
 .csparam t_sae={t_edge + 3n}
 .csparam t_stop={t_edge + 4.5n}
 .control
-tran 5p $&t_stop
+tran 5p $&t_stop uic
 meas tran t_clk when v(clk)=$&vh rise=1
 meas tran t_wlen when v(wlen)=$&vh rise=1
 meas tran t_wlen_10 when v(wlen)=$&v10 rise=1
