@@ -576,6 +576,13 @@ Found in the integrator's figures and the wire estimate
      - With 0.2 fF/um on every net between blocks, a read cost 1.628 pJ
        at tt, over the locked 1.5.
      - serious
-     - A half-size replica closed by SAE, a faster close of the read's
-       wordline, latches at half width.
+     - A half-size replica closed by SAE, a longer write timer, latches at
+       half width.
      - locked row ``energy`` at tt.
+   * - E2
+     - A faster wordline close cut the sf write pulse to 1.10 times the
+       shortest; benches without the top's wire showed 1.56.
+     - serious
+     - Benches carry the top's wire and write with its waves; the close is
+       undone.
+     - ``write_pulse_delivered``.

@@ -54,7 +54,7 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 - The shortest clock period at ss (1.0 V, -40 C) is 6 ns, and at that period the clock may be high or low for as little as 1 ns (`make min-period` on commit 211e7bd, schematic periphery, doc/timing.md). The inputs there change at the falling clock edge. The earliest DOUT change is the least time from a clock edge to DOUT leaving its level by 10% of vdd over every cycle of the macro bench, and DOUT holds its old value at least {{ dout_earliest_change__ff :.2f }} ns after the edge at ff.
 - Input capacitance is the charge that each pin draws through 1 kOhm over a 100 ps edge, over vdd, the larger of rise and fall, with the latches open (benches/input_cap.sp).
 - The model adds t_clk→WL, t_WL→SAE and t_SAE→DOUT. Each parameter comes from a deck of one block with its load (ctrl, rowdec, the local gate, colmux, the replica and the sense amplifier), and the replica bitline's fall is the integral of C_RBL dV over the replica cells' read current swept against the bitline voltage; no deck holds the read path whole (model/access.py, doc/notes/model-access.md).
-- The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell, though every write completes (signoff/pending, write_pulse_margin).
+- The write pulse is ended by a timer of its own. The design's target of twice the shortest pulse that writes (the stretch row write_pulse_margin) is not met at sf and ss on the extracted cell (signoff/pending, write_pulse_margin). Every write of the macro bench completes on the cell without mismatch; no timed write was run on cells with mismatch. The shortest pulse is found on the nominal extracted cell driven by the delivered bitlines and local wordline, with the wordline's fall moved earlier.
 
 ![access time per corner](datasheet_access.png)
 

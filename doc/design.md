@@ -92,7 +92,7 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 |---|---|---|
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
-| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.08 ns delivered at tt, not written; at ss and sf the local wordline never reaches half of vdd and the run gives no figure) |
+| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.20 ns delivered at ff to 0.44 ns at ss, not written at any corner) |
 | replica_wordline_narrow: the replica global wordline's driver PMOS at 0.16 um, not 1.6 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.76 to 4.40 ns, model bench at ss) |
 | held_precharge_on_pulse: every column's held precharge takes its gate from PREB | sram256 | held_bitline_write_fs (0.05% of vdd at fs) |
 | bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |

@@ -1,18 +1,18 @@
 # Results in detail
 
-The figures below come from the same run as the results table of the README (the `.ci/run` of commit f7e135f on a clean clone), unless a paragraph names another.
+The figures below come from the same run as the results table of the README (the `.ci/run` of commit e6e1e07 on a clean clone), unless a paragraph names another.
 
 ## Macro and blocks
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 269 mV the right way when its local wordline closes (sf), no unselected or closed local wordline above 1.29% of vdd (sf), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.56 times the shortest pulse that writes at sf and 1.89 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners.
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 529 mV the right way when its local wordline closes (sf), no unselected or closed local wordline above 1.29% of vdd (sf), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.38 times the shortest pulse that writes at sf and 1.50 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners. The shortest pulse is taken on two nominal extracted cells driven by the delivered column's bitlines and local wordline, played back with the wordline's fall moved earlier, with the top's wire on every net that the bench shares with it (doc/notes/write-pulse-wire.md).
 
 | write_time | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| delivered pulse (ns) | 0.98 | 1.40 | 0.88 | 1.06 | 1.75 |
-| shortest pulse that writes (ns) | 0.34 | 0.74 | 0.26 | 0.68 | 0.47 |
-| ratio | 2.89 | 1.89 | 3.34 | 1.56 | 3.74 |
+| delivered pulse (ns) | 1.09 | 1.64 | 0.96 | 1.27 | 1.91 |
+| shortest pulse that writes (ns) | 0.46 | 1.09 | 0.33 | 0.92 | 0.66 |
+| ratio | 2.35 | 1.50 | 2.94 | 1.38 | 2.88 |
 
-The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The read's local wordline closes sooner after WLEN than the write timer alone would leave it, since the held cells draw their read current until it closes, and the timer's long NMOS is 6.5 um so that a write keeps its pulse. The written cell is then further from its final state when the wordline closes (269 mV at sf, 859 mV in the `.ci/run` of 62b04d3), and completes after it (doc/notes/macro-energy-wire.md).
+The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer's long NMOS is 6.5 um. The written cell is 529 mV along at sf when its local wordline closes, and completes after it on the cell without mismatch; no timed write was run on cells with mismatch.
 
 signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,752 devices and 70 ports for the array with its local gates), strike 20 of 20 at every corner on the extracted cell, standby 0.916 uA at ff on the extracted array, the array within its area, and both planted layout faults caught. The four planted faults of signoff/sram256.toml were caught too.
 
@@ -20,7 +20,7 @@ At the five range crossings that no corner holds (`make crossings`, doc/crossing
 
 ## Model
 
-model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT from decks that each hold one block with its load, driven by an edge shaped like its driver's: ctrl (clock to WLEN), rowdec (WLEN to the global wordline with the drawn row's wire and four local gates), the local gate (global to local wordline with four extracted cells), colmux, the replica and the sense amplifier. No deck holds the read path whole. t_WL→SAE is the replica's path from WLEN less the wordline's: the replica wordline's delay, the replica bitline's fall to the detector's trip point as the integral of C_RBL dV over the two replica cells' read current swept against the bitline voltage, and the detector's delay from a ramp at that slope. The decks of ctrl and the replica take the WLEN and SAE wire from the macro top. At tt the terms are 0.758 ns to WLEN, 0.249 to the global and 0.180 to the local wordline, 0.319 to the replica wordline, 0.202 for the replica bitline's fall and 0.174 for the detector, so t_WL→SAE is 0.265 ns, and 0.293 ns from SAE to DOUT. In the same run the model reads 5.4 to 7.5% short of the macro bench at every corner (model against extracted array and schematic periphery), and the replica term is 0.92 to 1.02 of the replica deck's own simulated time from its wordline to SAE, against the goal of 0.85 to 1.15 (doc/notes/model-access.md). The old check, C_RBL·V_trip/(k·I_cell) against the path deck's t_WL→SAE, read 0.43 to 0.47 because it left out the detector and the replica wordline, and took the cells' current at vdd, which falls from 55 uA to 49 uA a cell at the trip point (tt).
+model/ sums the read access as t_clk→WL + t_WL→SAE + t_SAE→DOUT from decks that each hold one block with its load, driven by an edge shaped like its driver's: ctrl (clock to WLEN), rowdec (WLEN to the global wordline with the drawn row's wire and four local gates), the local gate (global to local wordline with four extracted cells), colmux, the replica and the sense amplifier. No deck holds the read path whole. t_WL→SAE is the replica's path from WLEN less the wordline's: the replica wordline's delay, the replica bitline's fall to the detector's trip point as the integral of C_RBL dV over the two replica cells' read current swept against the bitline voltage, and the detector's delay from a ramp at that slope. The decks of ctrl and the replica take the WLEN and SAE wire from the macro top. At tt the terms are 0.726 ns to WLEN, 0.248 to the global and 0.177 to the local wordline, 0.319 to the replica wordline, 0.202 for the replica bitline's fall and 0.174 for the detector, so t_WL→SAE is 0.269 ns, and 0.293 ns from SAE to DOUT. In the same run the model reads 5.5 to 7.4% short of the macro bench at every corner (model against extracted array and schematic periphery), and the replica term is 0.92 to 1.02 of the replica deck's own simulated time from its wordline to SAE, against the goal of 0.85 to 1.15 (doc/notes/model-access.md). The old check, C_RBL·V_trip/(k·I_cell) against the path deck's t_WL→SAE, read 0.43 to 0.47 because it left out the detector and the replica wordline, and took the cells' current at vdd, which falls from 55 uA to 49 uA a cell at the trip point (tt).
 
 The failure probability of one cell is Φ(-μ/σ), with μ from the nominal extracted cell at supplies from 0.2 to 1.32 V and σ from every extracted device's sensitivity to the kit's four mismatch terms. At 1.0 V and tt it is about 10^-58 for a read and 10^-78 for a write, and the model puts a few of the 256 cells at risk only at 0.2 V, where the controller's bench plants the map that it draws (tests/cases/failmap_low_supply.txt). Upset takes C_Q and C_X from the model's own small-signal run, and Q_crit as C_Q times the swing to the opposite inverter's trip point plus the restoring current over the flip time. That gives 5.1 to 6.7 fC in the same run, 6 to 20% below the qcrit bench, and 5.6% below it at ss (doc/notes/model-upset.md).
 

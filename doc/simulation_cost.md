@@ -2,26 +2,26 @@
 
 The extracted array holds 3,584 cell devices, 192 local gate devices and about 2,200 fF of extracted wire. The decks that hold the extracted array or a column of it (macro, power-up, idle, shortest period, access_strike, write_time, write_pulse, standby and the model's column deck) run with KLU, which gives the same Newton iterations and timepoints as Sparse and the same figures (doc/notes/simulation-cost-klu.md).
 
-Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench (and `.../faults/NAME/run` for a planted fault). The figures below come from the `.ci/run` of f7e135f on a clean clone (8 cores, all busy), against the `.ci/run` of 62b04d3 on another machine. The benches whose decks and cells did not change between the two took 0.49 (sa_offset) to 0.55 times (margins) their CPU of 62b04d3, so this machine ran about 0.52 times as long for the same work.
+Every deck ends by printing ngspice's own process status, and `python3 doc/bench_cost.py build/signoff/sram256` sums its user and system time per bench (and `.../faults/NAME/run` for a planted fault). The figures below come from the `.ci/run` of e6e1e07 on a clean clone (8 cores, all busy), against the `.ci/run` of f7e135f. The benches whose decks and cells did not change between the two took 1.08 (sa_offset) to 1.47 times (margins) their CPU of f7e135f, so this machine, under the same load, ran about 1.1 to 1.5 times as long for the same work.
 
-| configuration | bench | runs | CPU minutes, 62b04d3 | CPU minutes, f7e135f | longest run, f7e135f |
+| configuration | bench | runs | CPU minutes, f7e135f | CPU minutes, e6e1e07 | longest run, e6e1e07 |
 |---|---|---|---|---|---|
-| sram256 | macro | 5 | 238.5 | 175.0 | 38.6 |
-| sram256 | access_strike | 5 | 73.2 | 50.8 | 10.9 |
-| sram256 | write_time | 5 | 39.7 | 30.2 | 6.3 |
-| sram256 | model | 5 | 33.2 | 22.0 | 4.6 |
-| sram256 | margins | 2,000 | 27.1 | 14.8 | under 0.1 |
-| sram256 | sa_offset | 200 | 26.9 | 13.2 | 0.1 |
-| sram256 | setup | 5 | 16.7 | 11.3 | 2.4 |
-| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | 28.7 | 22.5 | 5.7 |
-| sram256 | strike | 5 | 8.5 | 4.4 | 0.9 |
-| sram256 | qcrit, standby, write_pulse, node_cap | 16 | 5.3 | 3.6 | 0.4 |
-| sram256 | input_cap, macro_idle | 6 | 3.4 | 2.2 | 1.0 |
-| sram256 | planted faults (held precharge: access_strike at fs; replica: model at ss; timer: write_pulse at 5 corners) | 7 | 21.2 | 16.3 | 9.8 |
-| bitcell, array16 | strike, standby, and the layout faults that rerun strike | 11 | 19.8 | 9.5 | 1.0 |
-| all | | | 542.2 | 375.8 | |
+| sram256 | macro | 5 | 175.0 | 208.7 | 46.9 |
+| sram256 | access_strike | 5 | 50.8 | 65.9 | 14.3 |
+| sram256 | write_time | 5 | 30.2 | 30.3 | 6.5 |
+| sram256 | model | 5 | 22.0 | 29.8 | 6.4 |
+| sram256 | margins | 2,000 | 14.8 | 21.8 | under 0.1 |
+| sram256 | sa_offset | 200 | 13.2 | 14.3 | 0.1 |
+| sram256 | setup | 5 | 11.3 | 16.1 | 3.6 |
+| sram256 | powerup_ramp, powerup_read_start, powerup_write_start | 6 | 22.5 | 30.6 | 7.7 |
+| sram256 | strike | 5 | 4.4 | 5.9 | 1.4 |
+| sram256 | qcrit, standby, write_pulse, node_cap | 16 | 3.6 | 5.2 | 0.6 |
+| sram256 | input_cap, macro_idle | 6 | 2.2 | 3.3 | 1.4 |
+| sram256 | planted faults (held precharge: access_strike at fs; replica: model at ss; timer: write_pulse at 5 corners) | 7 | 16.3 | 20.1 | 12.4 |
+| bitcell, array16 | strike, standby, and the layout faults that rerun strike | 11 | 9.5 | 10.7 | 1.0 |
+| all | | | 375.8 | 462.6 | |
 
-- At equal machine speed the macro costs about 1.41 times its CPU of 62b04d3, access_strike 1.33, write_time 1.46 and the model 1.27. The wire of every net between blocks, the half-size replica and the faster close of the wordline came in between; the macro took 58,802 Newton iterations and 13,538 timepoints at tt. setup runs 44 decks a corner, with one rerun of each of its four searches.
-- The benches other than the macro took 1.00 times the macro's CPU (1.27 in the `.ci/run` of 62b04d3), against the budget of 0.75, and the whole run about 720 CPU-minutes at the speed of the machine of 62b04d3 (signoff/pending, ci_cpu_budget and access_strike_cpu).
-- The whole `.ci/run` took 64.2 minutes of wall time and 380 CPU-minutes by its own count (bash's `times` over every process it ran). The access-phase bench's planted fault reruns it at fs alone after every bench has finished. CI's limit is 120 minutes, and the aim is half of it (signoff/pending, ci_wall_time).
-- Each time-out is at least twice the bench's slowest run in this `.ci/run`, scaled to the machine of 62b04d3 (signoff/sram256.toml).
+- The macro took 59,004 Newton iterations and 14,382 timepoints at tt with its step limit of 80 ps (58,802 and 13,538 with 0.1 ns and the faster wordline close in the `.ci/run` of f7e135f). write_time now writes two nominal cells with the delivered waves in place of a second column driven from sources, at about the same CPU. setup runs 44 decks a corner, with one rerun of each of its four searches.
+- The benches other than the macro took 1.22 times the macro's CPU (1.00 in the `.ci/run` of f7e135f), against the budget of 0.75 (signoff/pending, ci_cpu_budget and access_strike_cpu).
+- The whole `.ci/run` took 78.2 minutes of wall time and 468 CPU-minutes by its own count (bash's `times` over every process it ran). The access-phase bench's planted fault reruns it at fs alone after every bench has finished. CI's limit is 120 minutes, and the aim is half of it (signoff/pending, ci_wall_time).
+- Each time-out is at least twice the bench's slowest run in this `.ci/run` (signoff/sram256.toml).

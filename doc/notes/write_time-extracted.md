@@ -10,4 +10,4 @@ The shortest pulse that writes at sf grew from 0.50 ns to 0.77 ns. The drawn cel
 
 ## Fix
 
-None yet. Lengthening the timer's long NMOS (5.5 um) would restore the ratio at the cost of write energy and of a longer strike window with a bitline low (review finding L3). The miss is listed in signoff/pending.
+The timer's long NMOS went from 5.5 to 6.5 um in the energy repair (the note "Energy over the limit once every wire was counted"). With the top's wire on the bench and the shortest pulse taken from the delivered waves, the ratio is 1.38 at sf and 1.50 at ss (the note "Write pulse cut by the faster wordline close, unseen by write benches without the top's wire"). A longer timer would cost write energy and a longer strike window with a bitline low (review finding L3). The miss is listed in signoff/pending.
