@@ -12,7 +12,7 @@ The macro bench's own checks of the design review hold at every corner in the sa
 | shortest pulse that writes (ns) | 0.46 | 1.09 | 0.33 | 0.92 | 0.66 |
 | ratio | 2.35 | 1.50 | 2.94 | 1.38 | 2.88 |
 
-The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer's long NMOS is 6.5 um. The written cell is 529 mV along at sf when its local wordline closes, and completes after it on the cell without mismatch; no timed write was run on cells with mismatch.
+The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer's long NMOS is 6.5 um. The written cell completes its write after its local wordline closes on the cell without mismatch; no timed write was run on cells with mismatch.
 
 signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,752 devices and 70 ports for the array with its local gates), strike 20 of 20 at every corner on the extracted cell, standby 0.916 uA at ff on the extracted array, the array within its area, and both planted layout faults caught. The four planted faults of signoff/sram256.toml were caught too.
 

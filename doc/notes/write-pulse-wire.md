@@ -24,6 +24,7 @@ The macro bench of the same design showed the written cell's q - qb when its loc
 - Both write benches carry the top's wire on every net that they share with it.
 - write_time takes the shortest pulse from two nominal extracted cells driven by the delivered column's own waves, played back 3 ns later through lossless lines. Both bitlines are as delivered. The local wordline is the lower of two copies of the delivered one, the second one less delayed by the cut, so its falling edge moves earlier with its shape kept. One cell is written from 0 to 1, the other, on swapped bitlines, from 1 to 0. The cut is bisected eight times.
 - The faster close is left out as a failed attempt: WLEN is driven by a kit inv_2 again, and colmux's XMGgP0 and XMGgAN are 0.4 and 0.5 um as before. The rest of the energy repair stays.
+- The model's control deck starts from its .ic state (uic). In the `.ci/run` of d154ecd, with WLEN on an inv_2, its operating point at ss failed gmin and source stepping, and the simulator's transient operating point left the access pulse open, so WLEN was high before the clock edge and the model bench gave no figure at ss.
 - The macro deck's step limit is 80 ps. With 0.1 ns the run at tt of the design without the faster close stopped at 546.5 ns on "timestep too small" in ctrl's clock buffer, as SAE rose after a stretch of 0.1 ns steps.
 
 ## Attempts
@@ -46,6 +47,5 @@ The `.ci/run` of e6e1e07 on a clean clone (extracted cell and array, schematic p
 - write_time's pulse ratio: sf 1.38, ss 1.50, tt 2.35, ff 2.94, fs 2.88 (delivered 1.27 ns and shortest 0.92 ns at sf). The design's target of 2 is missed at sf and ss (signoff/pending, write_pulse_margin).
 - The macro bench: 1.492 pJ a read and 1.435 pJ a write at tt; read access at ss 3.93 ns with a split of 155 mV (4.03 ns and 155 mV with the faster close); 32 of 32 reads and no disturbed cell at every corner. The written cell's q - qb when its local wordline closes is 529 mV at sf and 636 mV at ss (269 and 439 mV with the faster close).
 - The planted write-timer fault delivers 0.20 ns (ff) to 0.44 ns (ss) and writes nothing, so each corner now gives a figure.
-- The model's control deck starts from its state (uic): with WLEN on an inv_2, its operating point at ss had failed and left the access pulse open (the `.ci/run` of d154ecd). The model reads 5.5 to 7.4% short of the macro bench.
-
-The datasheet says only what the runs show: every write of the macro bench completes on the cell without mismatch. Cells with mismatch were not run in these benches.
+- The model reads 5.5 to 7.4% short of the macro bench.
+- Every write of the macro bench completes on the cell without mismatch; no timed write was run on cells with mismatch.
