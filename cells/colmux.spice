@@ -68,33 +68,33 @@ XMOIP open open_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * GSBg falls while WLEN is high and group g is addressed, and idles at VDD.
 XMG0N0 gsn0 WLEN gn0 VSS sg13_lv_nmos w=0.4u l=0.13u  $ light on WLEN
 XMG0N1 gn0 pre_high0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMG0P0 gsn0 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG0P0 gsn0 WLEN VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ twice its pair: the close after a read's SAE
 XMG0P1 gsn0 pre_high0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMG0AN gs0 gsn0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG0AN gs0 gsn0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u  $ the close, into 4.2 um of driver gates
 XMG0AP gs0 gsn0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMG0BN GSB0 gs0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u  $ 16 local gates (0.6 and 0.15 um) and 30 um of strip wire, about 30 fF
 XMG0BP GSB0 gs0 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 XMG1N0 gsn1 WLEN gn1 VSS sg13_lv_nmos w=0.4u l=0.13u
 XMG1N1 gn1 pre_high1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMG1P0 gsn1 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG1P0 gsn1 WLEN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMG1P1 gsn1 pre_high1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMG1AN gs1 gsn1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG1AN gs1 gsn1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMG1AP gs1 gsn1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMG1BN GSB1 gs1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XMG1BP GSB1 gs1 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 XMG2N0 gsn2 WLEN gn2 VSS sg13_lv_nmos w=0.4u l=0.13u
 XMG2N1 gn2 pre_high2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMG2P0 gsn2 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG2P0 gsn2 WLEN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMG2P1 gsn2 pre_high2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMG2AN gs2 gsn2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG2AN gs2 gsn2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMG2AP gs2 gsn2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMG2BN GSB2 gs2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XMG2BP GSB2 gs2 VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 XMG3N0 gsn3 WLEN gn3 VSS sg13_lv_nmos w=0.4u l=0.13u
 XMG3N1 gn3 pre_high3 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XMG3P0 gsn3 WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XMG3P0 gsn3 WLEN VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XMG3P1 gsn3 pre_high3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMG3AN gs3 gsn3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMG3AN gs3 gsn3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMG3AP gs3 gsn3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XMG3BN GSB3 gs3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XMG3BP GSB3 gs3 VDD VDD sg13_lv_pmos w=3.0u l=0.13u

@@ -71,11 +71,14 @@ XBPR PREB pulse VDD VSS sg13g2_buf_2  $ about 35 fF of precharge gates, with hal
 
 * WORDLINE ENABLE
 * A read closes on SAE and a write on its own timer. The pulse input closes WLEN at once when the pulse ends,
-* before SAE can fall.
+* before SAE can fall. In a read the three held cells of the open group draw their read current until the
+* local wordline closes, so WLEN falls through twice an inv_2's NMOS; the write timer's length keeps the
+* write's pulse.
 XIWQ weq_b WEQ VDD VSS sg13g2_inv_1                 $ four gate inputs
 XNST stop_b WEQ wdone weq_b SAE VDD VSS sg13g2_a22oi_1
 XNWL wlen_b ready stop_b pulse VDD VSS sg13g2_nand3_1
-XBWL WLEN wlen_b VDD VSS sg13g2_inv_2               $ about 90 fF of row and column gates and wire
+XMWLP WLEN wlen_b VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2  $ an inv_2's PMOS, about 90 fF of row and column gates and wire
+XMWLN WLEN wlen_b VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=2  $ twice an inv_2's NMOS, for the close
 
 * WRITE DRIVER ENABLE
 * WEN spans the whole of WLEN in a write, so the data line is held low for as long as the wordline is open.
@@ -95,7 +98,7 @@ XMWIP wpulse wpulse_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMTI wpulse_b wpulse VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ one reset gate
 XMTIP wpulse_b wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMTAP ta wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ resets ta within the pulse's fall
-XMTAN ta wpulse VSS VSS sg13_lv_nmos w=0.15u l=6.5u        $ the NMOS half of the delay
+XMTAN ta wpulse VSS VSS sg13_lv_nmos w=0.15u l=8u          $ the NMOS half of the delay
 XMTBP tb ta VDD VDD sg13_lv_pmos w=0.15u l=0.5u            $ the PMOS half of the delay
 XMTBN tb wpulse_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u      $ resets tb
 XMTCP tc wpulse VDD VDD sg13_lv_pmos w=0.3u l=0.13u        $ resets tc

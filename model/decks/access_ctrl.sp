@@ -37,9 +37,9 @@ Rwe we 0 1k
 Rdin din 0 1k
 
 * START STATE
-* The run starts from this state (uic) and settles before the clock edge: at ss, with WLEN on a kit
-* inv_2, gmin and source stepping failed and the simulator's transient operating point left the access
-* pulse open, so WLEN was high before the edge and never rose.
+* The run starts from this state (uic) and settles before the clock edge: at ss an operating point
+* search once failed gmin and source stepping, and the simulator's transient operating point left the
+* access pulse open, so WLEN was high before the edge and never rose.
 .ic v(xctrl.xfp.net5)=0 v(xctrl.xfp.net1)={vdd} v(xctrl.pulse)=0 v(sadone)=0
 
 * RUN
