@@ -87,7 +87,7 @@ XNWE WEN wlen_b weq_b VDD VSS sg13g2_nor2_1         $ two 1 um driver gates
 * WRITE TIMER
 * Each stage is reset while wpulse is low and moves once in a write, with no device fighting it, so the
 * timer draws no through-current. Stage ta is limited by a long NMOS and stage tb by a long PMOS, and
-* their lengths set the wordline pulse: 1.38 times the shortest pulse that writes at sf, the corner where
+* their lengths set the wordline pulse: 1.39 times the shortest pulse that writes at sf, the corner where
 * that ratio is least, against the design's target of 2 (signoff/pending).
 XMWAN1 wpulse_n ready wa1 VSS sg13_lv_nmos w=0.3u l=0.13u  $ AND of ready and WEQ, minimum load
 XMWAN2 wa1 WEQ VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -583,6 +583,12 @@ Found in the integrator's figures and the wire estimate
      - A faster wordline close cut the sf write pulse to 1.10 times the
        shortest; benches without the top's wire showed 1.56.
      - serious
-     - Benches carry the top's wire and write with its waves; the close is
-       undone.
+     - Benches carry the top's wire and write with its waves; a longer write
+       timer keeps the pulse.
      - ``write_pulse_delivered``.
+   * - E3
+     - Energy was judged at an 80 ps step; at 20 ps a read cost 1.5006 pJ,
+       over the locked 1.5.
+     - serious
+     - 20 ps step at tt; faster wordline close, write timer 8 um long.
+     - locked row ``energy`` at tt.

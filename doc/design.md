@@ -7,7 +7,7 @@ Every bitline, the data lines and the replica bitline are precharged whenever no
 The wordline is divided. rowdec drives a global wordline GWL and its complement GWLB for each row, and colmux drives a group select complement GSB for each group of four adjacent columns. A local gate for each row and group (cells/wl_gate.spice) raises the local wordline of its four cells only while GWL is high and GSB is low, so an access opens four cells: the addressed cell and three held cells. Only the addressed column's precharge turns off in an access. The other three columns of the open group keep theirs on, so their accessed cells sit in the read condition with the bitline held above 85% of vdd, and the twelve columns of the closed groups stay precharged with their cells closed. The local gate's pull-up takes its source from GWL, so in every other row a struck pull-up meets 0 V.
 
 - Read: the selected local wordline and the replica's rise together, since the replica wordline passes through a copy of the local gate with a group's load. The replica is a half-size copy of four cells on a full column: two cells on half a column's bitline and data-line load, behind half-width drivers. Its cells discharge the replica bitline, and its detector raises SAE, which closes the replica's own wordline at once and so stops the replica's discharge near the trip point. SAE closes WLEN and clocks the StrongARM latch, which is gated off in writes. The latch raises SADONE once it has resolved, and only then does precharge return, so SAE can't fall before the decision. An SR latch holds DOUT. The column mux opens with WLEN and stays open until the access pulse ends, after every local wordline is off, so the read column never drains alone. An NMOS clamp on every bitline of the groups not being written stops a bitline near vdd - Vtn, above the level at which a struck access device writes a cell (doc/notes/prech_wd-read-column-clamp.md).
-- Write: the write driver pulls DL or DLB low through the selected transmission gate for as long as WLEN is open. The pulse ends on a write timer of its own, never on the read replica: three dynamic stages, reset between writes, whose two long devices set the wordline pulse (1.38 times the shortest pulse that writes at sf, the corner where that ratio is least).
+- Write: the write driver pulls DL or DLB low through the selected transmission gate for as long as WLEN is open. The pulse ends on a write timer of its own, never on the read replica: three dynamic stages, reset between writes, whose two long devices set the wordline pulse (1.39 times the shortest pulse that writes at sf, the corner where that ratio is least).
 - A read timer, built like the write timer and started by SAE in reads, ends a read whose sense amplifier never decides. Its delay from SAE (1.9 ns at ss) is at least twice the slowest decision, so a normal read always ends on SADONE first and the timer never moves.
 
 ### Power-up
@@ -92,7 +92,7 @@ The planted faults are patches in tests/faults/, each rebuilt and caught by a ro
 |---|---|---|
 | stack_in_one_active: the q-side NMOS stack's middle node joined in active, one active region | bitcell | stack_separation |
 | middle_node_bridge: a metal1 strap shorts xn to q | bitcell | strike (18 of 20 at every corner) |
-| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (0.20 ns delivered at ff to 0.44 ns at ss, not written at any corner) |
+| write_timer_short_nmos: the timer's long NMOS drawn at 0.13 um | sram256 | write_pulse_writes (the local wordline never reaches half vdd and no cell is written at any corner) |
 | replica_wordline_narrow: the replica global wordline's driver PMOS at 0.16 um, not 1.6 um | sram256 | model_read_access_budget (the model's read access at ss moves from 3.76 to 4.40 ns, model bench at ss) |
 | held_precharge_on_pulse: every column's held precharge takes its gate from PREB | sram256 | held_bitline_write_fs (0.05% of vdd at fs) |
 | bist_element_data_copied: element ⇑(r1,w0) takes the data of ⇑(r0,w1) | sram256 | bist_failures |

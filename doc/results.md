@@ -1,18 +1,18 @@
 # Results in detail
 
-The figures below come from the same run as the results table of the README (the `.ci/run` of commit e6e1e07 on a clean clone), unless a paragraph names another.
+The figures below come from the same run as the results table of the README (the `.ci/run` of commit 8bf6159 on a clean clone), unless a paragraph names another.
 
 ## Macro and blocks
 
-The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 529 mV the right way when its local wordline closes (sf), no unselected or closed local wordline above 1.29% of vdd (sf), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.38 times the shortest pulse that writes at sf and 1.50 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners. The shortest pulse is taken on two nominal extracted cells driven by the delivered column's bitlines and local wordline, played back with the wordline's fall moved earlier, with the top's wire on every net that the bench shares with it (doc/notes/write-pulse-wire.md).
+The macro bench's own checks of the design review hold at every corner in the same run: no DOUT edge in any write, no disturbed cell of the 256, both reads with row and column apart, the written cell at least 652 mV the right way when its local wordline closes (sf), no unselected or closed local wordline above 1.27% of vdd (sf), and every bitline above 99.99% of vdd with the clock held high after a write. The write pulse is 1.39 times the shortest pulse that writes at sf and 1.53 times at ss, so the binding ratio of 1 holds and the design's target of 2 (the stretch row write_pulse_margin) is missed at those two corners. The shortest pulse is taken on two nominal extracted cells driven by the delivered column's bitlines and local wordline, played back with the wordline's fall moved earlier, with the top's wire on every net that the bench shares with it (doc/notes/write-pulse-wire.md).
 
 | write_time | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| delivered pulse (ns) | 1.09 | 1.64 | 0.96 | 1.27 | 1.91 |
-| shortest pulse that writes (ns) | 0.46 | 1.09 | 0.33 | 0.92 | 0.66 |
-| ratio | 2.35 | 1.50 | 2.94 | 1.38 | 2.88 |
+| delivered pulse (ns) | 1.15 | 1.63 | 1.03 | 1.23 | 2.11 |
+| shortest pulse that writes (ns) | 0.45 | 1.06 | 0.31 | 0.88 | 0.65 |
+| ratio | 2.56 | 1.53 | 3.28 | 1.39 | 3.24 |
 
-The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer's long NMOS is 6.5 um. The written cell completes its write after its local wordline closes on the cell without mismatch; no timed write was run on cells with mismatch.
+The local wordline opens about 0.1 ns (ff) to 0.25 ns (ss) later after WLEN than the first cut's wordline, because its pull-up passes GWL only once GWL is a threshold above it (doc/notes/rowdec-local-wordline-lag.md). The write timer's long NMOS is 8 um, and the read's wordline closes through WLEN's NMOS at twice an inv_2's and colmux's close devices at twice their former width (doc/notes/energy-step-limit.md). The written cell completes its write after its local wordline closes on the cell without mismatch; no timed write was run on cells with mismatch.
 
 signoff/bitcell.toml and signoff/array16.toml ended SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS matched (10 devices and 5 ports for the cell, 2,752 devices and 70 ports for the array with its local gates), strike 20 of 20 at every corner on the extracted cell, standby 0.916 uA at ff on the extracted array, the array within its area, and both planted layout faults caught. The four planted faults of signoff/sram256.toml were caught too.
 
@@ -41,6 +41,6 @@ The schematic's ratios were 3.9 and 8.1 (first cut with estimated wire loads, 1 
 
 ## Strike during an access
 
-An access opens four cells, one group's local wordline, and turns only the addressed column's precharge off. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery) strikes cells in every phase of a read and a write: cells in another row of the held, read and written columns from the moment their bitline falls through the flip level, the cells that the open wordline holds in the read condition from its rise, a closed group's cell and another row's local gate. In the same run, as in those of 62b04d3 and 9314c41, every case outside the written column held at every corner: 4 of 4 in the held and read columns in reads and writes, 6 of 6 for the read cell and for the held cells in reads and writes, and the closed group's and the local gate's case. The held bitlines stayed at 86.8% of vdd or more (fs) and the read column's at least 115 mV above the flip level (ss).
+An access opens four cells, one group's local wordline, and turns only the addressed column's precharge off. The access-phase strike bench (benches/access_strike.sp, extracted cell, schematic periphery) strikes cells in every phase of a read and a write: cells in another row of the held, read and written columns from the moment their bitline falls through the flip level, the cells that the open wordline holds in the read condition from its rise, a closed group's cell and another row's local gate. In the same run, as in those of 62b04d3 and 9314c41, every case outside the written column held at every corner: 4 of 4 in the held and read columns in reads and writes, 6 of 6 for the read cell and for the held cells in reads and writes, and the closed group's and the local gate's case. The held bitlines stayed at 86.8% of vdd or more (fs) and the read column's at least 116 mV above the flip level (ss).
 
 The written column keeps its window: the write driver holds one of its bitlines at 0 V, and a struck access device beside a stored 1 in another row writes that cell, 2 of 4 cases at every corner. A cell's access devices are single, so no periphery can close it. Before the wordline was divided, a read lost 2 of 4 half-selected cases at every corner with the strike timed by the flip level (commit 29df412). doc/strike_bitline_low.md has the bench, every figure before and after, and the windows.

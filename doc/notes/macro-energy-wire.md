@@ -15,7 +15,7 @@ A copy of the macro top with a supply of its own for each block, over eight writ
 
 - The replica is a half-size copy: two cells on half a column's bitline, half the data-line copy, its mux at twice a column's width and its row copy at half the widths and loads. The replica bitline falls as a four-cell copy on a full column would, at half its charge.
 - The replica's local gate takes SAE as its group select, so the replica wordline closes as soon as SAE rises and its cells stop near the detector's trip point.
-- ctrl's WLEN driver had twice the NMOS of an inv_2, and colmux's devices that raise GSB when WLEN falls were twice as wide, so the read's local wordline closed about 0.1 ns sooner. This was later left out, since it closed the write's wordline sooner as well (the note "Write pulse cut by the faster wordline close, unseen by write benches without the top's wire").
+- ctrl's WLEN driver had twice the NMOS of an inv_2, and colmux's devices that raise GSB when WLEN falls were twice as wide, so the read's local wordline closed about 0.1 ns sooner. This was later left out, since it closed the write's wordline sooner as well (the note "Write pulse cut by the faster wordline close, unseen by write benches without the top's wire"), and then brought back with the write timer's long NMOS at 8 um (the note "Energy per read judged at a step limit that had not converged").
 - The write timer's long NMOS is 6.5 um long instead of 5.5 um, which gives the write back the wordline pulse that the faster close took from it.
 - The input latches' pass gates and their open driver are at half width.
 - The model's ctrl and replica decks take the WLEN and SAE wire from the macro top, and its replica sweep holds the replica wordline open, since SAE now closes it once the bitline passes the trip point.

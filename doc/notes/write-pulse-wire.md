@@ -23,7 +23,7 @@ The macro bench of the same design showed the written cell's q - qb when its loc
 
 - Both write benches carry the top's wire on every net that they share with it.
 - write_time takes the shortest pulse from two nominal extracted cells driven by the delivered column's own waves, played back 3 ns later through lossless lines. Both bitlines are as delivered. The local wordline is the lower of two copies of the delivered one, the second one less delayed by the cut, so its falling edge moves earlier with its shape kept. One cell is written from 0 to 1, the other, on swapped bitlines, from 1 to 0. The cut is bisected eight times.
-- The faster close is left out as a failed attempt: WLEN is driven by a kit inv_2 again, and colmux's XMGgP0 and XMGgAN are 0.4 and 0.5 um as before. The rest of the energy repair stays.
+- The faster close is left out as a failed attempt: WLEN is driven by a kit inv_2 again, and colmux's XMGgP0 and XMGgAN are 0.4 and 0.5 um as before. The rest of the energy repair stays. The close was later brought back with the write timer's long NMOS at 8 um, which keeps the write's pulse (the note "Energy per read judged at a step limit that had not converged").
 - The model's control deck starts from its .ic state (uic). In the `.ci/run` of d154ecd, with WLEN on an inv_2, its operating point at ss failed gmin and source stepping, and the simulator's transient operating point left the access pulse open, so WLEN was high before the clock edge and the model bench gave no figure at ss.
 - The macro deck's step limit is 80 ps. With 0.1 ns the run at tt of the design without the faster close stopped at 546.5 ns on "timestep too small" in ctrl's clock buffer, as SAE rose after a stretch of 0.1 ns steps.
 
