@@ -66,7 +66,7 @@ The range crossings that no corner holds (ss and ff at 1.0 V and 125 C, ff at 1.
 | energy per write, mean over the macro bench's 32 writes | 1.5 pJ | {{ energy_write :.3f }} pJ | tt, 10 ns cycle | extracted |
 | array standby current | 1 uA | {{ standby :.3f }} uA | ff, 1.32 V, 125 C, gate current included | extracted array |
 
-Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes, with every net between blocks carrying its estimated wire of 0.2 fF/um over the length it runs (cells/sram256.spice). A single read costs more than the mean when more of its address bits change. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open. The macro bench's run at tt takes these figures at a 20 ps step limit (80 ps at the other corners): on the design of commit c70fc9a the mean read was 1.4920 pJ at 80 ps, 1.5025 at 40 ps, 1.5006 at 20 ps and 1.4966 at 10 ps (ngspice on the bench's tt deck, doc/notes/energy-step-limit.md), so a figure at 20 ps may stand about 4 fJ above a finer step's.
+Energy is the supply's charge over one 10 ns cycle times the supply, averaged over the macro bench's reads and writes, with every net between blocks carrying its estimated wire of 0.2 fF/um over the length it runs (cells/sram256.spice). A single read costs more than the mean when more of its address bits change. A read costs more than a write because the replica fires in reads only, and because the three held cells of the open group draw their read current while the local wordline is open. The macro bench's run at tt takes these figures at a 20 ps step limit (80 ps at the other corners): on the design of commit c70fc9a the mean read was 1.4920 pJ at 80 ps, 1.5025 at 40 ps, 1.5006 at 20 ps and 1.4966 at 10 ps, and on the design of commit 8bf6159 1.4866 at 20 ps and 1.4826 at 10 ps (ngspice on the bench's tt deck, doc/notes/energy-step-limit.md), so the figure at 20 ps stands about 4 fJ above a finer step's.
 
 The whole macro, periphery included, draws {{ macro_leakage :.2f }} uA idle at ff (1.32 V, 125 C) with the clock and every input low (benches/macro_idle.sp, extracted array, schematic periphery), against the array's {{ standby :.3f }} uA in the standby row.
 

@@ -54,4 +54,6 @@ The `.ci/run` of 8bf6159 on a clean clone (extracted cell and array, schematic p
 - The model reads 5.6 to 7.6% short of the macro bench.
 - The macro's run at tt took 60.0 ngspice CPU-minutes and the whole run 69.8 minutes of wall time.
 
+The run's tt deck with a 10 ps step limit (ngspice on a copy, beside the `.ci/run`) gave 1.4826 pJ a read and 1.4717 pJ a write in 118.0 CPU-minutes: 4.0 fJ under the figure at 20 ps, as on the design before, so the read is 17 fJ under the limit there.
+
 The shortest clock period (`make min-period`, doc/timing.md) was not run again on this design.
