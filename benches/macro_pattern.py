@@ -238,9 +238,7 @@ def deck(accesses):
     # Step limit 80 ps: with 0.1 ns the run at tt stopped at 546.5 ns on "timestep too small"
     # in ctrl's clock buffer, as SAE rose after a quiet stretch of 0.1 ns steps.
     # At 1.2 V, the typical corner's supply and no other corner's, where the energy row is judged,
-    # the limit is 20 ps: the mean read energy rose 10.5 fJ from 80 to 40 ps, moved 1.9 fJ from 40
-    # to 20 ps and fell 4.0 fJ from 20 to 10 ps, where one run took 122 CPU-minutes, too long for
-    # CI's 120 minutes on a slower machine (doc/notes/energy-step-limit.md).
+    # the limit is 20 ps, the finest that CI's time allows (doc/notes/energy-step-limit.md).
     lines.append(f".csparam step_limit={{vdd == 1.2 ? {FINE_STEP_PS}p : {STEP_PS}p}}")
     lines += [
         "",

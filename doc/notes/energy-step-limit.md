@@ -24,6 +24,7 @@ From 80 to 40 ps the mean read rose 10.5 fJ; from 40 to 20 ps it moved 1.9 fJ, a
 
 - The macro deck runs at 1.2 V, the typical corner's supply and no other corner's, with a 20 ps step limit, and the energy row is judged on that run. The other corners keep 80 ps.
 - WLEN falls through twice an inv_2's NMOS (XMWLN, 2.96 um; the PMOS stays an inv_2's), and colmux's devices that raise a group select when WLEN falls (XMGgP0, XMGgAN) are twice as wide, 0.8 and 1.0 um. On the short pattern the read's local wordline is open 0.86 ns instead of 0.95 ns.
+- The planted write-timer fault's patch named the timer's old 6.5 um line and no longer applied; the first `.ci/run` of this fix was stopped, and the patch names the 8 um line (commit 8bf6159).
 - This close is the one that once cut the write's pulse at sf to 1.10 times the shortest. The write timer's long NMOS (XMTAN) is now 8 um long instead of 6.5 um, so the write's wordline closes later by as much as the faster close takes from it.
 
 ## Attempts
